@@ -1,0 +1,36 @@
+# Spradel build and checks
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sine signoff crossings clean
+
+all: ctrl
+
+include Makefile.ctrl
+
+# Convert a sine on transistors at typical
+sine: ctrl
+	signoff sim signoff/spradel.toml sine --corner tt
+	cp build/signoff/spradel.sim.sine/spec/sine/tt/spectrum.png doc/sine_spectrum_tt.png
+	@echo "spectrum: doc/sine_spectrum_tt.png"
+
+# Run the whole sign-off
+signoff: ctrl
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Run the short benches at the corner crossings outside CI
+CROSSING_BENCHES := ron ota1 ota2 clkgen decision dacsel
+CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
+
+crossings: ctrl
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim scripts/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* First-integrator swing, DC error and power
+.include $ROOT/netlist/spradel.spice
+.param dcin=0
+.param period=25n
+.param delay=5n
+
+* supply, references and input through their source impedances
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VREFP vrefp_src 0 0.7
+RREFP vrefp_src vrefp 10
+VREFN vrefn_src 0 0.1
+RREFN vrefn_src vrefn 10
+VINP vinp_src 0 {0.4 + dcin/2}
+RINP vinp_src vinp 100
+VINN vinn_src 0 {0.4 - dcin/2}
+RINN vinn_src vinn 100
+
+* clock and reset
+VCLK clk_src 0 PULSE(0 {vdd} {delay} 150p 150p {period/2 - 150p} {period})
+RCLK clk_src clk 50
+VRST rst_src 0 PWL(0 0 60n 0 60.15n {vdd})
+RRST rst_src rst_n 50
+
+XDUT vdd 0 vinp vinn vrefp vrefn clk rst_n dout1 dout0 spradel
+
+* output pins drive the next stage
+CDOUT1 dout1 0 20f
+CDOUT0 dout0 0 20f
+
+.control
+set num_threads=1
+save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.vcm xdut.vcmo i(VSUP) i(VREFP) i(VREFN)
+option klu
+tran 0.1n 5.3u
+
+* write the run for the post script
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let adder_high = v(xdut.yhp) - v(xdut.yhn)
+let adder_low = v(xdut.ylp) - v(xdut.yln)
+let input = v(vinp_src) - v(vinn_src)
+let ycm = (v(xdut.yhp) + v(xdut.yhn)) / 2
+let pvdd = -v(vdd) * i(VSUP)
+let pvrefp = -v(vrefp) * i(VREFP)
+let pvrefn = -v(vrefn) * i(VREFN)
+set wr_singlescale
+set wr_vecnames
+wrdata swing.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst) x1 x2 adder_high adder_low input pvdd pvrefp pvrefn ycm v(xdut.vcm) v(xdut.vcmo)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Spradel modulator measurement and model code"""

@@ -1,0 +1,110 @@
+"""In-band SNDR"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+OSR = 40
+
+
+@dataclass
+class Spectrum:
+    power: np.ndarray
+    tone_bin: int
+    band_bins: int
+    signal_bins: list
+    counted_bins: list
+    signal_power: float
+    noise_power: float
+
+    @property
+    def sndr_db(self):
+        return 10 * math.log10(self.signal_power / self.noise_power)
+
+
+def band_edge_bin(length, osr=OSR):
+    return length // (2 * osr)
+
+
+def hann(length):
+    """Periodic Hann window, so a coherent tone leaks into exactly its two neighbour bins."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+
+
+def coherent_tone(length, tone_bin, amplitude, phase=0.0, settle=0):
+    """Sine at tone_bin of the record, with settle samples ahead of it and phase at the first."""
+    n = np.arange(settle + length)
+    return amplitude * np.sin(2 * np.pi * tone_bin * n / length + phase)
+
+
+def analyse(samples, tone_bin, osr=OSR):
+    """Hann-windowed in-band spectrum of a coherent record.
+
+    The band is bins 1 to B, with B = floor(N / (2 OSR)). Bins 0 and 1 carry the leakage of DC and
+    bins k-1 to k+1 the tone, and they are left out. Every other band bin, harmonics included, is
+    counted. Each left-out band bin is given the power of the nearest counted bin (the lower one on
+    a tie), and the noise and distortion power is the sum over all B bins. White noise of variance
+    s^2 therefore reads s^2 * 2B / N, and shaped noise is not spread into the quiet bins near DC.
+    A spur in the bin that fills the left-out ones is copied with it, so a second harmonic next to
+    the tone's bins counts up to 5/3 of its power, which errs on the safe side.
+    The signal power is the sum of the tone's three bins. Powers are one-sided and normalised by the
+    window's sum of squares, so a tone of amplitude A reads A^2 / 2.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 16:
+        raise ValueError("record must be a one-dimensional sequence of at least 16 samples")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("record holds a non-finite sample")
+    length = samples.size
+    band_bins = band_edge_bin(length, osr)
+    if not 2 <= tone_bin - 1 or tone_bin + 1 > band_bins:
+        raise ValueError(f"tone bin {tone_bin} must lie in bins 3 to {band_bins - 1}")
+
+    # Window and transform
+    window = hann(length)
+    spectrum = np.fft.rfft(samples * window)
+    power = 2 * np.abs(spectrum) ** 2 / (length * np.sum(window ** 2))
+
+    # Split the band
+    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
+    excluded = {0, 1, *signal_bins}
+    counted_bins = [b for b in range(1, band_bins + 1) if b not in excluded]
+    if not counted_bins:
+        raise ValueError("no band bin left to estimate the noise")
+
+    # Fill the left-out bins from their nearest counted neighbours
+    noise_power = float(np.sum(power[counted_bins]))
+    for left_out in sorted(excluded & set(range(1, band_bins + 1))):
+        nearest = min(counted_bins, key=lambda b: (abs(b - left_out), b))
+        noise_power += float(power[nearest])
+
+    signal_power = float(np.sum(power[signal_bins]))
+    if signal_power <= 0 or noise_power <= 0:
+        raise ValueError("record has no signal or no noise in the band")
+    return Spectrum(power, tone_bin, band_bins, signal_bins, counted_bins, signal_power, noise_power)
+
+
+def sndr_db(samples, tone_bin, osr=OSR):
+    return analyse(samples, tone_bin, osr).sndr_db
+
+
+def worst(values):
+    """Lowest SNDR of a mapping (label to dB) or a sequence, as (label, dB)."""
+    items = list(values.items()) if hasattr(values, "items") else list(enumerate(values))
+    if not items:
+        raise ValueError("no SNDR values to compare")
+    for label, value in items:
+        if not math.isfinite(value):
+            raise ValueError(f"SNDR of {label} is not finite")
+    return min(items, key=lambda item: item[1])
+
+
+def dc_error_pct(codes, level, start, length=200):
+    """Mean code over [start, start + length) against the input level, in % of full scale."""
+    codes = np.asarray(codes, dtype=float)
+    if start < 0 or length <= 0:
+        raise ValueError("window start must be at least 0 and its length positive")
+    if start + length > codes.size:
+        raise ValueError(f"window ends at {start + length}, past the {codes.size} codes")
+    return 100.0 * (float(np.mean(codes[start:start + length])) - level)

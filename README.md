@@ -1,0 +1,116 @@
+# Spradel
+
+Spradel is the baseband ADC modulator of one Bluetooth receiver channel on SKY130. It is a second-order
+switched-capacitor sigma-delta modulator with a low-distortion feedforward loop and a three-level
+quantizer. It samples at 40 MHz and converts a 500 kHz band at an oversampling ratio of 40, from a 1.71 to
+1.89 V supply over -40 to 85 C, with a 0.6 V differential reference. Full scale is a 0.6 V differential
+peak. Every block is a hand-written transistor netlist on the SKY130 PDK, and the control logic is
+SystemVerilog mapped to sky130_fd_sc_hd cells.
+
+```
+              u (weight 1)
+ VINP ──┬──────────────────────────────────────────────┐
+ VINN   │                                              ▼
+        │   ┌──────────┐ x1 ┌──────────┐ x2    ┌──────────────┐ y  ┌───────────┐ HI, LO  ┌──────────┐
+        └──►│ integ1   ├─┬─►│ integ2   ├──────►│ adder x2     ├───►│ quantizer ├───┬────►│ control  ├──► DOUT1, DOUT0
+            │ OTA1     │ │  │ OTA2     │  w 4  │ ±0.6 VREF    │    │ 2 comps   │   │     │ logic    │
+            └──────────┘ │  └──────────┘       └──────────────┘    └───────────┘   │     └──────────┘
+                 ▲       └──────────── w 8 ────────────▲                            │
+                 └──────────── SELP, SELN, SELZ ◄────── dac ◄────────────────────────┘
+   clkgen: CLK ──► P1, P1E, P2, P2E (and complements), LATCH, REGCLK        bias: VBP, VBPC, VBNC, VBN
+```
+
+The input reaches the quantizer through the passive adder with unity signal transfer, so both
+integrators carry only shaped quantization noise. With a1 = 1/4, a2 = 1, c1 = 8 and c2 = 4 the noise
+transfer is (1 - z^-1)^2.
+
+## Results
+
+Every figure below comes from the schematic (transistor-level netlists with estimated wire loads). No
+block is drawn yet, so no figure is from an extracted layout, and the model rows are not built yet.
+The runs are `signoff sim signoff/spradel.toml BENCH --corner CORNER` on 2026-12-23 unless the column
+says otherwise; `signoff run` in CI repeats all of them.
+
+| Row | Limit | Typical (tt) | Worst corner | Status |
+|---|---|---|---|---|
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB at tt | SINE_TT | tt only | SINE_STATUS |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22 % | see CI | met at tt |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 21.0 % | see CI | met at tt |
+| Total power (power) | ≤ 3.5 mW at tt | 2.38 mW | tt only | met |
+| In-band thermal noise at 85 C (noise) | ≤ 50 uVrms | NOISE_TT | 36.9 uVrms at ss_hot | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 64.0 dB | 60.4 dB at ss_hot | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 63.9 dB | 60.4 dB at ss_hot | met |
+| OTA1 phase margin, p2 / p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 81.3 / 76.4 deg | 77.2 / 75.3 deg at ff_cold | met |
+| OTA2 phase margin, p2 / p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 82.9 / 82.5 deg | 79.4 / 81.4 deg at ss_cold | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | STARTUP_TT | see CI | STARTUP_STATUS |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 55.3 dB | 47.3 dB at ss_hot | unmet, pending |
+| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | pending |
+| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | pending |
+
+The OTA figures are from the OTA benches at each corner. The swing, DC error and power figures are from
+the swing bench at dcin = 0.4243 V. The full table at every corner and mismatch sample is
+`build/signoff/spradel/spec/table.md` after a run. Rows that are not met, and parts not built yet, stand
+in `signoff/pending` with their reasons.
+
+The spectrum of the transistor-level sine run at typical is `doc/sine_spectrum_tt.png`.
+
+## Set-up
+
+The project needs ngspice, Yosys, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under
+`$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run the main job, the transistor-level sine conversion at typical, which writes its spectrum to
+`doc/sine_spectrum_tt.png`:
+
+    make sine
+
+Run the tests of the measurement code, the loop and the control-logic mapping:
+
+    make test
+
+`bash .ci/run` installs the Python packages in a virtual environment, builds the control logic, runs the
+tests and then `signoff run` on every configuration in `signoff/`.
+
+## Run time
+
+A whole-modulator transient costs about 2.4 s of CPU per clock cycle at typical on one core (65,000
+time points for 220 cycles in 8.7 minutes, swing bench at dcin = 0.4243 V), so 200 cycles take about
+8 minutes. The time step is capped at 0.1 ns because the kit's flip-flops lost captures at 0.25 ns. The
+sine bench runs 1088 cycles and takes about 45 minutes, over the 30 minutes that CI aims at for the
+whole run. CI_TIME
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
+| `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
+| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the corner-crossing configuration |
+| `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml` |
+| `spradel/` | Python measurement code: bitstream reading, SNDR, swing and DC error, the ideal loop |
+| `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, plots |
+
+## Operation
+
+The clock generator makes two non-overlapping phases from CLK. In p1 (CLK high) the first integrator
+samples the input on Cs1 (2 pF), the second samples x1, and the adders track u, x1 and x2 with their
+comparator-side plates floating. The comparators latch when the early phase p1e falls. In p2 the
+shared Cs1 bottom plates go to VREFP, VREFN or to each other (zero), selected straight from the
+comparator outputs, and both integrators transfer their charge. The output register samples the code
+in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in the middle of p1.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| VINP, VINN | input | 0.40 V common mode, ±0.3 V each at full scale |
+| VREFP, VREFN | input | 0.70 V and 0.10 V |
+| CLK | input | 40 MHz |
+| RST_N | input | asynchronous reset, active low |
+| DOUT1, DOUT0 | output | two's complement code: 01 = +1, 00 = 0, 11 = -1 |
+
+After RST_N rises, INT_RST holds both integrating capacitors shorted and the DAC at zero for four
+cycles. The first code after INT_RST falls is dropped, so the output is valid from the second REGCLK
+edge after the release.

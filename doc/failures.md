@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while building Spradel, with its cause and the fix that was kept.
+
+| Where | Failure | Cause | Fix |
+|---|---|---|---|
+| control logic synthesis | Yosys `check -assert` stopped on the mapped netlist. | The kit cells' port directions were unknown to Yosys. | The Liberty file is read with `read_liberty -lib` before elaboration. |
+| control logic | The first stage of the reset chain needed a constant 0, which maps to a tie cell. | A tie cell (conb_1) is a resistor in the kit netlist and awkward in the transistor-level run. | The chain shifts in `!rst_n`, which is 0 whenever the clock acts. |
+| control logic check | ngspice stopped with "Timestep too small" at a clock edge. | A 20 ps print step on kit-cell edges. | A 100 ps step; ngspice still places its own points on the edges. |
+| sine measurement | With a rectangular window the ideal loop read 38 to 67 dB over eight start phases at 1024 samples. | The integrator end states differ, so the record is not periodic and leaks into the low bins. | A Hann window, with DC's and the tone's leakage bins filled from their nearest counted neighbours. |
+| bias | The bias stayed at 0.3 uA at ss_cold. | The start-up device fed VBP into CORE, so VBP stayed too high to turn the PMOS mirror on. | The start-up device pulls VBP to ground until VBN carries current. |
+| bias | A second zero-current state. | VBPC was drawn from VBN, which needs VBPC to start. | The VBPC pull-down mirrors CORE. |
+| bias | Slow drift of VBN and 0.6 V of OTA output common-mode error. | A miswired replica left VBN floating. | The replica drain was reconnected. |
+| OTA benches | A node held only through 1 TOhm drifted by volts at DC. | Switch and junction leakage of about 1 nA. | A bench switch also holds each node for the operating point, DC and AC runs and opens 1 ns into the settling transient. |
+| OTA benches | Summing nodes rose to 1.25 V at the start of the settling transient. | The output common-mode step coupled through Ci. | The transient starts from a DC-searched CMFB control voltage. |
+| OTA benches | Phase margins near 110 degrees for OTA2. | Voltage injection alone at the break gave a false gain floor at GHz. | Combined voltage and current injection. |
+| OTA benches | The DC-gain derivative was noise. | Default reltol on a high-gain sweep. | reltol 1e-6 for the sweep, and a bench loop that keeps the output common mode on VCMO. |
+| OTA2 | Gain over ±0.45 V differential output is 47 dB at ss_hot. | At 0.375 V output the NMOS cascode leaves saturation, its source sits at 0.24 to 0.27 V. | Not fixed yet: wider sinks and a lower cascode gate. The row ota2_gain_wide stays pending. |
+| comparator | 1.95 ns decision at ss_cold. | Latch devices too small and slow, with stage nodes reset to ground. | Shorter, wider latch devices, a larger latch tail and no stage reset (0.80 ns at 1 mV). |
+| comparator | Preamplifier gain 3.8. | The input pair ran in strong inversion. | Same area at four times the width-to-length ratio. |
+| comparator | Offset sigma seemed to jump from 0.80 to 1.14 mV after a cell change. | The kit draws mismatch in netlist order, so a changed device count redraws the latch devices. | Judged on 30 samples; the latch input pair was enlarged. |
+| clock generator | REGCLK only 2.4 ns after P2 rose with 9 delay cells. | The kit's delay cells run at a third of their Liberty delay in the transistor netlist. | REGCLK is delayed by an RC of res_high_po and MIM into a buffer. |
+| whole modulator | The 1088-cycle sine would run over its time limit at 3.3 s per cycle. | 630 transistors in the clock generator (fourteen delay cells, 16x drivers) among 1400 in all. | The RC register-clock delay, clkinv_8 phase drivers and 4x DAC drivers. |
+| whole modulator | dc_error read 11% at -3 dBFS while the integrator followed the DAC exactly. | The output register missed about one capture in twenty: with a 0.25 ns time-step cap ngspice stepped over the flip-flops' internal transitions. | The whole-modulator decks cap the time step at 0.1 ns (0 missed captures, REGCLK spread 0.09 ns). |
+| swing bench | ngspice rejected the vector name `yl`. | `yl` is a plot option in ngspice. | The adder outputs are written as adder_high and adder_low. |
+| startup bench | The OTA common mode never stayed within 20 mV. | The continuous waveform carries switching kicks at every phase edge. | The bias and common modes are sampled at the end of each clock phase. |
+| noise bench | The summing node moved by volts when its hold was raised to 1 TOhm, even with a leakage offset. | The solver's current tolerance of 1 pA times 1 TOhm. | The capacitor-only nodes are held by a 1 TH inductor, a noiseless DC short. |
