@@ -71,9 +71,11 @@ LHOLD_SUMA suma hold_suma 1e12
 LHOLD_SUMB sumb hold_sumb 1e12
 LHOLD_CONTROL xota.control hold_control 1e12
 
-* capacitance density of the corner
-VPROBE probe 0 DC 0 AC 1
-XPROBE probe 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MIM density and edge of the corner, from two sizes
+VPROBE1 probe1 0 DC 0 AC 1
+XPROBE1 probe1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+VPROBE2 probe2 0 DC 0 AC 1
+XPROBE2 probe2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .control
 * set the output common mode with the held control node
@@ -103,10 +105,11 @@ end
 * loop gain and capacitance probe
 ac dec 40 1k 10G
 let loop = -(v(sumb) - v(suma)) / (v(gatep) - v(gaten))
-let density = mag(i(VPROBE)) / (2 * pi * real(frequency)) / 100
+let small = mag(i(VPROBE1)) / (2 * pi * real(frequency))
+let large = mag(i(VPROBE2)) / (2 * pi * real(frequency))
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt real(loop) imag(loop) density
+wrdata loop.txt real(loop) imag(loop) small large
 
 * input-referred noise at the break
 noise v(outp,outn) VBREAK dec 40 1k 10G
@@ -119,21 +122,26 @@ quit 0
 """
 
 
-def capacitor_area(cell, prefix):
-    """Summed w*l of the MIM instances of one subcircuit whose names start with prefix."""
-    text = Path(NETLIST).read_text().lower()
-    match = re.search(rf"\.subckt {cell}\b(.*?)\.ends", text, re.S)
+def capacitors(cell, prefix):
+    """MIM instance lines of one subcircuit whose names start with prefix."""
+    text = Path(NETLIST).read_text()
+    match = re.search(rf"^\.subckt {cell}\b(.*?)^\.ends", text, re.S | re.M | re.I)
     if not match:
         sys.exit(f"noise: {cell} is not in the netlist")
-    area = 0.0
-    for line in match.group(1).splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith(prefix) and "cap_mim_m3_1" in line:
-            size = dict(re.findall(r"(\w+)=([\d.e+-]+)", line))
-            area += float(size["w"]) * float(size["l"])
-    if area == 0:
+    lines = [line.split() for line in match.group(1).splitlines()]
+    found = [fields for fields in lines
+             if fields and fields[0].lower().startswith(prefix) and "sky130_fd_pr__cap_mim_m3_1" in fields]
+    if not found:
         sys.exit(f"noise: no {prefix} capacitors in {cell}")
-    return area
+    return found
+
+
+def capacitance(cell, prefix, density, edge):
+    total = 0.0
+    for fields in capacitors(cell, prefix):
+        size = dict(field.split("=") for field in fields if "=" in field)
+        total += density * (float(size["w"]) + edge) * (float(size["l"]) + edge)
+    return total
 
 
 def read_columns(path, count):
@@ -144,14 +152,10 @@ def read_columns(path, count):
 
 
 def main():
-    # Size each side from the netlist
-    sampling_area = capacitor_area("integ1", "xcsp")
-    integrating_area = capacitor_area("integ1", "xcip")
-    second_area = capacitor_area("integ2", "xcsp")
-    side = (f"XCS top bottom sky130_fd_pr__cap_mim_m3_1 w={math.sqrt(sampling_area):.4f} "
-            f"l={math.sqrt(sampling_area):.4f}\n"
-            f"XCI sum out sky130_fd_pr__cap_mim_m3_1 w={math.sqrt(integrating_area):.4f} "
-            f"l={math.sqrt(integrating_area):.4f}")
+    # Copy each side's capacitors from the netlist
+    side = "\n".join(" ".join([fields[0], nodes, *fields[3:]])
+                     for prefix, nodes in (("xcsp", "top bottom"), ("xcip", "sum out"))
+                     for fields in capacitors("integ1", prefix))
 
     # Run the deck
     (RUN / ".spiceinit").write_text(SPICEINIT)
@@ -164,12 +168,15 @@ def main():
     if result.returncode != 0 or "noise_error" in log or "singular matrix" in log.lower():
         sys.exit("noise: simulation failed, see noise.log")
 
-    frequency, loop_real, loop_imag, density = read_columns(RUN / "loop.txt", 4)
+    frequency, loop_real, loop_imag, small, large = read_columns(RUN / "loop.txt", 5)
     noise_frequency, spectrum = read_columns(RUN / "noise.txt", 2)
     if not np.allclose(frequency, noise_frequency, rtol=1e-6):
         sys.exit("noise: loop and noise sweeps disagree")
     loop = loop_real + 1j * loop_imag
-    cap_density = float(np.median(density))
+    # Solve C = density (w + edge)^2 from the 10 um and 20 um probes
+    ratio = math.sqrt(float(np.median(large)) / float(np.median(small)))
+    edge = (20 - 10 * ratio) / (ratio - 1)
+    density = float(np.median(small)) / (10 + edge) ** 2
 
     # Fold the OTA noise that the virtual ground holds at the end of p2
     closed = np.abs(loop / (1 + loop)) ** 2
@@ -183,9 +190,9 @@ def main():
 
     # Add kT/C of both phases and both sides
     kt = BOLTZMANN * (TEMP + 273.15)
-    sampling = cap_density * sampling_area
-    integrating = cap_density * integrating_area
-    second = cap_density * second_area
+    sampling = capacitance("integ1", "xcsp", density, edge)
+    integrating = capacitance("integ1", "xcip", density, edge)
+    second = capacitance("integ2", "xcsp", density, edge)
     ktc_first = 4 * kt / sampling / OSR
     shaping = (2 * math.sin(math.pi / (2 * OSR)) * integrating / sampling) ** 2
     ktc_second = 4 * kt / second * shaping / OSR

@@ -29,6 +29,8 @@ and its rule stands in the pending list.
      - blocks ota rows silently
      - The benches settle the CMFB in a clocked transient, hold each capacitor-only node through 1 TOhm at
        its settled value and fail on a common-mode error over 20 mV, "singular matrix" or "Transient op".
+       Leakage of about 1 nA moves a node held only through 1 TOhm by volts, so a bench switch also holds
+       each node in the DC and AC runs and opens during the settling transient.
      - ota1 and ota2 benches; the fault ota_hold_removed.
    * - 3
      - A 10/20 um transmission gate at 0.75 V is 661 Ohm at ss_cold, over the 300 Ohm budget.
@@ -50,7 +52,8 @@ and its rule stands in the pending list.
      - x2 and y swing about three times the linear bound, beyond OTA2's verified output range.
      - degrades margin
      - OTA2 is checked over ±0.45 V differential output. The comparator preamplifier takes ±150 mV.
-     - ota2 bench (dc_gain_045_db). The model flag is not built yet.
+     - ota2 bench, row ota2_gain_wide: 47 dB at ss_hot, still open and listed. The model flag is not
+       built yet.
    * - 7
      - A transistor-level sine record of 1024 cycles takes 20 to 60 minutes on one core.
      - blocks sine_sndr by time-out
@@ -114,5 +117,6 @@ and its rule stands in the pending list.
      - With a rectangular window even the ideal loop reads about 43 dB for some records, against the
        60 dB row.
      - blocks sine_sndr
-     - Hann window, with DC's and the tone's leakage bins left out of the noise.
+     - Hann window. DC's and the tone's leakage bins are left out, and each is given the power of its
+       nearest counted bin.
      - test_spectrum: the ideal loop's bitstream at the sine bench's length reads 68 ± 2 dB.

@@ -58,6 +58,12 @@ def test_ideal_loop_at_sine_bench_length(long_record_sndr):
     assert values[0] == pytest.approx(62.18, abs=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the phase-0 record reads 62.2 dB; one 1024-point "
+                   "record holds eight noise bins, and the ideal loop reads 66.0 dB over 2^16 points")
+def test_ideal_loop_at_sine_bench_reads_68_db():
+    assert sine_bench_reading(0.0).sndr_db == pytest.approx(68, abs=2)
+
+
 def test_ideal_loop_first_integrator_swing():
     u = spectrum.coherent_tone(RECORD, TONE, 10 ** (-3 / 20), settle=SETTLE)
     peak = np.max(np.abs(loop.simulate(u).x1))
