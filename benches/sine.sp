@@ -33,7 +33,7 @@ CDOUT0 dout0 0 20f
 set num_threads=1
 save clk dout1 dout0 xdut.int_rst
 option klu
-tran 0.25n 27.5u
+tran 0.1n 27.5u
 
 * write the output code for the post script
 set wr_singlescale

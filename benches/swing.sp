@@ -32,7 +32,7 @@ CDOUT0 dout0 0 20f
 set num_threads=1
 save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.vcm xdut.vcmo i(VSUP) i(VREFP) i(VREFN)
 option klu
-tran 0.25n 5.3u
+tran 0.1n 5.3u
 
 * write the run for the post script
 let x1 = v(xdut.x1p) - v(xdut.x1n)

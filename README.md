@@ -26,33 +26,53 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with estimated wire loads). No
-block is drawn yet, so no figure is from an extracted layout, and the model rows are not built yet.
-The runs are `signoff sim signoff/spradel.toml BENCH --corner CORNER` on 2026-12-23 unless the column
-says otherwise; `signoff run` in CI repeats all of them.
+Every figure below comes from the schematic: transistor-level netlists with junction areas and
+estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model
+rows are not built yet. The figures come from three runs on 2026-12-23, all with the committed
+netlists:
 
-| Row | Limit | Typical (tt) | Worst corner | Status |
-|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB at tt | SINE_TT | tt only | SINE_STATUS |
-| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22 % | see CI | met at tt |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 21.0 % | see CI | met at tt |
-| Total power (power) | ≤ 3.5 mW at tt | 2.38 mW | tt only | met |
-| In-band thermal noise at 85 C (noise) | ≤ 50 uVrms | NOISE_TT | 36.9 uVrms at ss_hot | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 64.0 dB | 60.4 dB at ss_hot | met |
-| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 63.9 dB | 60.4 dB at ss_hot | met |
-| OTA1 phase margin, p2 / p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 81.3 / 76.4 deg | 77.2 / 75.3 deg at ff_cold | met |
-| OTA2 phase margin, p2 / p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 82.9 / 82.5 deg | 79.4 / 81.4 deg at ss_cold | met |
-| Start-up after a supply ramp (startup) | ≤ 2 us | STARTUP_TT | see CI | STARTUP_STATUS |
-| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 55.3 dB | 47.3 dB at ss_hot | unmet, pending |
-| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | pending |
-| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | pending |
+- A: the sine bench alone, `signoff sim` at tt with a 0.1 ns step cap (the committed deck).
+- B: a first CI run of `signoff run signoff/spradel.toml` with the 0.1 ns cap, stopped after its swing
+  runs at every corner and the zero-input mismatch samples.
+- C: a full CI run with the cap raised to 0.25 ns. Its OTA, noise, start-up, clock, decision, DAC and
+  switch benches do not depend on that cap. Its whole-modulator figures are not used here, because the
+  coarser step spoilt them (doc/failures.md).
 
-The OTA figures are from the OTA benches at each corner. The swing, DC error and power figures are from
-the swing bench at dcin = 0.4243 V. The full table at every corner and mismatch sample is
-`build/signoff/spradel/spec/table.md` after a run. Rows that are not met, and parts not built yet, stand
-in `signoff/pending` with their reasons.
+`signoff run` repeats all of them, and `build/signoff/spradel/spec/table.md` holds the full table of
+the last run.
 
-The spectrum of the transistor-level sine run at typical is `doc/sine_spectrum_tt.png`.
+| Row | Limit | Typical (tt) | Worst corner or sample | Run | Status |
+|---|---|---|---|---|---|
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 68.6 dB | tt only | A | met |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22 % | 0.72 % (ff_cold) | B | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 21.0 % | 22.5 % (ff_cold) | B | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 0 % | 0 % | B | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.0 % | B | met |
+| Peak swing, -3 dBFS, 6 mismatch samples (swing_m3dbfs_mismatch) | ≤ 35 % | | not recorded at 0.1 ns | | run in CI |
+| Total power (power) | ≤ 3.5 mW, tt | 2.38 mW | tt only | B | met |
+| In-band thermal noise at 85 C (noise) | ≤ 50 uVrms | 38.1 uVrms | 40.1 uVrms (ff_cold) | C | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 64.0 dB | 60.4 dB (ss_hot) | C | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 63.9 dB | 60.4 dB (ss_hot) | C | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 81.3, 76.4 deg | 77.2, 75.3 deg (ff_cold) | C | met |
+| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 82.9, 82.5 deg | 79.4, 81.4 deg (ss_cold) | C | met |
+| Start-up: supply ramp, released zero-current state, 1 ms ramp (startup) | ≤ 2 us | 0.63 us | 1.03 us (ss_cold) | C | met |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 55.3 dB | 47.3 dB (ss_hot) | C | unmet, pending |
+| Decision to DAC select, 1 mV (project row decision_delay) | ≤ 2.5 ns | 1.67 ns | 2.32 ns (ss_cold) | C | met |
+| Clock non-overlap (project row clock_gap) | ≥ 0.3 ns | 0.77 ns | 0.57 ns (ff_cold) | C | met |
+| Input and DAC switch on-resistance (project row switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | C | met |
+| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | | pending |
+| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | | pending |
+
+The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. A zero input
+leaves the loop idle with a zero code, so the nominal zero-input swing is exactly 0; the mismatch
+samples show the limit cycles that offsets start. Rows that are not met, and parts not built yet,
+stand in `signoff/pending` with their reasons and best figures.
+
+![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
+
+The spectrum is the output of the sine bench at typical (run A, schematic), written by
+`benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
+(117.2 kHz). `make sine` makes it again.
 
 ## Set-up
 
@@ -74,11 +94,16 @@ tests and then `signoff run` on every configuration in `signoff/`.
 
 ## Run time
 
-A whole-modulator transient costs about 2.4 s of CPU per clock cycle at typical on one core (65,000
-time points for 220 cycles in 8.7 minutes, swing bench at dcin = 0.4243 V), so 200 cycles take about
-8 minutes. The time step is capped at 0.1 ns because the kit's flip-flops lost captures at 0.25 ns. The
-sine bench runs 1088 cycles and takes about 45 minutes, over the 30 minutes that CI aims at for the
-whole run. CI_TIME
+A whole-modulator transient costs about 2.4 s of CPU per clock cycle at typical on one core, so 200
+cycles take about 8 minutes (the swing bench at dcin = 0.4243 V wrote 65,000 time points for 220 cycles
+in 8.7 minutes, with three other simulations on the machine). The transient step is capped at 0.1 ns,
+because a 0.25 ns cap spoilt the output code. The sine bench runs 1096 cycles, about 45 minutes.
+
+CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step and one run a core,
+took 66 minutes for its simulations of the rows, with the sine run starting after 29 minutes. CI now
+starts every run at once (`-j 64`), so the sine run, which the row order submits late, shares the
+cores from the start. About 375 CPU-minutes of simulation on 8 cores put the whole CI run near 60
+minutes; this setting had not been timed in a full run when these figures were written.
 
 ## Layout of the project
 

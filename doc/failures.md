@@ -21,7 +21,8 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | comparator | Offset sigma seemed to jump from 0.80 to 1.14 mV after a cell change. | The kit draws mismatch in netlist order, so a changed device count redraws the latch devices. | Judged on 30 samples; the latch input pair was enlarged. |
 | clock generator | REGCLK only 2.4 ns after P2 rose with 9 delay cells. | The kit's delay cells run at a third of their Liberty delay in the transistor netlist. | REGCLK is delayed by an RC of res_high_po and MIM into a buffer. |
 | whole modulator | The 1088-cycle sine would run over its time limit at 3.3 s per cycle. | 630 transistors in the clock generator (fourteen delay cells, 16x drivers) among 1400 in all. | The RC register-clock delay, clkinv_8 phase drivers and 4x DAC drivers. |
-| whole modulator | dc_error read 11% at -3 dBFS while the integrator followed the DAC exactly. | The output register missed about one capture in twenty. With the fourteen-cell delay line, REGCLK moved by 1 ns from cycle to cycle at a 0.25 ns time-step cap, and the flip-flops' captures were stepped over. | REGCLK now comes from the RC delay. At a 0.25 ns cap the register missed no capture in 60 cycles and REGCLK moved by 0.25 ns; the decks keep that cap. |
+| whole modulator | dc_error read 11% at -3 dBFS while the integrator followed the DAC exactly. | The output register missed about one capture in twenty. With the fourteen-cell delay line, REGCLK moved by 1 ns from cycle to cycle at a 0.25 ns time-step cap, and the flip-flops' captures were stepped over. | REGCLK now comes from the RC delay, and the whole-modulator decks cap the time step at 0.1 ns. |
 | swing bench | ngspice rejected the vector name `yl`. | `yl` is a plot option in ngspice. | The adder outputs are written as adder_high and adder_low. |
 | startup bench | The OTA common mode never stayed within 20 mV. | The continuous waveform carries switching kicks at every phase edge. | The bias and common modes are sampled at the end of each clock phase. |
 | noise bench | The summing node moved by volts when its hold was raised to 1 TOhm, even with a leakage offset. | The solver's current tolerance of 1 pA times 1 TOhm. | The capacitor-only nodes are held by a 1 TH inductor, a noiseless DC short. |
+| whole modulator | With the step cap raised to 0.25 ns the -6 dBFS sine read 57.3 dB against 68.6 dB at 0.1 ns, with a flat in-band floor near -67 dBc, and one ff_cold swing run wrote the impossible code 10. | A 0.25 ns step still steps over flip-flop captures now and then (60 cycles had shown none), and it leaves an unshaped error of about 2 mV at the input. | Both whole-modulator decks keep the 0.1 ns cap. CI starts every run at once so that the long sine run does not wait behind the swing runs. |
