@@ -109,7 +109,12 @@ set bench = ota2
 set limit = 0.51
 set wide = 0.45
 set errors = 0
+* report zero gain and margin from a broken operating point, so that its rows fail
 echo "bench_error = 1" > bench_error.txt
+echo "dc_gain_db = 0" >> bench_error.txt
+echo "pm_deg = 0" >> bench_error.txt
+echo "pm_hold_deg = 0" >> bench_error.txt
+echo "dc_gain_045_db = 0" >> bench_error.txt
 echo "* figures" > figures.txt
 
 foreach config 1 0

@@ -99,11 +99,12 @@ cycles take about 8 minutes (the swing bench at dcin = 0.4243 V wrote 65,000 tim
 in 8.7 minutes, with three other simulations on the machine). The transient step is capped at 0.1 ns,
 because a 0.25 ns cap spoilt the output code. The sine bench runs 1096 cycles, about 45 minutes.
 
-CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step and one run a core,
-took 66 minutes for its simulations of the rows, with the sine run starting after 29 minutes. CI now
-starts every run at once (`-j 64`), so the sine run, which the row order submits late, shares the
-cores from the start. About 375 CPU-minutes of simulation on 8 cores put the whole CI run near 60
-minutes; this setting had not been timed in a full run when these figures were written.
+CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step, took 66 minutes
+for the simulations of its rows on 8 cores, with the sine run starting after 29 minutes, because the
+row order submits it after the swing and OTA runs. With the 0.1 ns step the swing runs cost about 40%
+more, which puts the sine run's start near 40 minutes and the whole CI run near 95 minutes. Starting
+every run at once does not fit: each whole-modulator ngspice run holds about 650 MB, and 30 of them
+filled the machine's 23 GB.
 
 ## Layout of the project
 
