@@ -32,6 +32,8 @@ CDOUT0 dout0 0 20f
 .control
 set num_threads=1
 save clk dout1 dout0 xdut.int_rst
+* Cap the step at 0.1 ns: at 0.25 ns ngspice steps over flip-flop transitions now and then and
+* the output code goes wrong.
 option klu
 tran 0.1n 27.5u
 

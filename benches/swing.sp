@@ -31,6 +31,8 @@ CDOUT0 dout0 0 20f
 .control
 set num_threads=1
 save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.vcm xdut.vcmo i(VSUP) i(VREFP) i(VREFN)
+* Cap the step at 0.1 ns: at 0.25 ns ngspice steps over flip-flop transitions now and then and
+* the output code goes wrong.
 option klu
 tran 0.1n 5.3u
 

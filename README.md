@@ -106,6 +106,16 @@ more, which puts the sine run's start near 40 minutes and the whole CI run near 
 every run at once does not fit: each whole-modulator ngspice run holds about 650 MB, and 30 of them
 filled the machine's 23 GB.
 
+## Corner crossings
+
+`make crossings` runs the short block benches once, outside CI, at the crossings that the supply and
+temperature ranges allow beyond the four sign-off corners: fast and hot at low supply (ff, 1.71 V,
+85 C) and the passives against the transistors (ss with low resistors and capacitors, ff with high
+ones). So far only the fast, hot, low-supply crossing has been run, for the OTA, comparator, decision
+and clock benches. The clock and decision paths pass there (gap 0.50 ns, decision 1.52 ns), and the
+OTAs fall to 51 dB of gain with their output common mode 24 to 29 mV off VCMO, where the bias current
+rises by 45%. That case stands in `signoff/pending`. The passive crossings have not been run.
+
 ## Layout of the project
 
 | Folder | Contents |

@@ -25,6 +25,6 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | swing bench | ngspice rejected the vector name `yl`. | `yl` is a plot option in ngspice. | The adder outputs are written as adder_high and adder_low. |
 | startup bench | The OTA common mode never stayed within 20 mV. | The continuous waveform carries switching kicks at every phase edge. | The bias and common modes are sampled at the end of each clock phase. |
 | noise bench | The summing node moved by volts when its hold was raised to 1 TOhm, even with a leakage offset. | The solver's current tolerance of 1 pA times 1 TOhm. | The capacitor-only nodes are held by a 1 TH inductor, a noiseless DC short. |
-| whole modulator | With the step cap raised to 0.25 ns the -6 dBFS sine read 57.3 dB against 68.6 dB at 0.1 ns, with a flat in-band floor near -67 dBc, and one ff_cold swing run wrote the impossible code 10. | A 0.25 ns step still steps over flip-flop captures now and then (60 cycles had shown none), and it leaves an unshaped error of about 2 mV at the input. | Both whole-modulator decks keep the 0.1 ns cap. |
+| whole modulator | With the step cap raised to 0.25 ns the -6 dBFS sine read 57.3 dB against 68.6 dB at 0.1 ns, with a flat in-band floor near -67 dBc, one ff_cold swing run wrote the impossible code 10, and INT_RST pulsed high for a cycle in two of the six -3 dBFS mismatch runs. | A 0.25 ns step still steps over flip-flop transitions now and then (60 cycles had shown none), and it leaves an unshaped error of about 2 mV at the input. | Both whole-modulator decks keep the 0.1 ns cap. |
 | CI | Starting every simulation at once, so that the sine run would not wait behind the swing runs, filled the machine's 23 GB. | Each whole-modulator ngspice run holds about 650 MB with the kit's models. | CI runs one simulation a core, and the README gives the longer wall time. |
 | OTA faults | With the hold removed, the OTA rows went unmeasured instead of failing, which a planted fault does not count as a catch. | The bench's own measures failed, and a failed measure that other lines use voids the run. | The benches list those measures as may_fail, handle each failure themselves, and report zero gain and margin from a broken operating point. |
