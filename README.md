@@ -28,15 +28,17 @@ transfer is (1 - z^-1)^2.
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
 estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model
-rows are not built yet. The figures come from three runs on 2026-12-23, all with the committed
+rows are not built yet. The figures come from four runs on 2026-12-23, all with the committed
 netlists:
 
 - A: the sine bench alone, `signoff sim` at tt with a 0.1 ns step cap (the committed deck).
 - B: a first CI run of `signoff run signoff/spradel.toml` with the 0.1 ns cap, stopped after its swing
   runs at every corner and the zero-input mismatch samples.
-- C: a full CI run with the cap raised to 0.25 ns. Its OTA, noise, start-up, clock, decision, DAC and
-  switch benches do not depend on that cap. Its whole-modulator figures are not used here, because the
-  coarser step spoilt them (doc/failures.md).
+- C: a CI run of every row with the cap raised to 0.25 ns. Its OTA, noise, start-up, clock, decision,
+  DAC and switch benches do not depend on that cap. Its whole-modulator figures are not used here,
+  because the coarser step spoilt them (doc/failures.md).
+- D: the CI run of the committed benches with the 0.1 ns cap. Its swing runs repeated those of B to the
+  last digit and added the -3 dBFS mismatch samples.
 
 `signoff run` repeats all of them, and `build/signoff/spradel/spec/table.md` holds the full table of
 the last run.
@@ -48,7 +50,7 @@ the last run.
 | First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 21.0 % | 22.5 % (ff_cold) | B | met |
 | First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 0 % | 0 % | B | met |
 | Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.0 % | B | met |
-| Peak swing, -3 dBFS, 6 mismatch samples (swing_m3dbfs_mismatch) | ≤ 35 % | | not recorded at 0.1 ns | | run in CI |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 21.4 % | D | met |
 | Total power (power) | ≤ 3.5 mW, tt | 2.38 mW | tt only | B | met |
 | In-band thermal noise at 85 C (noise) | ≤ 50 uVrms | 38.1 uVrms | 40.1 uVrms (ff_cold) | C | met |
 | OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 64.0 dB | 60.4 dB (ss_hot) | C | met |
@@ -101,10 +103,10 @@ because a 0.25 ns cap spoilt the output code. The sine bench runs 1096 cycles, a
 
 CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step, took 66 minutes
 for the simulations of its rows on 8 cores, with the sine run starting after 29 minutes, because the
-row order submits it after the swing and OTA runs. With the 0.1 ns step the swing runs cost about 40%
-more, which puts the sine run's start near 40 minutes and the whole CI run near 95 minutes. Starting
-every run at once does not fit: each whole-modulator ngspice run holds about 650 MB, and 30 of them
-filled the machine's 23 GB.
+row order submits it after the swing and OTA runs. With the 0.1 ns step (run D) the sine run started 34
+minutes in, which puts the whole CI run near 95 minutes; run D had not finished when these figures
+were written. Starting every run at once does not fit: each whole-modulator ngspice run holds about
+650 MB, and 30 of them filled the machine's 23 GB.
 
 ## Corner crossings
 
