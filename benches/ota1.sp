@@ -1,72 +1,20 @@
 OTA1 loop gain, phase margin and DC gain in both integrator phases
+* The circuit around the OTA and the analyses are in ota_loop.inc, shared with the ota2 deck.
 
-* configuration, 1 for the integrating phase p2, 0 for the hold phase p1
-.param phase2=1
-.param ci=8p cs=2p cm_load=1.6p
-.param g2={phase2*vdd} g2b={(1-phase2)*vdd} g1={(1-phase2)*vdd} g1b={phase2*vdd}
+* first integrator: Cs1 2 pF, Ci1 8 pF, the adder's 1.6 pF, DAC source at 0.4 V
+.param ci=8p cs=2p cm_load=1.6p vdac=0.4
 
-* supplies and levels
-Vsupply SUPPLY 0 {vdd}
-Rsupply SUPPLY VDD 1
-Vota VDD VDDOTA 0
-Vbiasmeter VDD VDDBIAS 0
-Vcmo_source CMOSOURCE 0 0.6
-Rcmo CMOSOURCE VCMO 10k
-Ccmo VCMO 0 2p
-Vcm_source CMSOURCE 0 0.4
-Rcm CMSOURCE VCM 10
-Vdac_source DACSOURCE 0 0.4
-Rdac DACSOURCE DAC 10
-Vpark_source PARKSOURCE 0 0.6
-Rpark PARKSOURCE PARK 10
+.control
+set bench = ota1
+* the DC sweep spans +-0.36 V, the gain is judged over +-0.3 V
+set limit = 0.36
+set wide = 0.3
+.endc
 
-* CMFB clocks, 40 MHz, 150 ps edges
-* The phase of the configuration rests at t=0 and after the last pulse, so the operating point and
-* the end of the transient both see the configuration's clock levels.
-Vp1 P1SOURCE 0 PULSE({g1} {g1b} 0.3n 150p 150p 11.9n 25n 40)
-Vp1b P1BSOURCE 0 PULSE({g1b} {g1} 0.3n 150p 150p 11.9n 25n 40)
-Vp2 P2SOURCE 0 PULSE({g2} {g2b} 0n 150p 150p 12.5n 25n 40)
-Vp2b P2BSOURCE 0 PULSE({g2b} {g2} 0n 150p 150p 12.5n 25n 40)
-Rp1 P1SOURCE P1 50
-Rp1b P1BSOURCE P1B 50
-Rp2 P2SOURCE P2 50
-Rp2b P2BSOURCE P2B 50
-
-* static switch gates of the configuration
-Vs2 S2SOURCE 0 {g2}
-Vs2b S2BSOURCE 0 {g2b}
-Vs1 S1SOURCE 0 {g1}
-Vs1b S1BSOURCE 0 {g1b}
-Rs2 S2SOURCE S2 50
-Rs2b S2BSOURCE S2B 50
-Rs1 S1SOURCE S1 50
-Rs1b S1BSOURCE S1B 50
-
-* device under test
-Xbias VDDBIAS 0 VBP VBPC VBNC VBN bias
 Xota VDDOTA 0 GATEP GATEN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN ota1
 
-* loop break at the gates, differential
-* Voltage and current are injected in turn and combined after Middlebrook, since the gate
-* capacitance is not small against the summing-node capacitance.
-Vbreak GATEP SUMB DC 0 AC 0.5
-Ebreak GATEN SUMA GATEP SUMB -1
-Iinject_b 0 GATEP DC 0 AC 0
-Iinject_a 0 GATEN DC 0 AC 0
-
-* integrator network, one side each
-.subckt side SUM OUT VCM DAC PARK S2 S2B S1 S1B VDD ci=8p cs=2p cm_load=1.6p
-XCi SUM OUT sky130_fd_pr__cap_mim_m3_1 w={sqrt(ci*5e14)} l={sqrt(ci*5e14)}
-Cbottom_ci OUT 0 {ci*0.02}
-XMtopN SUM S2 TOP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtopP SUM S2B TOP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMresetN TOP S1 VCM 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMresetP TOP S1B VCM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCs TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w={sqrt(cs*5e14)} l={sqrt(cs*5e14)}
-Cbottom_cs BOTTOM 0 {cs*0.02}
-XMdacN BOTTOM VDD DAC 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMdacP BOTTOM 0 DAC VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-* next-stage sampling capacitor, on the output in p1 only
+* next-stage sampling capacitor (Cs2 0.4 pF), on each output in p1 only
+.subckt sample OUT VCM PARK S2 S2B S1 S1B VDD
 XMsampleN OUT S1 SAMPLE 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMsampleP OUT S1B SAMPLE VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XMparkN SAMPLE S2 PARK 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
@@ -74,235 +22,9 @@ XMparkP SAMPLE S2B PARK VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.7
 XCsample SAMPLE SAMPLETOP sky130_fd_pr__cap_mim_m3_1 w=14.142 l=14.142
 XMsampletopN SAMPLETOP VDD VCM 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMsampletopP SAMPLETOP 0 VCM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* adder capacitance, on the output in p1 only
-XMadderN OUT S1 ADDER 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMadderP OUT S1B ADDER VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XMadderparkN ADDER S2 PARK 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMadderparkP ADDER S2B PARK VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-Cadder ADDER PARK {cm_load}
-Cw_out OUT 0 20f
-.ends side
-Xsidea SUMA OUTP VCM DAC PARK S2 S2B S1 S1B VDD side ci={ci} cs={cs} cm_load={cm_load}
-Xsideb SUMB OUTN VCM DAC PARK S2 S2B S1 S1B VDD side ci={ci} cs={cs} cm_load={cm_load}
+.ends sample
+Xsamplea OUTP VCM PARK S2 S2B S1 S1B VDD sample
+Xsampleb OUTN VCM PARK S2 S2B S1 S1B VDD sample
 
-* capacitor-only nodes held
-* Off-switch and junction leakage reaches a nanoampere, which would drag a node held only through
-* 1 TOhm by volts in DC. Each node therefore also has a bench switch that is closed at t=0, so in
-* the operating point, DC and AC runs, and opens 1 ns into the settling transient.
-* Each hold is a coarse source plus a trim source, so the settled value passes as a small
-* difference and keeps its digits.
-Vhold_suma COARSESUMA 0 0.4
-Vhold_sumb COARSESUMB 0 0.4
-Vhold_control COARSECONTROL 0 0.7
-Vtrim_suma HOLDSUMA COARSESUMA 0
-Vtrim_sumb HOLDSUMB COARSESUMB 0
-Vtrim_control TRIMCONTROL COARSECONTROL 0
-* The gain sweep keeps the output CM on VCMO, as the SC CMFB does at DC, by closing this bench
-* loop on the held control node. Its gain is zero in the operating point and AC runs.
-Ecm_sense OUTCM 0 VOL='(V(OUTP) + V(OUTN)) / 2 - 0.6'
-Ecm_loop HOLDCONTROL TRIMCONTROL OUTCM 0 0
-Rhold_suma SUMA HOLDSUMA 1T
-Rhold_sumb SUMB HOLDSUMB 1T
-Rhold_control xota.CONTROL HOLDCONTROL 1T
-Vrelease RELEASE 0 PWL(0 1 1n 1 1.1n 0)
-Shold_suma SUMA HOLDSUMA RELEASE 0 holdsum
-Shold_sumb SUMB HOLDSUMB RELEASE 0 holdsum
-Shold_control xota.CONTROL HOLDCONTROL RELEASE 0 holdcontrol
-.model holdsum sw vt=0.5 vh=0.1 ron=1meg roff=1e16
-.model holdcontrol sw vt=0.5 vh=0.1 ron=10k roff=1e16
-
-.control
-set num_threads=1
-set bench = ota1
-set limit = 0.36
-set wide = 0.3
-set errors = 0
-* report zero gain and margin from a broken operating point, so that its rows fail
-echo "bench_error = 1" > bench_error.txt
-echo "dc_gain_db = 0" >> bench_error.txt
-echo "pm_deg = 0" >> bench_error.txt
-echo "pm_hold_deg = 0" >> bench_error.txt
-echo "* figures" > figures.txt
-
-foreach config 1 0
-  alterparam phase2=$config
-  reset
-  echo "$bench: configuration phase2=$config, searching a starting point"
-
-  * start near the settled CM, or the CM step at the output moves the summing nodes through Ci
-  * Take the last crossing: a low control voltage can also give 0.6 V from a state with the OTA off.
-  dc Vhold_control 0.4 1.0 1m
-  let vocm_start = (v(OUTP) + v(OUTN)) / 2
-  let start_control = -1
-  meas dc start_control find v(COARSECONTROL) when vocm_start=0.6 cross=last
-  if start_control < 0
-    echo "$bench: no control voltage gives the output CM"
-    let e = $errors + 1
-    set errors = "$&e"
-    let start_control = 0.7
-  end
-  set start = "$&start_control"
-  let fine_low = start_control - 2m
-  let fine_high = start_control + 2m
-  dc Vhold_control $&fine_low $&fine_high 2u
-  let vocm_start = (v(OUTP) + v(OUTN)) / 2
-  let start_control = $start
-  meas dc start_control find v(COARSECONTROL) when vocm_start=0.6 cross=last
-  set start = "$&start_control"
-  alter Vhold_control dc = $start
-  echo "$bench: starting control voltage $start, settling the CMFB"
-
-  * settle the CMFB, 40 clock cycles and then 150 ns at rest in the phase
-  tran 50p 1150n 0 50p
-  let t_end = length(time) - 1
-  let settled_suma = v(SUMA)[t_end]
-  let settled_sumb = v(SUMB)[t_end]
-  let settled_control = v(xota.CONTROL)[t_end]
-  let tran_vocm = (v(OUTP)[t_end] + v(OUTN)[t_end]) / 2
-  let trim_suma = settled_suma - 0.4
-  let trim_sumb = settled_sumb - 0.4
-  let trim_control = settled_control - $start
-  set trim_suma = "$&trim_suma"
-  set trim_sumb = "$&trim_sumb"
-  set trim_control = "$&trim_control"
-  echo "$bench: settled summing nodes $&settled_suma $&settled_sumb, control $&settled_control, output CM $&tran_vocm"
-
-  * hold the settled values for DC and AC
-  alter Vtrim_suma dc = $trim_suma
-  alter Vtrim_sumb dc = $trim_sumb
-  alter Vtrim_control dc = $trim_control
-  op
-  let vocm_op = (v(OUTP) + v(OUTN)) / 2
-  let vod_op = v(OUTP) - v(OUTN)
-  let idd_ota = -i(Vota) * 1e6
-  let idd_bias = -i(Vbiasmeter) * 1e6
-  set vocm = "$&vocm_op"
-  set idd = "$&idd_ota"
-  set idd_bias = "$&idd_bias"
-  echo "$bench: operating point output CM $vocm, differential $&vod_op, OTA $idd uA, bias $idd_bias uA"
-  if abs(vocm_op - 0.6) > 0.02
-    echo "$bench: output CM off VCMO"
-    let e = $errors + 1
-    set errors = "$&e"
-  end
-
-  * loop gain, voltage injection
-  ac dec 40 1k 10G
-  let loop_voltage = -(v(SUMB) - v(SUMA)) / (v(GATEP) - v(GATEN))
-  set voltage_plot = $curplot
-
-  * loop gain, current injection
-  alter @Vbreak[acmag] = 0
-  alter @Iinject_b[acmag] = 0.5
-  alter @Iinject_a[acmag] = -0.5
-  ac dec 40 1k 10G
-  let returned = i(Vbreak) - i(Ebreak)
-  let loop_current = returned / (1 - returned)
-  let loop_voltage = {$voltage_plot}.loop_voltage
-  let loop = (loop_voltage * loop_current - 1) / (loop_voltage + loop_current + 2)
-  alter @Vbreak[acmag] = 0.5
-  alter @Iinject_b[acmag] = 0
-  alter @Iinject_a[acmag] = 0
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let ugf = -1
-  let phase_at_ugf = -1000
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
-  if ugf < 0 or phase_at_ugf < -999
-    echo "$bench: no unity-gain crossing"
-    let e = $errors + 1
-    set errors = "$&e"
-  end
-  let pm = 180 + phase_at_ugf
-  let ugf_mhz = ugf / 1e6
-  set pm = "$&pm"
-  set ugf = "$&ugf_mhz"
-  echo "$bench: loop crosses at $ugf MHz with $pm degrees"
-
-  * DC transfer through the broken loop, coarse and then over the span
-  alter @Ecm_loop[gain] = 1
-  * Tighten the tolerances for the sweep: at the default reltol the point-to-point error is as large
-  * as the output step, and the derivative turns to noise.
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15
-  dc Vbreak -5m 5m 10u
-  let vod = v(OUTP) - v(OUTN)
-  let low = 1
-  let high = -1
-  meas dc low find v(GATEP) when vod=-$limit
-  meas dc high find v(GATEP) when vod=$limit
-  if low > 0.5 or high < -0.5
-    echo "$bench: output does not span the range"
-    let e = $errors + 1
-    set errors = "$&e"
-    let low = -1m
-    let high = 1m
-  end
-  let low = low - v(SUMB)[0]
-  let high = high - v(SUMB)[0]
-  let step = (high - low) / 200
-  set low = "$&low"
-  set high = "$&high"
-  set step = "$&step"
-  dc Vbreak $low $high $step
-  let vod = v(OUTP) - v(OUTN)
-  let vid = v(GATEP) - v(GATEN)
-  let gain = deriv(vod) / deriv(vid)
-  let vocm_error = abs((v(OUTP) + v(OUTN)) / 2 - 0.6)
-  foreach span 0.3 $wide
-    let from_break = 1
-    let to_break = -1
-    meas dc from_break find v(v-sweep) when vod=-$span
-    meas dc to_break find v(v-sweep) when vod=$span
-    let gain_min = -1
-    let cm_drift = -1
-    if from_break < 0.5 and to_break > -0.5
-      set from_break = "$&from_break"
-      set to_break = "$&to_break"
-      meas dc gain_min min gain from=$from_break to=$to_break
-      meas dc cm_drift max vocm_error from=$from_break to=$to_break
-    end
-    if gain_min <= 0
-      echo "$bench: no DC gain over +-$span V"
-      let e = $errors + 1
-      set errors = "$&e"
-      let gain_min = 1
-    end
-    let gain_db = db(gain_min)
-    let cm_drift_mv = cm_drift * 1000
-    if $span = 0.3
-      set gain_narrow = "$&gain_db"
-    else
-      set gain_wide = "$&gain_db"
-    end
-    echo "$bench: minimum gain over +-$span V $&gain_db dB, output CM within $&cm_drift_mv mV of VCMO"
-  end
-
-  alter @Ecm_loop[gain] = 0
-  option reltol=1e-3 vntol=1e-6 abstol=1e-12
-
-  * record the figures of the configuration
-  if $config = 1
-    echo "dc_gain_db = $gain_narrow" >> figures.txt
-    echo "pm_deg = $pm" >> figures.txt
-    echo "ugf_mhz = $ugf" >> figures.txt
-    echo "vocm = $vocm" >> figures.txt
-    echo "ota_idd_ua = $idd" >> figures.txt
-    echo "bias_idd_ua = $idd_bias" >> figures.txt
-  else
-    echo "pm_hold_deg = $pm" >> figures.txt
-    echo "dc_gain_hold_db = $gain_narrow" >> figures.txt
-    echo "ugf_hold_mhz = $ugf" >> figures.txt
-    echo "vocm_hold = $vocm" >> figures.txt
-  end
-end
-
-* print the figures only from a clean run
-* The log check reads run.log in the run folder, where signoff writes ngspice's output.
-if $errors > 0
-  shell cat bench_error.txt
-else
-  shell sh -c "grep -q -e 'singular matrix' -e 'Transient op' run.log && cat bench_error.txt || cat figures.txt"
-end
-.endc
+.include $ROOT/benches/ota_loop.inc
 .end

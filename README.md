@@ -36,9 +36,10 @@ netlists:
   runs at every corner and the zero-input mismatch samples.
 - C: a CI run of every row with the cap raised to 0.25 ns. Its OTA, noise, start-up, clock, decision,
   DAC and switch benches do not depend on that cap. Its whole-modulator figures are not used here,
-  because the coarser step spoilt them (doc/failures.md).
+  because the coarser step spoilt them (Design failures, whole modulator).
 - D: the CI run of the committed benches with the 0.1 ns cap. Its swing runs repeated those of B to the
-  last digit and added the -3 dBFS mismatch samples.
+  last digit and added the -3 dBFS mismatch samples. It ran to the end; its verdict failed only on a
+  pending row for the stretch SNDR figure, which gates nothing and was removed from the list after it.
 
 `signoff run` repeats all of them, and `build/signoff/spradel/spec/table.md` holds the full table of
 the last run.
@@ -103,9 +104,9 @@ because a 0.25 ns cap spoilt the output code. The sine bench runs 1096 cycles, a
 
 CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step, took 66 minutes
 for the simulations of its rows on 8 cores, with the sine run starting after 29 minutes, because the
-row order submits it after the swing and OTA runs. With the 0.1 ns step (run D) the sine run started 34
-minutes in, which puts the whole CI run near 95 minutes; run D had not finished when these figures
-were written. Starting every run at once does not fit: each whole-modulator ngspice run holds about
+row order submits it after the swing and OTA runs. Run D, with the 0.1 ns step, took 5873 s (98
+minutes) in CI: 4536 s for the rows, with the sine run starting 34 minutes in, and 1314 s for the three
+planted faults. Starting every run at once does not fit: each whole-modulator ngspice run holds about
 650 MB, and 30 of them filled the machine's 23 GB.
 
 ## Corner crossings
@@ -125,7 +126,7 @@ rises by 45%. That case stands in `signoff/pending`. The passive crossings have 
 | `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
 | `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
 | `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the corner-crossing configuration |
-| `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml` |
+| `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml`; the ota1 and ota2 decks share the circuit and analyses of `ota_loop.inc` |
 | `spradel/` | Python measurement code: bitstream reading, SNDR, swing and DC error, the ideal loop |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

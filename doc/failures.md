@@ -15,7 +15,7 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | OTA benches | Summing nodes rose to 1.25 V at the start of the settling transient. | The output common-mode step coupled through Ci. | The transient starts from a DC-searched CMFB control voltage. |
 | OTA benches | Phase margins near 110 degrees for OTA2. | Voltage injection alone at the break gave a false gain floor at GHz. | Combined voltage and current injection. |
 | OTA benches | The DC-gain derivative was noise. | Default reltol on a high-gain sweep. | reltol 1e-6 for the sweep, and a bench loop that keeps the output common mode on VCMO. |
-| OTA2 | Gain over ±0.45 V differential output is 47 dB at ss_hot. | At 0.375 V output the NMOS cascode leaves saturation, its source sits at 0.24 to 0.27 V. | Not fixed yet: wider sinks and a lower cascode gate. The row ota2_gain_wide stays pending. |
+| OTA2 | Gain over ±0.45 V differential output is 47 dB at ss_hot (ota2 bench). | At 0.375 V output the NMOS cascode leaves saturation; its source sits at 0.24 to 0.27 V. At 85 C each saturated NMOS needs at least about 4kT/q = 0.12 V and the sinks and cascode stack into the 0.375 V that the 0.60 V VCMO of the plan leaves at that output. | Three attempts, each run with the ota2 bench at ss_hot and kept out: (1) the cascode-gate diode at the cascodes' 1 uA/um, which drops the fold nodes to 0.22 V: 51.9 dB over ±0.45 V, but the locked ±0.3 V gain fell to 60.0 dB (OTA1 60.15 dB); (2) sinks and NMOS cascodes twice as long and wide, with their replica: 53.6 dB and 61.6 dB, but the output common mode sat 23 mV off VCMO and the margin fell to 68 degrees; (3) the fold nodes raised to 0.30 V: 42.7 dB and 57.3 dB. The built sizes stay; the row ota2_gain_wide stays pending with its best figure. |
 | comparator | 1.95 ns decision at ss_cold. | Latch devices too small and slow, with stage nodes reset to ground. | Shorter, wider latch devices, a larger latch tail and no stage reset (0.80 ns at 1 mV). |
 | comparator | Preamplifier gain 3.8. | The input pair ran in strong inversion. | Same area at four times the width-to-length ratio. |
 | comparator | Offset sigma seemed to jump from 0.80 to 1.14 mV after a cell change. | The kit draws mismatch in netlist order, so a changed device count redraws the latch devices. | Judged on 30 samples; the latch input pair was enlarged. |
