@@ -106,7 +106,9 @@ CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns 
 for the simulations of its rows on 8 cores, with the sine run starting after 29 minutes, because the
 row order submits it after the swing and OTA runs. Run D, with the 0.1 ns step, took 5873 s (98
 minutes) in CI: 4536 s for the rows, with the sine run starting 34 minutes in, and 1314 s for the three
-planted faults. Starting every run at once does not fit: each whole-modulator ngspice run holds about
+planted faults. Run E, `.ci/run` on a clean clone of the commit that shares the OTA loop bench,
+took 5484 s (91 minutes): 4356 s for the rows and 1107 s for the faults, with the verdict SIGNOFF OPEN
+(every failure on the pending list) and the sine at 68.64 dB. Starting every run at once does not fit: each whole-modulator ngspice run holds about
 650 MB, and 30 of them filled the machine's 23 GB.
 
 ## Corner crossings
