@@ -108,8 +108,9 @@ row order submits it after the swing and OTA runs. Run D, with the 0.1 ns step, 
 minutes) in CI: 4536 s for the rows, with the sine run starting 34 minutes in, and 1314 s for the three
 planted faults. Run E, `.ci/run` on a clean clone of the commit that shares the OTA loop bench,
 took 5484 s (91 minutes): 4356 s for the rows and 1107 s for the faults, with the verdict SIGNOFF OPEN
-(every failure on the pending list) and the sine at 68.64 dB. Starting every run at once does not fit: each whole-modulator ngspice run holds about
-650 MB, and 30 of them filled the machine's 23 GB.
+(every failure on the pending list) and the sine at 68.64 dB from the schematic. Starting every run
+at once does not fit: each whole-modulator ngspice run holds about 650 MB, and 30 of them filled the
+machine's 23 GB.
 
 ## Corner crossings
 
