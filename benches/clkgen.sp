@@ -9,15 +9,16 @@ RCLK clock_source clock 50
 
 XDUT vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
 
-* phase loads: TG gates, the DAC input and wiring
-CP1 p1 0 300f
-CP1B p1b 0 300f
-CP1E p1e 0 300f
-CP1EB p1eb 0 300f
-CP2 p2 0 300f
-CP2B p2b 0 300f
-CP2E p2e 0 300f
-CP2EB p2eb 0 300f
+* phase loads: switch gates of both integrators, both adders and the CMFB, the DAC gates, the
+* reset chain and wiring, with a fifth to spare
+CP1 p1 0 450f
+CP1B p1b 0 450f
+CP1E p1e 0 120f
+CP1EB p1eb 0 100f
+CP2 p2 0 350f
+CP2B p2b 0 350f
+CP2E p2e 0 150f
+CP2EB p2eb 0 150f
 
 * latch clock into two comparators, register clock into the output register
 XLATCHLOAD1 latch 0 0 vdd vdd latch_load1 sky130_fd_sc_hd__inv_2

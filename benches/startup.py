@@ -22,12 +22,22 @@ set ngbehavior=hsa
 
 BIAS_LIMIT = 0.05
 CM_LIMIT = 0.020
+LEVEL_LIMIT = 0.010
+
+# supply ramp, reset hold and run length of the whole-modulator case
+RAMP = 0.2e-6
+RESET = 2.2e-6
+STOP = 3.3e-6
+CLOCK_DELAY = 5e-9
+PERIOD = 25e-9
+PHASE = PERIOD / 2
+LEVELS = ("vcm", "vcmo", "sum1", "sum2", "comparator_high", "comparator_low")
 
 MODULATOR = """* Whole modulator from a supply ramp
 .include {header}
 .include {netlist}
 .include {root}/netlist/spradel.spice
-.param ramp=0.2u
+.param ramp={ramp}
 VSUP vsup 0 PWL(0 0 {{ramp}} {vdd})
 RSUP vsup vdd 1
 VREFP vrefp_src 0 PWL(0 0 {{ramp}} 0.7)
@@ -40,19 +50,27 @@ VINN vinn_src 0 PWL(0 0 {{ramp}} 0.4)
 RINN vinn_src vinn 100
 VCLK clk_src 0 PULSE(0 {vdd} 5n 150p 150p 12.35n 25n)
 RCLK clk_src clk 50
-VRST rst_src 0 PWL(0 0 0.3u 0 0.30015u {vdd})
+VRST rst_src 0 PWL(0 0 {reset} 0 {reset_edge} {vdd})
 RRST rst_src rst_n 50
 XDUT vdd 0 vinp vinn vrefp vrefn clk rst_n dout1 dout0 spradel
 CDOUT1 dout1 0 20f
 CDOUT0 dout0 0 20f
 .control
-save vsup xdut.vbp xdut.vbn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcmo
-tran 0.5n 3u uic
+save vsup xdut.vbp xdut.vbn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcmo xdut.vcm
++ xdut.sum1p xdut.sum1n xdut.sum2p xdut.sum2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.int_rst
+* Cap the step at 0.1 ns, as in every whole-modulator deck, so that the flip-flops of the reset chain
+* are not stepped over.
+tran 0.1n {stop} uic
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcmo)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcmo)
+let sum1 = (v(xdut.sum1p) + v(xdut.sum1n)) / 2
+let sum2 = (v(xdut.sum2p) + v(xdut.sum2n)) / 2
+let comparator_high = (v(xdut.yhp) + v(xdut.yhn)) / 2
+let comparator_low = (v(xdut.ylp) + v(xdut.yln)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.txt v(vsup) v(xdut.vbp) v(xdut.vbn) cm1 cm2
+wrdata modulator.txt v(vsup) v(xdut.vbp) v(xdut.vbn) cm1 cm2 v(xdut.vcm) v(xdut.vcmo) sum1 sum2
++ comparator_high comparator_low v(xdut.int_rst)
 .endc
 .end
 """
@@ -103,30 +121,75 @@ def settle_time(time, good, start):
     return max(last_bad, start) - start
 
 
+def crossings_down(time, values, level):
+    above = values > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
+
+
 def steady(values, time, fraction=0.1):
     tail = time >= time[-1] * (1 - fraction)
     return float(np.mean(values[tail]))
 
 
 def modulator_case():
-    text = MODULATOR.format(header=HEADER, netlist=NETLIST, root=ROOT, vdd=VDD)
+    text = MODULATOR.format(header=HEADER, netlist=NETLIST, root=ROOT, vdd=VDD, ramp=f"{RAMP:g}",
+                            reset=f"{RESET:g}", reset_edge=f"{RESET + 150e-12:g}", stop=f"{STOP:g}")
     table = run_deck("modulator", text)
-    time, supply, vbp, vbn, cm1, cm2 = (table[:, k] for k in range(6))
-    ramp_end = 0.2e-6
+    time = table[:, 0]
+    signals = dict(zip(("supply", "vbp", "vbn", "cm1", "cm2") + LEVELS, table[:, 1:-1].T))
+    int_rst = table[:, -1]
 
     # Sample at the end of each clock phase, away from the switching kicks
-    instants = np.arange(5e-9 + 12.5e-9, time[-1], 12.5e-9) - 0.2e-9
-    vbp, vbn, cm1, cm2 = (np.interp(instants, time, values) for values in (vbp, vbn, cm1, cm2))
-    time = instants
-    vbp_final, vbn_final = steady(vbp, time), steady(vbn, time)
+    instants = np.arange(CLOCK_DELAY + PHASE, time[-1], PHASE) - 0.2e-9
+    sampled = {name: np.interp(instants, time, values) for name, values in signals.items()}
+
+    # Judge the bias and the OTA output common modes over the reset hold
+    held = instants < RESET
+    vbp, vbn = sampled["vbp"][held], sampled["vbn"][held]
+    vbp_final, vbn_final = steady(vbp, instants[held]), steady(vbn, instants[held])
     alive = (VDD - vbp_final > 0.3) and (vbn_final > 0.3)
     print(f"startup: modulator VBP {vbp_final:.3f} V, VBN {vbn_final:.3f} V, "
-          f"OTA1 CM error {1e3 * cm1[-1]:.1f} mV, OTA2 CM error {1e3 * cm2[-1]:.1f} mV")
+          f"OTA1 CM error {1e3 * sampled['cm1'][held][-1]:.1f} mV, "
+          f"OTA2 CM error {1e3 * sampled['cm2'][held][-1]:.1f} mV")
     if not alive:
         sys.exit("startup: bias stayed off in the modulator")
     good = ((np.abs(vbp - vbp_final) < 0.005) & (np.abs(vbn - vbn_final) < 0.005)
-            & (np.abs(cm1) < CM_LIMIT) & (np.abs(cm2) < CM_LIMIT))
-    return settle_time(time, good, ramp_end)
+            & (np.abs(sampled["cm1"][held]) < CM_LIMIT) & (np.abs(sampled["cm2"][held]) < CM_LIMIT))
+
+    # Judge each switched-capacitor level against its own settled value in each phase
+    # The levels differ between the ends of p1 and p2, so each phase keeps its own settled value.
+    parity = np.arange(instants.size) % 2
+    settled = {}
+    for name in LEVELS:
+        values = sampled[name]
+        settled[name] = np.zeros(2)
+        for phase in (0, 1):
+            mask = held & (parity == phase)
+            settled[name][phase] = steady(values[mask], instants[mask])
+        good &= np.abs(values[held] - settled[name][parity[held]]) < LEVEL_LIMIT
+        print(f"startup: {name} settles to {settled[name][0]:.4f} and {settled[name][1]:.4f} V")
+    settle = settle_time(instants[held], good, RAMP)
+
+    # Hold every level after the release
+    # Switch charge settles each level a few mV apart in reset and in operation, so the release is
+    # judged against the levels that the running loop settles to.
+    releases = crossings_down(time, int_rst, VDD / 2)
+    if releases.size != 1 or releases[0] < RESET:
+        sys.exit(f"startup: INT_RST fell {releases.size} times, not once after RST_N")
+    after = instants > releases[0] + PERIOD
+    if np.count_nonzero(after) < 40:
+        sys.exit("startup: too few cycles after the release")
+    steps = {}
+    for name in LEVELS:
+        values = sampled[name]
+        running = np.array([np.mean(values[after & (parity == phase)][-10:]) for phase in (0, 1)])
+        steps[name] = float(np.max(np.abs(values[after] - running[parity[after]])))
+        shift = 1e3 * float(np.max(np.abs(running - settled[name])))
+        print(f"release_{name}_mv = {1e3 * steps[name]:.4f}")
+        print(f"startup: {name} runs {shift:.2f} mV from its reset level")
+    print(f"release_mv = {1e3 * max(steps.values()):.4f}")
+    return settle
 
 
 def bias_case(name, supply, initial, step, stop, ramp_end):

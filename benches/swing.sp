@@ -19,7 +19,7 @@ RINN vinn_src vinn 100
 * clock and reset
 VCLK clk_src 0 PULSE(0 {vdd} {delay} 150p 150p {period/2 - 150p} {period})
 RCLK clk_src clk 50
-VRST rst_src 0 PWL(0 0 60n 0 60.15n {vdd})
+VRST rst_src 0 PWL(0 0 300n 0 300.15n {vdd})
 RRST rst_src rst_n 50
 
 XDUT vdd 0 vinp vinn vrefp vrefn clk rst_n dout1 dout0 spradel
@@ -30,11 +30,13 @@ CDOUT0 dout0 0 20f
 
 .control
 set num_threads=1
-save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.vcm xdut.vcmo i(VSUP) i(VREFP) i(VREFN)
+save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n
++ xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.vcm xdut.vcmo xdut.sum1p xdut.sum1n xdut.sum2p xdut.sum2n
++ xdut.p1e xdut.p2 xdut.p2e i(VSUP) i(VREFP) i(VREFN)
 * Cap the step at 0.1 ns: at 0.25 ns ngspice steps over flip-flop transitions now and then and
 * the output code goes wrong.
 option klu
-tran 0.1n 5.3u
+tran 0.1n 5.42u
 
 * write the run for the post script
 let x1 = v(xdut.x1p) - v(xdut.x1n)
@@ -43,11 +45,15 @@ let adder_high = v(xdut.yhp) - v(xdut.yhn)
 let adder_low = v(xdut.ylp) - v(xdut.yln)
 let input = v(vinp_src) - v(vinn_src)
 let ycm = (v(xdut.yhp) + v(xdut.yhn)) / 2
+let ylcm = (v(xdut.ylp) + v(xdut.yln)) / 2
+let sum1cm = (v(xdut.sum1p) + v(xdut.sum1n)) / 2
+let sum2cm = (v(xdut.sum2p) + v(xdut.sum2n)) / 2
 let pvdd = -v(vdd) * i(VSUP)
 let pvrefp = -v(vrefp) * i(VREFP)
 let pvrefn = -v(vrefn) * i(VREFN)
 set wr_singlescale
 set wr_vecnames
-wrdata swing.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst) x1 x2 adder_high adder_low input pvdd pvrefp pvrefn ycm v(xdut.vcm) v(xdut.vcmo)
+wrdata swing.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst) x1 x2 adder_high adder_low input pvdd pvrefp pvrefn
++ ycm ylcm sum1cm sum2cm v(xdut.vcm) v(xdut.vcmo) v(xdut.p1e) v(xdut.p2) v(xdut.p2e)
 .endc
 .end

@@ -14,23 +14,23 @@ XFEED1 P1 VSS VSS VDD VDD feedback1 sky130_fd_sc_hd__clkdlybuf4s25_1 $ gap 0.42 
 XFEED2 P2 VSS VSS VDD VDD feedback2 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * phase 1 early drivers
-XE1BUF start1 VSS VSS VDD VDD early1 sky130_fd_sc_hd__clkbuf_4
-XE1INV early1 VSS VSS VDD VDD early1_bar sky130_fd_sc_hd__clkinv_4
-XP1E early1_bar VSS VSS VDD VDD P1E sky130_fd_sc_hd__clkinv_8 $ 150 fF in 0.17 ns at ss
-XP1EB early1 VSS VSS VDD VDD P1EB sky130_fd_sc_hd__clkinv_8
+XE1BUF start1 VSS VSS VDD VDD early1 sky130_fd_sc_hd__clkbuf_2
+XE1INV early1 VSS VSS VDD VDD early1_bar sky130_fd_sc_hd__clkinv_2
+XP1E early1_bar VSS VSS VDD VDD P1E sky130_fd_sc_hd__clkinv_4 $ top-plate gates, latch clock and reset chain, about 100 fF
+XP1EB early1 VSS VSS VDD VDD P1EB sky130_fd_sc_hd__clkinv_4
 
 * phase 1 late drivers
 XL1DLY early1 VSS VSS VDD VDD late1_delay sky130_fd_sc_hd__dlygate4sd1_1 $ early lead 0.23 to 0.42 ns
 XL1BUF late1_delay VSS VSS VDD VDD late1 sky130_fd_sc_hd__clkbuf_4
 XL1INV late1 VSS VSS VDD VDD late1_bar sky130_fd_sc_hd__clkinv_4
-XP1 late1_bar VSS VSS VDD VDD P1 sky130_fd_sc_hd__clkinv_8
+XP1 late1_bar VSS VSS VDD VDD P1 sky130_fd_sc_hd__clkinv_8 $ input, adder and CMFB gates, about 450 fF
 XP1B late1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__clkinv_8
 
 * phase 2 early drivers
-XE2BUF start2 VSS VSS VDD VDD early2 sky130_fd_sc_hd__clkbuf_4
-XE2INV early2 VSS VSS VDD VDD early2_bar sky130_fd_sc_hd__clkinv_4
-XP2E early2_bar VSS VSS VDD VDD P2E sky130_fd_sc_hd__clkinv_8
-XP2EB early2 VSS VSS VDD VDD P2EB sky130_fd_sc_hd__clkinv_8
+XE2BUF start2 VSS VSS VDD VDD early2 sky130_fd_sc_hd__clkbuf_2
+XE2INV early2 VSS VSS VDD VDD early2_bar sky130_fd_sc_hd__clkinv_2
+XP2E early2_bar VSS VSS VDD VDD P2E sky130_fd_sc_hd__clkinv_4 $ top-plate and adder reset gates, about 130 fF
+XP2EB early2 VSS VSS VDD VDD P2EB sky130_fd_sc_hd__clkinv_4
 
 * phase 2 late drivers
 XL2DLY early2 VSS VSS VDD VDD late2_delay sky130_fd_sc_hd__dlygate4sd1_1

@@ -19,8 +19,9 @@ XDPP BOTP VREFP SELP SELPB VDD VSS tgate_wide
 XDPN BOTN VREFN SELP SELPB VDD VSS tgate_wide
 XDNP BOTP VREFN SELN SELNB VDD VSS tgate_wide
 XDNN BOTN VREFP SELN SELNB VDD VSS tgate_wide
-* zero level shorts the two bottom plates, so it is exactly zero differentially
-XDZ BOTP BOTN SELZ SELZB VDD VSS tgate_wide
+* zero level puts both bottom plates on VCM, which fixes their common mode as well
+XDZP BOTP VCM SELZ SELZB VDD VSS tgate_wide
+XDZN BOTN VCM SELZ SELZB VDD VSS tgate_wide
 
 * Cs1 = 2 pF per side, two 1 pF units, top plate toward the summing node
 XCSP1 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -46,9 +47,12 @@ XCIN6 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCIN7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCIN8 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* reset across Ci1
-XRSTP SUMP OUTP RST RSTB VDD VSS tgate_narrow
-XRSTN SUMN OUTN RST RSTB VDD VSS tgate_narrow
+* reset: summing nodes on VCM, outputs shorted
+* Ci1 is not shorted across itself. It keeps VCMO - VCM, its operating common-mode voltage, with no
+* differential charge, so the release moves no charge into VCM.
+XRSTP SUMP VCM RST RSTB VDD VSS tgate_narrow
+XRSTN SUMN VCM RST RSTB VDD VSS tgate_narrow
+XRSTO OUTP OUTN RST RSTB VDD VSS tgate_narrow
 
 * estimated wire and bottom-plate loads
 Cw_botp BOTP VSS 60f

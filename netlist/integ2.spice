@@ -15,6 +15,9 @@ XSSUMP TOPP SUMP P2E P2EB VDD VSS tgate_narrow
 XSSUMN TOPN SUMN P2E P2EB VDD VSS tgate_narrow
 
 * bottom plates meet at the x1 common mode, so only the differential x1 is integrated
+* Shorting keeps the common mode that x1 drove in p1, so Cs2 moves no common-mode charge. Plates
+* returned to VCMO would instead integrate OTA1's output common-mode error (8 mV at tt) into the
+* summing node of OTA2.
 XSBOT BOTP BOTN P2 P2B VDD VSS tgate_narrow
 
 * Cs2 = Ci2 = 0.4 pF, a2 = 1
@@ -23,9 +26,10 @@ XCSN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
-* reset across Ci2
-XRSTP SUMP OUTP RST RSTB VDD VSS tgate_narrow
-XRSTN SUMN OUTN RST RSTB VDD VSS tgate_narrow
+* reset: summing nodes on VCM, outputs shorted, as in the first integrator
+XRSTP SUMP VCM RST RSTB VDD VSS tgate_narrow
+XRSTN SUMN VCM RST RSTB VDD VSS tgate_narrow
+XRSTO OUTP OUTN RST RSTB VDD VSS tgate_narrow
 
 * estimated wire and bottom-plate loads
 Cw_botp BOTP VSS 12f

@@ -1,13 +1,15 @@
 * Spradel modulator top level
 .subckt spradel VDD VSS VINP VINN VREFP VREFN CLK RST_N DOUT1 DOUT0
 
-* divider taps: VCMO at 5/6, VCM at 1/2 of the reference, 3 uA
-XRD1 VREFP VCMO VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD2 VCMO VD2 VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD3 VD2 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD4 VCM VD4 VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD5 VD4 VD5 VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD6 VD5 VREFN VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* divider taps: VCMO at 5/6, VCM at 1/2 of the reference, 38 uA
+* Keep the taps near 4 kOhm: every switched-capacitor node returns to its own common mode, so the
+* switched load is a kick each phase and no net charge, and the tap recovers in a few cycles.
+XRD1 VREFP VCMO VSS sky130_fd_pr__res_high_po w=2 l=15
+XRD2 VCMO VD2 VSS sky130_fd_pr__res_high_po w=2 l=15
+XRD3 VD2 VCM VSS sky130_fd_pr__res_high_po w=2 l=15
+XRD4 VCM VD4 VSS sky130_fd_pr__res_high_po w=2 l=15
+XRD5 VD4 VD5 VSS sky130_fd_pr__res_high_po w=2 l=15
+XRD6 VD5 VREFN VSS sky130_fd_pr__res_high_po w=2 l=15
 
 * tap decoupling, 4 pF each
 XCCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
@@ -38,9 +40,9 @@ XQ VDD VSS YHP YHN YLP YLN LATCH HI LO POS ZERO VBP quantizer
 XDAC VDD VSS HI LO P2 RST SELP SELPB SELN SELNB SELZ SELZB dac
 
 * output register and reset sequencing
-XCTRL VDD VSS REGCLK RST_N POS ZERO DOUT1 DOUT0 INT_RST spradel_ctrl
+XCTRL VDD VSS REGCLK P1E RST_N POS ZERO DOUT1 DOUT0 INT_RST spradel_ctrl
 
-* reset drivers for the Ci shorts and the DAC
+* reset drivers for the integrators and the DAC
 XRSTB INT_RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_2
 XRST RSTB VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_4
 

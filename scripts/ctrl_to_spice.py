@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 PORTS = {
-    "clk": "CLK",
+    "regclk": "REGCLK",
+    "p1e": "P1E",
     "rst_n": "RST_N",
     "pos": "POS",
     "zero": "ZERO",
@@ -15,7 +16,7 @@ PORTS = {
     "dout[0]": "DOUT0",
     "int_rst": "INT_RST",
 }
-SUBCKT_PORTS = ["VDD", "VSS", "CLK", "RST_N", "POS", "ZERO", "DOUT1", "DOUT0", "INT_RST"]
+SUBCKT_PORTS = ["VDD", "VSS", "REGCLK", "P1E", "RST_N", "POS", "ZERO", "DOUT1", "DOUT0", "INT_RST"]
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
