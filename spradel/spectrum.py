@@ -44,10 +44,12 @@ def analyse(samples, tone_bin, osr=OSR):
     The band is bins 1 to B, with B = floor(N / (2 OSR)). Bins 0 and 1 carry the leakage of DC and
     bins k-1 to k+1 the tone, and they are left out. Every other band bin, harmonics included, is
     counted. Each left-out band bin is given the power of the nearest counted bin (the lower one on
-    a tie), and the noise and distortion power is the sum over all B bins. White noise of variance
-    s^2 therefore reads s^2 * 2B / N, and shaped noise is not spread into the quiet bins near DC.
+    a tie), so shaped noise is not spread into the quiet bins near DC. Bin B also counts the quarter
+    of its power that the window leaks past the band edge, so a spur centred on it counts in full.
+    White noise of variance s^2 therefore reads s^2 (2B + 1/2) / N.
     A spur in the bin that fills the left-out ones is copied with it, so a second harmonic next to
-    the tone's bins counts up to 5/3 of its power, which errs on the safe side.
+    the tone's bins counts up to 5/3 of its power, which errs on the safe side. The fill comes from
+    below for a tone near the band edge, where shaped noise is loudest, so such a tone reads high.
     The signal power is the sum of the tone's three bins. Powers are one-sided and normalised by the
     window's sum of squares, so a tone of amplitude A reads A^2 / 2.
     """
@@ -58,7 +60,7 @@ def analyse(samples, tone_bin, osr=OSR):
         raise ValueError("record holds a non-finite sample")
     length = samples.size
     band_bins = band_edge_bin(length, osr)
-    if not 2 <= tone_bin - 1 or tone_bin + 1 > band_bins:
+    if tone_bin < 3 or tone_bin > band_bins - 1:
         raise ValueError(f"tone bin {tone_bin} must lie in bins 3 to {band_bins - 1}")
 
     # Window and transform
@@ -74,10 +76,13 @@ def analyse(samples, tone_bin, osr=OSR):
         raise ValueError("no band bin left to estimate the noise")
 
     # Fill the left-out bins from their nearest counted neighbours
-    noise_power = float(np.sum(power[counted_bins]))
+    band = {b: float(power[b]) for b in counted_bins}
     for left_out in sorted(excluded & set(range(1, band_bins + 1))):
         nearest = min(counted_bins, key=lambda b: (abs(b - left_out), b))
-        noise_power += float(power[nearest])
+        band[left_out] = float(power[nearest])
+
+    # Add the band-edge leakage
+    noise_power = sum(band.values()) + band[band_bins] / 4
 
     signal_power = float(np.sum(power[signal_bins]))
     if signal_power <= 0 or noise_power <= 0:

@@ -55,10 +55,10 @@ def test_ideal_loop_at_sine_bench_length(long_record_sndr):
     print(f"pooled {pooled:.2f} dB, median {np.median(values):.2f} dB")
     assert abs(pooled - long_record_sndr) < 1.0
     assert all(abs(value - long_record_sndr) < 6.0 for value in values)
-    assert values[0] == pytest.approx(62.18, abs=0.05)
+    assert values[0] == pytest.approx(61.62, abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the phase-0 record reads 62.2 dB; one 1024-point "
+@pytest.mark.xfail(strict=True, reason="listed miss: the phase-0 record reads 61.6 dB; one 1024-point "
                    "record holds eight noise bins, and the ideal loop reads 66.0 dB over 2^16 points")
 def test_ideal_loop_at_sine_bench_reads_68_db():
     assert sine_bench_reading(0.0).sndr_db == pytest.approx(68, abs=2)

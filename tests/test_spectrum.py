@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from spradel import spectrum
+from spradel import loop, spectrum
 
 LONG = 1 << 16
 LONG_TONE = 193
@@ -14,9 +14,8 @@ TONE = 3
 
 
 def white_noise_record(length, tone_bin, amplitude, sndr_db, seed):
-    """Coherent tone plus white noise whose in-band power gives sndr_db."""
-    band_bins = spectrum.band_edge_bin(length)
-    variance = (amplitude ** 2 / 2) / (10 ** (sndr_db / 10) * 2 * band_bins / length)
+    """Coherent tone plus white noise whose power in the band (a 1 / OSR share) gives sndr_db."""
+    variance = (amplitude ** 2 / 2) / 10 ** (sndr_db / 10) * spectrum.OSR
     rng = np.random.default_rng(seed)
     tone = spectrum.coherent_tone(length, tone_bin, amplitude, phase=0.3)
     return tone, rng.normal(0.0, math.sqrt(variance), length)
@@ -47,9 +46,17 @@ def test_doubled_amplitude_reads_6db_higher():
 
 
 def test_tone_inside_band_is_counted():
+    # A spur next to the band edge also counts the quarter of bin B that stands for the leakage.
     band_bins = spectrum.band_edge_bin(RECORD)
     reading = spectrum.sndr_db(quiet_record_with_spur(band_bins - 1, -60.0), TONE)
     print(f"spur at bin {band_bins - 1} reads {reading:.2f} dB")
+    assert abs(reading - (60.0 - 10 * math.log10(25 / 24))) < 0.05
+
+
+def test_tone_at_band_edge_counts_in_full():
+    band_bins = spectrum.band_edge_bin(RECORD)
+    reading = spectrum.sndr_db(quiet_record_with_spur(band_bins, -60.0), TONE)
+    print(f"spur at bin {band_bins} reads {reading:.2f} dB")
     assert abs(reading - 60.0) < 0.05
 
 
@@ -74,11 +81,11 @@ def test_tone_outside_band_is_not_counted():
 
 
 def test_tone_one_bin_outside_band_counts_only_its_leakage():
-    # Hann leaks a sixth of the spur's power into the last band bin.
+    # Hann leaks a sixth of the spur's power into bin B, which counts 5/4 of it.
     band_bins = spectrum.band_edge_bin(RECORD)
     reading = spectrum.sndr_db(quiet_record_with_spur(band_bins + 1, -60.0), TONE)
     print(f"spur at bin {band_bins + 1} reads {reading:.2f} dB")
-    assert abs(reading - (60.0 + 10 * math.log10(6))) < 0.05
+    assert abs(reading - (60.0 + 10 * math.log10(24 / 5))) < 0.05
 
 
 def test_band_edge_is_bin_12_at_sine_length():
@@ -104,13 +111,79 @@ def test_worst_rejects_empty_or_nan(values):
 def test_bad_records_raise():
     tone, noise = white_noise_record(RECORD, TONE, 0.5, 60.0, seed=3)
     record = tone + noise
+    for tone_bin in (1, 2, spectrum.band_edge_bin(RECORD), spectrum.band_edge_bin(RECORD) + 1):
+        with pytest.raises(ValueError, match="must lie in bins 3 to 11"):
+            spectrum.sndr_db(record, tone_bin)
     with pytest.raises(ValueError):
-        spectrum.sndr_db(record, spectrum.band_edge_bin(RECORD))
+        spectrum.sndr_db(record[:15], TONE)
     with pytest.raises(ValueError):
-        spectrum.sndr_db(record, 1)
+        spectrum.sndr_db(record.reshape(2, -1), TONE)
     record[100] = np.nan
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="non-finite"):
         spectrum.sndr_db(record, TONE)
+
+
+@pytest.mark.parametrize("tone_bin", [3, 11])
+def test_lowest_and_highest_tone_bins_are_accepted(tone_bin):
+    tone, noise = white_noise_record(RECORD, tone_bin, 0.5, 60.0, seed=3)
+    reading = spectrum.analyse(tone + noise, tone_bin)
+    assert reading.signal_bins == [tone_bin - 1, tone_bin, tone_bin + 1]
+    assert reading.signal_power == pytest.approx(0.125, rel=0.01)
+
+
+@pytest.mark.parametrize("tone_bin", [3, 7, 11])
+def test_white_noise_calibration_at_sine_length(tone_bin):
+    # Pool 400 records, so the left-out and band-edge bins each weigh more than the spread.
+    band_bins = spectrum.band_edge_bin(RECORD)
+    rng = np.random.default_rng(21)
+    tone = spectrum.coherent_tone(RECORD, tone_bin, 0.5)
+    noise = sum(spectrum.analyse(tone + rng.normal(0, 1e-3, RECORD), tone_bin).noise_power
+                for _ in range(400)) / 400
+    expected = 1e-6 * (2 * band_bins + 0.5) / RECORD
+    print(f"tone at bin {tone_bin}: white noise reads {noise / expected:.4f} of its expected power")
+    assert noise == pytest.approx(expected, rel=0.03)
+
+
+def test_tone_power_is_half_the_squared_amplitude():
+    for amplitude in (0.25, 0.5):
+        reading = spectrum.analyse(quiet_record_with_spur(7, -60.0) * amplitude / 0.5, TONE)
+        assert reading.signal_power == pytest.approx(amplitude ** 2 / 2, rel=1e-6)
+
+
+def truth_of_shaped_noise(tone_bin):
+    """In-band SNDR of the ideal loop's error v - u over 2^16 points, band cut at exactly 500 kHz."""
+    scale = LONG // RECORD
+    amplitude = 10 ** (-6 / 20)
+    u = spectrum.coherent_tone(LONG, tone_bin * scale, amplitude, settle=64)
+    error = (loop.simulate(u).v - u)[64:]
+    window = spectrum.hann(LONG)
+    power = 2 * np.abs(np.fft.rfft(error * window)) ** 2 / (LONG * np.sum(window ** 2))
+    edge = LONG / (2 * spectrum.OSR)
+    noise = power[1:int(edge) + 1].sum() + (edge - int(edge)) * power[int(edge) + 1]
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
+def pooled_sine_length_reading(tone_bin):
+    amplitude, readings = 10 ** (-6 / 20), []
+    for phase in np.arange(8) * np.pi / 4:
+        u = spectrum.coherent_tone(RECORD, tone_bin, amplitude, phase=phase, settle=64)
+        readings.append(spectrum.analyse(loop.simulate(u).v[64:], tone_bin))
+    return 10 * math.log10(sum(r.signal_power for r in readings) / sum(r.noise_power for r in readings))
+
+
+def test_shaped_noise_reads_at_or_below_truth_at_bin_3():
+    truth, reading = truth_of_shaped_noise(TONE), pooled_sine_length_reading(TONE)
+    print(f"ideal loop, tone at bin 3: truth {truth:.2f} dB, 1024-point records read {reading:.2f} dB")
+    assert truth - 1.0 < reading < truth + 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a tone at bin B - 1 of a 1024-point record hides "
+                   "the loudest shaped-noise bins and fills them from the quieter bin below, so it "
+                   "reads several dB above the truth")
+def test_shaped_noise_reads_at_or_below_truth_near_band_edge():
+    truth, reading = truth_of_shaped_noise(11), pooled_sine_length_reading(11)
+    print(f"ideal loop, tone at bin 11: truth {truth:.2f} dB, 1024-point records read {reading:.2f} dB")
+    assert truth - 1.0 < reading < truth + 0.1
 
 
 def dc_pattern(level, length):
