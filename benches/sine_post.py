@@ -53,7 +53,7 @@ def settle_parameters(args, waveform):
         values["period"], origin["period"] = stream.clock_period(waveform, values["vdd"]), "clk edges"
     if "t0" not in values:
         values["t0"] = stream.record_start(waveform, values["vdd"], values["period"])
-        origin["t0"] = "first clk edge after int_rst falls"
+        origin["t0"] = "mid-p1 of the cycle after int_rst falls"
     for name, value in DEFAULTS.items():
         if name not in values:
             values[name], origin[name] = value, "default"

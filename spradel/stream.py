@@ -116,11 +116,11 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def record_start(waveform, vdd, period):
-    """First sampling instant after the last fall of int_rst.
+def release_cycle(waveform, vdd, period):
+    """Rising CLK edge of cycle k, the cycle in whose p1 INT_RST last falls.
 
-    The instant is a quarter period after the next rising CLK edge, in the middle of p1 and so
-    half a period away from the register's mid-p2 edge.
+    INT_RST is released by a flip-flop on the rising p1e, so it must fall within half a period of
+    that edge. A fall anywhere else raises, because the window would then start inside a transfer.
     """
     for name in ("clk", "int_rst"):
         if name not in waveform.other:
@@ -130,17 +130,37 @@ def record_start(waveform, vdd, period):
         raise StreamError("int_rst never falls")
     if waveform.other["int_rst"][-1] > vdd / 2:
         raise StreamError("int_rst is high at the end of the record")
+    release = releases[-1]
     edges = crossings(waveform.time, waveform.other["clk"], vdd / 2, rising=True)
-    edges = edges[edges > releases[-1]]
+    edges = edges[edges < release]
     if edges.size == 0:
-        raise StreamError("no rising clk edge after int_rst falls")
-    return float(edges[0] + period / 4)
+        raise StreamError("int_rst falls before the first rising clk edge")
+    delay = release - edges[-1]
+    if delay > period / 2:
+        raise StreamError(
+            f"int_rst falls {delay * 1e9:.3f} ns after the rising clk edge at "
+            f"{edges[-1] * 1e9:.3f} ns, outside p1"
+        )
+    return float(edges[-1])
+
+
+def record_start(waveform, vdd, period):
+    """Instant at which the first valid code is read, in mid-p1 of cycle k + 1.
+
+    The register takes the code of cycle k in mid-p2 of cycle k, and the instant a quarter period
+    after the next rising CLK edge lies half a period from that register edge.
+    """
+    return release_cycle(waveform, vdd, period) + period + period / 4
+
+
+def clock_edges(waveform, vdd, rising):
+    if "clk" not in waveform.other:
+        raise StreamError("no clk signal to find its edges")
+    return crossings(waveform.time, waveform.other["clk"], vdd / 2, rising=rising)
 
 
 def clock_period(waveform, vdd):
-    if "clk" not in waveform.other:
-        raise StreamError("no clk signal to measure the period")
-    edges = crossings(waveform.time, waveform.other["clk"], vdd / 2, rising=True)
+    edges = clock_edges(waveform, vdd, rising=True)
     if edges.size < 3:
         raise StreamError("fewer than three rising clk edges")
     return float(np.median(np.diff(edges)))

@@ -8,7 +8,6 @@ from spradel import stream
 
 REFERENCE = 0.6
 WINDOW = 200
-LATENCY = 1
 
 
 @dataclass
@@ -36,38 +35,51 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def measure(waveform, vdd, reference=REFERENCE, window=WINDOW, latency=LATENCY):
-    """Figures of the window of `window` cycles after INT_RST falls plus the output latency.
+def phase_ends(waveform, vdd, start, window, period):
+    """Falling and next rising CLK edges of the `window` cycles from the rising edge at start."""
+    falling = stream.clock_edges(waveform, vdd, rising=False)
+    rising = stream.clock_edges(waveform, vdd, rising=True)
+    falling = falling[falling > start][:window]
+    rising = rising[rising > start][:window]
+    if falling.size < window or rising.size < window:
+        raise stream.StreamError(
+            f"run ends inside the swing window: {min(falling.size, rising.size)} of {window} cycles"
+        )
+    cycles = np.arange(window)
+    late = np.maximum(np.abs(falling - start - (cycles + 0.5) * period),
+                      np.abs(rising - start - (cycles + 1) * period))
+    if np.any(late > period / 4):
+        cycle = int(np.argmax(late > period / 4))
+        raise stream.StreamError(f"clk edges of window cycle {cycle} are off the {period * 1e9:.3f} ns period")
+    return falling, rising
 
-    Codes are sampled in mid-p1, where DOUT is half a period from its mid-p2 register edge. The first
-    sample after INT_RST falls holds the code that the register drops, so the window starts `latency`
-    samples later. The first-integrator state is sampled at the end of each phase of the cycles
-    whose codes the window holds, at the CLK edges that end them.
+
+def measure(waveform, vdd, reference=REFERENCE, window=WINDOW):
+    """Figures of cycles k to k + window - 1, where cycle k is the one in whose p1 INT_RST falls.
+
+    The code of each cycle is read in mid-p1 of the next one, and x1 is sampled at the end of each
+    phase of the same cycles.
     """
     period = stream.clock_period(waveform, vdd)
-    first = stream.record_start(waveform, vdd, period) + latency * period
-    codes = stream.sample_codes(waveform, first, period, window, vdd)
+    start = stream.release_cycle(waveform, vdd, period)
+    codes = stream.sample_codes(waveform, start + period + period / 4, period, window, vdd)
 
     # Sample x1 at the end of p1 and of p2
-    cycle_start = first - latency * period - period / 4
-    ends = cycle_start + period * np.arange(window)[:, None] + np.array([period / 2, period])
-    ends = ends.ravel()
-    stop = cycle_start + window * period
-    if stop > waveform.time[-1]:
-        raise stream.StreamError("run ends inside the swing window")
+    falling, rising = phase_ends(waveform, vdd, start, window, period)
+    stop = float(rising[-1])
     x1 = column(waveform, "x1")
-    sampled = np.interp(ends, waveform.time, x1)
-    inside = (waveform.time >= cycle_start) & (waveform.time <= stop)
+    sampled = np.interp(np.concatenate((falling, rising)), waveform.time, x1)
+    inside = (waveform.time >= start) & (waveform.time <= stop)
     swing = 100 * float(np.max(np.abs(sampled))) / reference
     continuous = 100 * float(np.max(np.abs(x1[inside]))) / reference
 
     # Compare the mean code with the input
-    input_fs = window_mean(waveform.time, column(waveform, "input"), cycle_start, stop) / reference
+    input_fs = window_mean(waveform.time, column(waveform, "input"), start, stop) / reference
     mean_code = float(np.mean(codes))
     error = 100 * abs(mean_code - input_fs)
 
     # Average the power by pin
-    power = {pin: 1e3 * window_mean(waveform.time, column(waveform, f"p{pin}"), cycle_start, stop)
+    power = {pin: 1e3 * window_mean(waveform.time, column(waveform, f"p{pin}"), start, stop)
              for pin in ("vdd", "vrefp", "vrefn")}
     power["total"] = sum(power.values())
 
@@ -78,5 +90,5 @@ def measure(waveform, vdd, reference=REFERENCE, window=WINDOW, latency=LATENCY):
             extras[f"{name}_peak_pct"] = 100 * float(np.max(np.abs(waveform.other[name][inside]))) / reference
     for name in ("ycm", "vcm", "vcmo"):
         if name in waveform.other:
-            extras[f"{name}_v"] = window_mean(waveform.time, waveform.other[name], cycle_start, stop)
+            extras[f"{name}_v"] = window_mean(waveform.time, waveform.other[name], start, stop)
     return SwingResult(swing, continuous, error, mean_code, input_fs, power, extras)

@@ -1,109 +1,281 @@
 """Swing bench measurement tests"""
 
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import synthetic
 from spradel import stream, swing
+from synthetic import PERIOD, RELEASE_CYCLE, VDD
 
-PERIOD = 25e-9
-VDD = 1.8
-CYCLES = 220
-RELEASE_CYCLE = 6
-STEP = PERIOD / 50
+ROOT = Path(__file__).resolve().parents[1]
+WINDOW = swing.WINDOW
+CYCLES = RELEASE_CYCLE + WINDOW + 3
+LEVEL = 0.707
 
 
-def run(codes, x1_peak=0.1, peak_cycle=50, input_volts=0.3, supply_mw=2.0, drop=None, dropped=0):
-    """Synthetic DC run: CLK from t = 0, INT_RST falling in mid-p2 of RELEASE_CYCLE.
+def locked_limit(row):
+    limits = tomllib.loads((ROOT / "signoff" / "spradel.limits.toml").read_text())
+    return next(spec for spec in limits["spec"] if spec["name"] == row)["max"]
 
-    The register edge on which INT_RST falls holds `dropped`, and `codes` follow it.
-    """
-    codes = np.concatenate(([dropped], codes))
-    time = np.arange(0, CYCLES * PERIOD, STEP)
-    phase = (time % PERIOD) / PERIOD
-    clk = np.where(phase < 0.5, VDD, 0.0)
-    int_rst = np.where(time < (RELEASE_CYCLE + 0.75) * PERIOD, VDD, 0.0)
 
-    # Hold each code from the mid-p2 register edge on
-    register = np.floor(time / PERIOD - 0.75).astype(int)
-    index = np.clip(register - RELEASE_CYCLE, -1, len(codes) - 1)
-    code = np.where(index >= 0, np.asarray(codes)[np.maximum(index, 0)], 0)
-    bits = {0: (0, 0), 1: (0, 1), -1: (1, 1)}
-    dout1 = np.array([bits[c][0] for c in code]) * VDD
-    dout0 = np.array([bits[c][1] for c in code]) * VDD
+def pattern(level, length=WINDOW, rounding=np.ceil):
+    """Codes of +1 and 0 whose running mean tracks level, rounded up (first code +1) or down."""
+    n = np.arange(length + 1)
+    return np.diff(rounding(n * level)).astype(int)
 
-    # Put one x1 peak at the end of a p1
-    x1 = 0.002 * np.sin(2 * np.pi * time / (7.3 * PERIOD))
-    x1 += x1_peak * np.exp(-(((time - (peak_cycle + 0.5) * PERIOD) / (PERIOD / 8)) ** 2))
-    other = {
-        "clk": clk, "int_rst": int_rst, "x1": x1,
-        "input": np.full(time.size, input_volts),
-        "pvdd": np.full(time.size, supply_mw * 1e-3),
-        "pvrefp": np.full(time.size, 1e-6), "pvrefn": np.full(time.size, -2e-7),
-    }
+
+def x1_values(seed=5, scale=0.02):
+    """Distinct x1 values at the falling and rising edges that end each phase of every cycle."""
+    rng = np.random.default_rng(seed)
+    return scale * rng.uniform(-1, 1, CYCLES), scale * rng.uniform(-1, 1, CYCLES)
+
+
+def run(codes=None, fall=None, rise=None, peaks=(), input_volts=LEVEL * 0.6, supply=None,
+        drop=None, before=-1, after=-1, **options):
+    """Synthetic DC run whose window cycles register `codes`, with -1 on either side."""
+    codes = pattern(LEVEL) if codes is None else codes
+    built = synthetic.Run(codes, before=before, after=after, **options)
+    default_fall, default_rise = x1_values()
+    fall = default_fall if fall is None else fall
+    rise = default_rise if rise is None else rise
+    built.add("x1", synthetic.spikes(synthetic.phase_end_points(fall, rise), peaks))
+    built.add("input", synthetic.constant(built, input_volts))
+    built.add("pvdd", supply or synthetic.constant(built, 2e-3))
+    built.add("pvrefp", synthetic.constant(built, 30e-6))
+    built.add("pvrefn", synthetic.constant(built, -4e-6))
+    waveform = built.waveform()
     if drop:
-        other.pop(drop)
-    return stream.Waveform(time, dout1, dout0, other)
+        waveform.other.pop(drop)
+    return waveform
 
 
-def pattern(mean_numerator, length=200):
-    """Codes of +1 and 0 whose mean is mean_numerator / length."""
-    codes = np.zeros(length, dtype=int)
-    codes[np.linspace(0, length - 1, mean_numerator).astype(int)] = 1
-    return codes
+def planted(cycle_fall=None, cycle_rise=None, value=0.15):
+    fall, rise = x1_values()
+    if cycle_fall is not None:
+        fall[cycle_fall] = value
+    if cycle_rise is not None:
+        rise[cycle_rise] = value
+    return fall, rise
 
+
+K = RELEASE_CYCLE
+
+
+# x1 sampling
 
 def test_swing_reads_known_peak():
-    result = swing.measure(run(pattern(100), x1_peak=0.12), VDD)
-    assert result.swing_pct == pytest.approx(100 * 0.12 / 0.6, abs=0.5)
+    fall, rise = planted(cycle_fall=K + 50)
+    result = swing.measure(run(fall=fall, rise=rise), VDD)
+    print(f"swing {result.swing_pct:.3f} %")
+    assert result.swing_pct == pytest.approx(100 * 0.15 / 0.6, abs=1e-9)
 
 
-def test_doubled_peak_doubles_swing():
-    single = swing.measure(run(pattern(100), x1_peak=0.06), VDD).swing_pct
-    double = swing.measure(run(pattern(100), x1_peak=0.12), VDD).swing_pct
-    assert double == pytest.approx(2 * single, rel=0.05)
+@pytest.mark.parametrize("value", [0.06, 0.12, -0.12])
+def test_swing_scales_with_peak_of_either_sign(value):
+    fall, rise = planted(cycle_rise=K + 120, value=value)
+    result = swing.measure(run(fall=fall, rise=rise), VDD)
+    assert result.swing_pct == pytest.approx(100 * abs(value) / 0.6, abs=1e-9)
 
 
-def test_negative_peak_counts():
-    result = swing.measure(run(pattern(100), x1_peak=-0.12), VDD)
-    assert result.swing_pct == pytest.approx(20, abs=0.5)
+@pytest.mark.parametrize("edge, cycle", [("fall", K), ("rise", K + WINDOW - 1)],
+                         ids=["first falling edge", "last rising edge"])
+def test_window_ends_are_sampled(edge, cycle):
+    fall, rise = planted(**{f"cycle_{edge}": cycle})
+    result = swing.measure(run(fall=fall, rise=rise), VDD)
+    assert result.swing_pct == pytest.approx(25.0, abs=1e-9)
 
 
-def test_peak_outside_window_is_not_counted():
-    result = swing.measure(run(pattern(100), x1_peak=0.3, peak_cycle=2), VDD)
-    assert result.swing_pct < 5
+@pytest.mark.parametrize("edge, cycle", [("rise", K - 1), ("fall", K + WINDOW), ("fall", K - 1),
+                                         ("rise", K + WINDOW)],
+                         ids=["edge that starts cycle k", "fall after the window",
+                              "fall before the window", "rise after the window"])
+def test_edges_outside_window_are_not_sampled(edge, cycle):
+    fall, rise = planted(**{f"cycle_{edge}": cycle}, value=0.3)
+    result = swing.measure(run(fall=fall, rise=rise), VDD)
+    inside = max(np.max(np.abs(fall[K:K + WINDOW])), np.max(np.abs(rise[K:K + WINDOW])))
+    print(f"peak planted outside reads {result.swing_pct:.3f} %")
+    assert result.swing_pct == pytest.approx(100 * inside / 0.6, abs=1e-9)
 
 
-def test_dc_error_matches_input():
-    result = swing.measure(run(pattern(100), input_volts=0.3), VDD)
-    assert result.mean_code == pytest.approx(0.5)
-    assert result.dc_error_pct == pytest.approx(0.0, abs=1e-9)
+def test_mid_phase_peak_counts_only_as_continuous():
+    # One spike in mid-p1 and one in mid-p2, so any sample a quarter period off meets one.
+    peaks = [(synthetic.rising_edge(K + 30) + PERIOD / 4, 0.2),
+             (synthetic.falling_edge(K + 90) + PERIOD / 4, -0.25)]
+    result = swing.measure(run(peaks=peaks), VDD)
+    fall, rise = x1_values()
+    inside = max(np.max(np.abs(fall[K:K + WINDOW])), np.max(np.abs(rise[K:K + WINDOW])))
+    print(f"sampled {result.swing_pct:.3f} %, continuous {result.continuous_pct:.3f} %")
+    assert result.swing_pct == pytest.approx(100 * inside / 0.6, abs=1e-9)
+    assert result.continuous_pct == pytest.approx(100 * 0.25 / 0.6, abs=1e-9)
 
 
-def test_dc_error_sees_sign_flip():
-    result = swing.measure(run(pattern(100), input_volts=-0.3), VDD)
-    assert result.dc_error_pct == pytest.approx(100.0)
+def test_continuous_peak_outside_window_is_not_counted():
+    peaks = [(synthetic.rising_edge(K) - PERIOD / 4, 0.3),
+             (synthetic.rising_edge(K + WINDOW) + PERIOD / 4, 0.3)]
+    result = swing.measure(run(peaks=peaks), VDD)
+    assert result.continuous_pct < 100 * 0.021 / 0.6
 
 
-def test_window_skips_dropped_code():
-    result = swing.measure(run(pattern(100), dropped=-1), VDD)
-    assert result.mean_code == pytest.approx(0.5)
+# Codes and DC error
+
+def test_mean_code_is_that_of_the_window_cycles():
+    codes = pattern(LEVEL)
+    assert codes[0] == 1 and codes[-1] == 1
+    result = swing.measure(run(codes), VDD)
+    print(f"mean code {result.mean_code:.4f}, input {result.input_fs:.4f}")
+    assert result.mean_code == pytest.approx(np.mean(codes), abs=1e-12)
+    assert result.input_fs == pytest.approx(LEVEL, abs=1e-12)
+    assert result.dc_error_pct == pytest.approx(100 * abs(np.mean(codes) - LEVEL), abs=1e-9)
 
 
-def test_power_adds_pins():
-    result = swing.measure(run(pattern(100), supply_mw=2.5), VDD)
-    assert result.power_mw["vdd"] == pytest.approx(2.5)
-    assert result.power_mw["total"] == pytest.approx(2.5 + 1e-3 - 2e-4)
+def test_dc_error_four_zero_prefix_fails_and_aligned_passes():
+    # The aligned stream reads 0.70, as the loop's own residual can leave it.
+    limit = locked_limit("dc_error")
+    aligned = pattern(0.70, rounding=np.floor)
+    prefixed = np.concatenate([np.zeros(4, dtype=int), aligned])
+
+    # Convert both streams with INT_RST released on cycle k
+    aligned_error = swing.measure(run(aligned, before=0, after=0), VDD).dc_error_pct
+    prefixed_error = swing.measure(run(prefixed, before=0, after=0), VDD).dc_error_pct
+    print(f"limit {limit} %: aligned {aligned_error:.2f} %, four-zero prefix {prefixed_error:.2f} %")
+    assert aligned_error == pytest.approx(100 * abs(np.mean(aligned) - LEVEL), abs=1e-9)
+    assert prefixed_error == pytest.approx(100 * abs(np.mean(prefixed[:WINDOW]) - LEVEL), abs=1e-9)
+    assert aligned_error <= limit < prefixed_error
 
 
-def test_missing_signal_raises():
-    with pytest.raises(stream.StreamError):
-        swing.measure(run(pattern(100), drop="x1"), VDD)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dc_error_sees_sign(sign):
+    codes = sign * pattern(0.5)
+    result = swing.measure(run(codes, input_volts=-sign * 0.3), VDD)
+    assert result.mean_code == pytest.approx(sign * 0.5, abs=1e-12)
+    assert result.dc_error_pct == pytest.approx(100.0, abs=1e-9)
 
 
-def test_truncated_run_raises():
-    waveform = run(pattern(100))
-    keep = waveform.time < 150 * PERIOD
+def test_old_release_timing_raises():
+    with pytest.raises(stream.StreamError, match="outside p1"):
+        swing.measure(run(release_delay=0.75 * PERIOD), VDD)
+
+
+# Time averages and power
+
+def test_window_mean_weights_time():
+    time = np.concatenate([np.linspace(0, 0.5, 101), [0.75, 1.0]])
+    values = np.where(time <= 0.5, 1.0, 0.0)
+    values[101] = 0.0
+    mean = swing.window_mean(time, values, 0.0, 1.0)
+    print(f"time mean {mean:.4f}, plain mean {np.mean(values):.4f}")
+    assert mean == pytest.approx(0.5 + 0.25 / 2, abs=1e-12)
+    assert swing.window_mean(time, values, 0.25, 0.5) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_power_is_time_weighted_and_split_by_pin():
+    # A 10 mW triangle on every rising CLK edge, where the time grid is densest.
+    built = synthetic.Run(pattern(LEVEL), before=-1, after=-1)
+    width, peak = 0.5e-9, 10e-3
+    points = [(0.0, 2e-3)]
+    for cycle in range(built.cycles + 1):
+        edge = synthetic.rising_edge(cycle)
+        points += [(edge - width / 2, 2e-3), (edge, 2e-3 + peak), (edge + width / 2, 2e-3)]
+    points.append((built.end, 2e-3))
+    result = swing.measure(run(supply=points), VDD)
+    expected = 1e3 * (2e-3 + peak * width / 2 / PERIOD)
+    print(f"vdd {result.power_mw['vdd']:.4f} mW, expected {expected:.4f} mW")
+    assert result.power_mw["vdd"] == pytest.approx(expected, rel=1e-6)
+    assert result.power_mw["vrefp"] == pytest.approx(0.030, rel=1e-9)
+    assert result.power_mw["vrefn"] == pytest.approx(-0.004, rel=1e-9)
+    assert result.power_mw["total"] == pytest.approx(expected + 0.026, rel=1e-6)
+
+
+def test_side_figures():
+    built = synthetic.Run(pattern(LEVEL), before=-1, after=-1)
+    fall, rise = x1_values()
+    built.add("x1", synthetic.phase_end_points(fall, rise))
+    for name, value in (("input", 0.4242), ("pvdd", 2e-3), ("pvrefp", 1e-5), ("pvrefn", 1e-6),
+                        ("vcm", 0.401), ("x2", 0.0)):
+        built.add(name, synthetic.constant(built, value))
+    built.signals["x2"] = synthetic.spikes(built.signals["x2"], [(synthetic.falling_edge(K + 7), -0.24)])
+    result = swing.measure(built.waveform(), VDD)
+    assert result.extras["vcm_v"] == pytest.approx(0.401, abs=1e-12)
+    assert result.extras["x2_peak_pct"] == pytest.approx(40.0, abs=1e-9)
+
+
+# Missing and short runs
+
+@pytest.mark.parametrize("name", ["x1", "input", "pvdd", "pvrefp", "pvrefn", "clk", "int_rst"])
+def test_missing_signal_raises(name):
+    with pytest.raises(stream.StreamError, match=f"no {name}"):
+        swing.measure(run(drop=name), VDD)
+
+
+@pytest.mark.parametrize("end", [synthetic.rising_edge(K + WINDOW) - PERIOD / 8,
+                                 synthetic.rising_edge(K + WINDOW) + PERIOD / 8,
+                                 synthetic.rising_edge(K + 150)])
+def test_truncated_run_raises(end):
+    waveform = run()
+    keep = waveform.time < end
     short = stream.Waveform(waveform.time[keep], waveform.dout1[keep], waveform.dout0[keep],
                             {name: values[keep] for name, values in waveform.other.items()})
     with pytest.raises(stream.StreamError):
         swing.measure(short, VDD)
+
+
+def test_phase_ends_need_the_whole_window():
+    waveform = run()
+    start = synthetic.rising_edge(K)
+    falling, rising = swing.phase_ends(waveform, VDD, start, WINDOW, PERIOD)
+    assert falling[0] == pytest.approx(synthetic.falling_edge(K), abs=1e-15)
+    assert rising[-1] == pytest.approx(synthetic.rising_edge(K + WINDOW), abs=1e-15)
+    with pytest.raises(stream.StreamError, match="inside the swing window"):
+        swing.phase_ends(waveform, VDD, start, WINDOW + 4, PERIOD)
+
+
+def test_missing_clk_edge_raises():
+    waveform = run()
+    held = (waveform.time > synthetic.falling_edge(K + 40) - PERIOD / 8) & \
+        (waveform.time < synthetic.rising_edge(K + 41) + PERIOD / 8)
+    waveform.other["clk"] = np.where(held, VDD, waveform.other["clk"])
+    with pytest.raises(stream.StreamError, match="window cycle 40 are off"):
+        swing.measure(waveform, VDD)
+
+
+# Post script
+
+def run_swing_post(run_dir):
+    environment = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "swing_post.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def figures(output):
+    pairs = [line.split(" = ") for line in output.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_swing_post_prints_figures(tmp_path):
+    fall, rise = planted(cycle_fall=K + 10, value=-0.132)
+    waveform = run(fall=fall, rise=rise)
+    names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
+    synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
+    result = run_swing_post(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["swing_pct"] == pytest.approx(22.0, abs=1e-3)
+    assert values["dc_error_pct"] == pytest.approx(100 * abs(np.mean(pattern(LEVEL)) - LEVEL), abs=1e-3)
+    assert values["power_mw"] == pytest.approx(2.026, abs=1e-4)
+
+
+def test_swing_post_fails_without_x1(tmp_path):
+    waveform = run()
+    names = ["clk", "dout1", "dout0", "int_rst", "input", "pvdd", "pvrefp", "pvrefn"]
+    synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
+    result = run_swing_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "swing_pct" not in result.stdout and "no x1" in result.stderr
