@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# In-band input-referred thermal noise estimate
+# In-band input-referred noise estimate
 import math
 import os
 import re
@@ -9,15 +9,21 @@ from pathlib import Path
 
 import numpy as np
 
-RUN = Path(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
-TEMP = float(os.environ["SIGNOFF_TEMP"])
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from spradel import noise  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
 OSR = 40
 BAND = 500e3
-BOLTZMANN = 1.380649e-23
+VCM = 0.4
+VCMO = 0.6
+VREFP = 0.7
+VREFN = 0.1
+
+# Fit floor and flicker where the closed p2 loop is flat
+FIT_LOW = 10e3
+FIT_HIGH = 10e6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -26,186 +32,328 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-DECK = """* OTA1 noise in the integrating phase
+# Levels of the clock, DAC and reset lines in p2 for each DAC code
+CODES = {
+    "plus": {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1, "selp": 1, "seln": 0, "selz": 0, "rst": 0},
+    "zero": {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1, "selp": 0, "seln": 0, "selz": 1, "rst": 0},
+}
+
+DECK = """* First integrator in p2, noise across Cs1
 .include {header}
 .include {netlist}
 
-* supply and levels
+* supply, references, input and common modes through their source impedances
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
-VCMO_SOURCE vcmo_source 0 0.6
-RCMO vcmo_source vcmo 10k
-VCM_SOURCE vcm_source 0 0.4
+VREFP_SOURCE vrefp_source 0 {vrefp}
+RREFP vrefp_source vrefp 10
+VREFN_SOURCE vrefn_source 0 {vrefn}
+RREFN vrefn_source vrefn 10
+VIN_SOURCE vin_source 0 DC {vcm} AC 1
+RINP vin_source vinp 100
+RINN vin_source vinn 100
+VCM_SOURCE vcm_source 0 {vcm}
 RCM vcm_source vcm 10
-VDAC_SOURCE dac_source 0 0.4
-RDAC dac_source dac 10
+VCMO_SOURCE vcmo_source 0 {vcmo}
+RCMO vcmo_source vcmo 10
 
-* integrating phase, switch gates static
-VON on 0 {vdd}
-VOFF off 0 0
+* static p2 levels of the clock, DAC and reset lines
+VHIGH high_source 0 {vdd}
+VLOW low_source 0 0
+{levels}
 
-XBIAS vdd 0 vbp vbpc vbnc vbn bias
-XOTA vdd 0 gatep gaten outp outn vcmo off on on off vbp vbpc vbnc vbn ota1
+{bias}
+{integ1}
+{ota1}
 
-* loop broken at the gates, differential
-VBREAK gatep sumb DC 0 AC 0.5
-EBREAK gaten suma gatep sumb -1
-
-* one side: Cs through its top-plate gate, Ci across the OTA
-.subckt side sum out vcm dac on off vdd
-XTOP top sum on off vdd 0 tgate_narrow
-XDAC bottom dac on off vdd 0 tgate_wide
-{capacitors}
-Cw_out out 0 20f
-.ends side
-XSIDEA suma outp vcm dac on off vdd side
-XSIDEB sumb outn vcm dac on off vdd side
+* x1 loads of the top level in p2: wires and the open samplers of integ2 and both adders
+{wires}
+{samplers}
 
 * capacitor-only nodes held for DC only
-* An inductor is a DC short and an open circuit above a millihertz, and it makes no noise, where
-* a resistive hold would either add noise or let junction leakage move the node.
-VHOLD_SUMA hold_suma 0 0.4
-VHOLD_SUMB hold_sumb 0 0.4
+* A 1 TH inductor is a DC short and an open circuit above a millihertz, and it makes no noise, where
+* a resistive hold would add noise or let junction leakage move the node.
+VHOLD_SUM hold_sum 0 {vcm}
 VHOLD_CONTROL hold_control 0 0.7
-LHOLD_SUMA suma hold_suma 1e12
-LHOLD_SUMB sumb hold_sumb 1e12
+LHOLD_SUMP sump hold_sum 1e12
+LHOLD_SUMN sumn hold_sum 1e12
 LHOLD_CONTROL xota.control hold_control 1e12
+{bottom_hold}
 
-* MIM density and edge of the corner, from two sizes
-VPROBE1 probe1 0 DC 0 AC 1
-XPROBE1 probe1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-VPROBE2 probe2 0 DC 0 AC 1
-XPROBE2 probe2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* differential voltage across Cs1, sensed without load or noise
+ESENSEP csp 0 xi1.topp xi1.botp 1
+ESENSEN csn 0 xi1.topn xi1.botn 1
+
+* copies of the sampling and integrating capacitors for their values
+{probes}
 
 .control
 * set the output common mode with the held control node
-dc VHOLD_CONTROL 0.3 1.2 1m
-let vocm = (v(outp) + v(outn)) / 2
+dc VHOLD_CONTROL 0.3 1.2 5m
+let vocm = (v(x1p) + v(x1n)) / 2
 let control = -1
-meas dc control find v(hold_control) when vocm=0.6
+meas dc control find v(hold_control) when vocm={vcmo}
 if control < 0
   echo "noise_error: no control voltage gives the output common mode"
   quit 1
 end
-let low = control - 2m
-let high = control + 2m
-dc VHOLD_CONTROL $&low $&high 1u
-let vocm = (v(outp) + v(outn)) / 2
-meas dc control find v(hold_control) when vocm=0.6
+let low = control - 5m
+let high = control + 5m
+dc VHOLD_CONTROL $&low $&high 20u
+let vocm = (v(x1p) + v(x1n)) / 2
+let control = -1
+meas dc control find v(hold_control) when vocm={vcmo}
+if control < 0
+  echo "noise_error: fine search for the control voltage failed"
+  quit 1
+end
 alter VHOLD_CONTROL dc = $&control
 op
 
-let vocm_op = (v(outp) + v(outn)) / 2
-echo "noise: output common mode $&vocm_op V"
-if abs(vocm_op - 0.6) > 0.02
+* check the operating point
+let vocm_op = (v(x1p) + v(x1n)) / 2
+let vod_op = v(x1p) - v(x1n)
+let vcs_op = v(csp) - v(csn)
+echo "operating_point: vocm $&vocm_op vod $&vod_op vcs $&vcs_op"
+if abs(vocm_op - {vcmo}) > 0.02
   echo "noise_error: output common mode off VCMO"
   quit 1
 end
+if abs(vod_op) > 0.01
+  echo "noise_error: differential output off zero"
+  quit 1
+end
 
-* loop gain and capacitance probe
-ac dec 40 1k 10G
-let loop = -(v(sumb) - v(suma)) / (v(gatep) - v(gaten))
-let small = mag(i(VPROBE1)) / (2 * pi * real(frequency))
-let large = mag(i(VPROBE2)) / (2 * pi * real(frequency))
+* capacitor values
+ac lin 1 1meg 1meg
+let cs1 = mag(i(VPROBE_CS1)) / (2 * pi * 1e6)
+let ci1 = mag(i(VPROBE_CI1)) / (2 * pi * 1e6)
+let cs2 = mag(i(VPROBE_CS2)) / (2 * pi * 1e6)
+echo "capacitors: $&cs1 $&ci1 $&cs2"
+
+* noise across Cs1
+noise v(csp,csn) VIN_SOURCE dec 40 1k 100g
+print onoise_total
+setplot previous
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt real(loop) imag(loop) small large
-
-* input-referred noise at the break
-noise v(outp,outn) VBREAK dec 40 1k 10G
-setplot previous
-let spectrum = 2 * inoise_spectrum
-wrdata noise.txt spectrum
+wrdata noise_{code}.txt onoise_spectrum
 quit 0
 .endc
 .end
 """
 
 
-def capacitors(cell, prefix):
-    """MIM instance lines of one subcircuit whose names start with prefix."""
-    text = Path(NETLIST).read_text()
-    match = re.search(rf"^\.subckt {cell}\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        sys.exit(f"noise: {cell} is not in the netlist")
-    lines = [line.split() for line in match.group(1).splitlines()]
-    found = [fields for fields in lines
-             if fields and fields[0].lower().startswith(prefix) and "sky130_fd_pr__cap_mim_m3_1" in fields]
+def fail(message):
+    print(f"noise: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def subcircuits(path):
+    """Port names and body lines of every subcircuit of a netlist, by lower-case name."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            ports = [field for field in fields[2:] if "=" not in field]
+            cells[current] = {"ports": [port.lower() for port in ports], "body": []}
+        elif keyword == ".ends":
+            current = None
+        elif current:
+            cells[current]["body"].append(fields)
+    return cells
+
+
+def instance(cells, name, cell, nets):
+    """Instance line of cell with each port connected by name."""
+    if cell not in cells:
+        fail(f"{cell} is not in the netlist")
+    ports = cells[cell]["ports"]
+    missing = [port for port in ports if port not in nets]
+    unknown = [port for port in nets if port not in ports]
+    if missing or unknown:
+        fail(f"{cell} ports {ports} do not match the bench (missing {missing}, unknown {unknown})")
+    return " ".join([name, *(nets[port] for port in ports), cell])
+
+
+def capacitors(cells, cell, first, second):
+    """MIM instances of a cell between two of its nodes."""
+    nodes = {first.lower(), second.lower()}
+    found = [fields for fields in cells[cell]["body"]
+             if fields[0].lower().startswith("x") and len(fields) > 3
+             and "sky130_fd_pr__cap_mim_m3_1" in (field.lower() for field in fields)
+             and {fields[1].lower(), fields[2].lower()} == nodes]
     if not found:
-        sys.exit(f"noise: no {prefix} capacitors in {cell}")
+        fail(f"no MIM capacitor between {first} and {second} in {cell}")
     return found
 
 
-def capacitance(cell, prefix, density, edge):
-    total = 0.0
-    for fields in capacitors(cell, prefix):
-        size = dict(field.split("=") for field in fields if "=" in field)
-        total += density * (float(size["w"]) + edge) * (float(size["l"]) + edge)
-    return total
+def probe(cells, label, cell, first, second):
+    lines = [f"VPROBE_{label} probe_{label.lower()} 0 DC 0 AC 1"]
+    for fields in capacitors(cells, cell, first, second):
+        lines.append(" ".join([f"XPROBE_{label}_{fields[0]}", f"probe_{label.lower()}", "0", *fields[3:]]))
+    return "\n".join(lines)
 
 
-def read_columns(path, count):
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != count or table.shape[0] < 100:
-        sys.exit(f"noise: {path.name} is not a usable table")
-    return table.T
+def top_wires(names):
+    """Estimated wire loads of the top level, renamed onto the bench nets."""
+    path = ROOT / "netlist" / "spradel.spice"
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in names:
+            found[fields[0].lower()] = fields
+    missing = [name for name in names if name not in found]
+    if missing:
+        fail(f"no {', '.join(missing)} in {path}")
+    return "\n".join(f"{found[name][0]} {net} 0 {found[name][3]}" for name, net in names.items())
+
+
+def deck(cells, code, header, netlist, vdd):
+    levels = CODES[code]
+    lines, nets = [], {}
+    for line, high in sorted(levels.items()):
+        nets[line] = "high" if high else "low"
+        nets[line + "b"] = "low" if high else "high"
+    for name in ("high", "low"):
+        lines.append(f"R{name.upper()} {name}_source {name} 50")
+    integ1 = instance(cells, "XI1", "integ1", {
+        "vdd": "vdd", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn",
+        "vcm": "vcm", "sump": "sump", "sumn": "sumn", "outp": "x1p", "outn": "x1n",
+        "p1": nets["p1"], "p1b": nets["p1b"], "p1e": nets["p1e"], "p1eb": nets["p1eb"],
+        "p2": nets["p2"], "p2b": nets["p2b"], "p2e": nets["p2e"], "p2eb": nets["p2eb"],
+        "selp": nets["selp"], "selpb": nets["selpb"], "seln": nets["seln"], "selnb": nets["selnb"],
+        "selz": nets["selz"], "selzb": nets["selzb"], "rst": nets["rst"], "rstb": nets["rstb"],
+    })
+    ota1 = instance(cells, "XOTA", "ota1", {
+        "vdd": "vdd", "vss": "0", "inp": "sumn", "inn": "sump", "outp": "x1p", "outn": "x1n",
+        "vcmo": "vcmo", "p1": nets["p1"], "p1b": nets["p1b"], "p2": nets["p2"], "p2b": nets["p2b"],
+        "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn",
+    })
+    bias = instance(cells, "XBIAS", "bias", {
+        "vdd": "vdd", "vss": "0", "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
+    samplers = [instance(cells, f"XSAMPLE{index}{side.upper()}", "tgate_narrow", {
+        "a": f"x1{side}", "b": "vcmo", "en": nets["p1"], "enb": nets["p1b"], "vdd": "vdd", "vss": "0"})
+        for index in range(3) for side in ("p", "n")]
+    wires = top_wires({"cw_x1p": "x1p", "cw_x1n": "x1n", "cw_sum1p": "sump", "cw_sum1n": "sumn"})
+
+    # The zero code leaves the Cs1 bottom plates on each other alone, so they need a hold too.
+    bottom_hold = ""
+    if levels["selz"]:
+        bottom_hold = ("LHOLD_BOTP xi1.botp hold_sum 1e12\n"
+                       "LHOLD_BOTN xi1.botn hold_sum 1e12")
+    probes = "\n".join([probe(cells, "CS1", "integ1", "topp", "botp"),
+                        probe(cells, "CI1", "integ1", "sump", "outp"),
+                        probe(cells, "CS2", "integ2", "topp", "botp")])
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, vrefp=VREFP, vrefn=VREFN, vcm=VCM,
+                       vcmo=VCMO, levels="\n".join(lines), bias=bias, integ1=integ1, ota1=ota1,
+                       wires=wires, samplers="\n".join(samplers), bottom_hold=bottom_hold,
+                       probes=probes, code=code)
+
+
+def simulate(run, cells, code, header, netlist, vdd):
+    """Spectrum across Cs1 in p2 for one DAC code, and the capacitor values."""
+    path = run / f"noise_{code}.sp"
+    path.write_text(deck(cells, code, header, netlist, vdd))
+    print(f"noise: running the p2 loop of the first integrator, DAC code {code}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / f"noise_{code}.log").write_text(log)
+    lowered = log.lower()
+    if result.returncode != 0 or "noise_error" in log or "singular matrix" in lowered \
+            or "transient op" in lowered:
+        fail(f"simulation of code {code} failed, see noise_{code}.log")
+    for line in log.splitlines():
+        if line.startswith("operating_point:"):
+            print(f"noise: code {code} {line}")
+
+    # Read the capacitors and the spectrum
+    match = re.search(r"^capacitors: (\S+) (\S+) (\S+)", log, re.M)
+    if not match:
+        fail(f"no capacitor values in noise_{code}.log")
+    total = re.search(r"onoise_total\s*=\s*(\S+)", log)
+    if not total:
+        fail(f"no onoise_total in noise_{code}.log")
+    try:
+        values = [float(value) for value in match.groups()]
+        table = np.loadtxt(run / f"noise_{code}.txt", skiprows=1)
+        reported = float(total.group(1)) ** 2
+    except (OSError, ValueError) as error:
+        fail(f"noise_{code}: {error}")
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+        fail(f"noise_{code}.txt is not a usable table")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        fail(f"capacitor values {values} are not positive")
+    return table[:, 0], table[:, 1] ** 2, values, reported
 
 
 def main():
-    # Copy each side's capacitors from the netlist
-    side = "\n".join(" ".join([fields[0], nodes, *fields[3:]])
-                     for prefix, nodes in (("xcsp", "top bottom"), ("xcip", "sum out"))
-                     for fields in capacitors("integ1", prefix))
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        fail(f"signoff environment incomplete ({error})")
+    cells = subcircuits(netlist)
+    (run / ".spiceinit").write_text(SPICEINIT)
 
-    # Run the deck
-    (RUN / ".spiceinit").write_text(SPICEINIT)
-    deck = RUN / "noise.sp"
-    deck.write_text(DECK.format(header=HEADER, netlist=NETLIST, vdd=VDD, capacitors=side))
-    print("noise: running OTA1 loop gain and noise", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (RUN / "noise.log").write_text(log)
-    if result.returncode != 0 or "noise_error" in log or "singular matrix" in log.lower():
-        sys.exit("noise: simulation failed, see noise.log")
+    # Simulate the p2 loop at each DAC code
+    integrating, flicker = {}, {}
+    for code in CODES:
+        frequency, density, (cs1, ci1, cs2), reported = simulate(run, cells, code, header, netlist, vdd)
+        variance = noise.integrate(frequency, density)
+        if not math.isclose(variance, reported, rel_tol=0.02):
+            fail(f"integrated spectrum {variance:.4g} V^2 disagrees with onoise_total {reported:.4g} V^2")
+        thermal, flicker[code], (floor, _, exponent) = noise.split_flicker(
+            frequency, density, BAND, FIT_LOW, FIT_HIGH)
+        integrating[code] = thermal
+        above = noise.integrate(frequency[frequency >= 1e9], density[frequency >= 1e9]) / variance
+        print(f"noise: code {code}, across Cs1 {noise.uvrms(variance):.1f} uVrms in all, "
+              f"{noise.uvrms(thermal):.1f} thermal, floor {1e9 * math.sqrt(floor):.2f} nV/rtHz, "
+              f"flicker as 1/f^{exponent:.2f}, {100 * above:.1f}% above 1 GHz")
 
-    frequency, loop_real, loop_imag, small, large = read_columns(RUN / "loop.txt", 5)
-    noise_frequency, spectrum = read_columns(RUN / "noise.txt", 2)
-    if not np.allclose(frequency, noise_frequency, rtol=1e-6):
-        sys.exit("noise: loop and noise sweeps disagree")
-    loop = loop_real + 1j * loop_imag
-    # Solve C = density (w + edge)^2 from the 10 um and 20 um probes
-    ratio = math.sqrt(float(np.median(large)) / float(np.median(small)))
-    edge = (20 - 10 * ratio) / (ratio - 1)
-    density = float(np.median(small)) / (10 + edge) ** 2
+    # Keep the noisier code
+    code = max(integrating, key=integrating.get)
+    print(f"noise: Cs1 {1e12 * cs1:.3f} pF, Ci1 {1e12 * ci1:.3f} pF, Cs2 {1e12 * cs2:.3f} pF at "
+          f"{temp:g} C, code {code} kept")
 
-    # Fold the OTA noise that the virtual ground holds at the end of p2
-    closed = np.abs(loop / (1 + loop)) ** 2
-    sampled = np.trapezoid(spectrum ** 2 * closed, frequency)
-    ota_inband = sampled / OSR
-
-    # Separate the flicker noise in band
-    floor = float(np.min(spectrum[(frequency > 5e6) & (frequency < 50e6)] ** 2))
-    band = frequency <= BAND
-    flicker = float(np.trapezoid(np.clip(spectrum[band] ** 2 - floor, 0, None), frequency[band]))
-
-    # Add kT/C of both phases and both sides
-    kt = BOLTZMANN * (TEMP + 273.15)
-    sampling = capacitance("integ1", "xcsp", density, edge)
-    integrating = capacitance("integ1", "xcip", density, edge)
-    second = capacitance("integ2", "xcsp", density, edge)
-    ktc_first = 4 * kt / sampling / OSR
-    shaping = (2 * math.sin(math.pi / (2 * OSR)) * integrating / sampling) ** 2
-    ktc_second = 4 * kt / second * shaping / OSR
-
-    total = ota_inband + ktc_first + ktc_second
-    print(f"noise: Cs1 {1e12 * sampling:.3f} pF, Ci1 {1e12 * integrating:.3f} pF, "
-          f"Cs2 {1e12 * second:.3f} pF at {TEMP:g} C")
-    print(f"noise_ota_uvrms = {1e6 * math.sqrt(ota_inband):.3f}")
-    print(f"noise_ktc1_uvrms = {1e6 * math.sqrt(ktc_first):.3f}")
-    print(f"noise_ktc2_uvrms = {1e6 * math.sqrt(ktc_second):.3f}")
-    print(f"flicker_uvrms = {1e6 * math.sqrt(flicker):.3f}")
-    print(f"inband_uvrms = {1e6 * math.sqrt(total):.3f}")
+    # Refer every term to the input, in band
+    sampling = noise.ktc_variance(temp, cs1)
+    excess = integrating[code] / sampling
+    second = noise.ktc_variance(temp, cs2) * (1 + excess)
+    terms = {
+        "noise_sampling_uvrms": noise.folded_inband(sampling, OSR),
+        "noise_integrating_uvrms": noise.folded_inband(integrating[code], OSR),
+        "noise_second_uvrms": noise.referred_through_first(second, cs1 / ci1, OSR),
+    }
+    thermal = sum(terms.values())
+    print("noise: kT/C of Cs1 in p1 (both sides), thermal noise across Cs1 at the end of p2 "
+          "from .noise, folded, and integ2's sampled noise referred through integ1")
+    print(f"noise: integ2 in p2 is taken at {excess:.2f} times its p1 kT/C, as integ1 is, "
+          "because OTA2 is not in this bench")
+    try:
+        for name, variance in terms.items():
+            print(f"{name} = {noise.uvrms(variance):.3f}")
+        print("noise: thermal estimate from .noise plus kT/C")
+        print(f"inband_uvrms = {noise.uvrms(thermal):.3f}")
+        print("noise: OTA1 flicker estimate in band from .noise")
+        print(f"flicker_uvrms = {noise.uvrms(flicker[code]):.3f}")
+        print("noise: thermal and flicker estimate from .noise plus kT/C")
+        print(f"total_uvrms = {noise.uvrms(thermal + flicker[code]):.3f}")
+    except ValueError as error:
+        fail(str(error))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
