@@ -25,12 +25,27 @@ signoff: ctrl
 CROSSING_BENCHES := ron ota1 ota2 clkgen decision dacsel
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 
+# Every case runs, and a row that is not met, or a run that fails, fails the case.
 crossings: ctrl
-	@for bench in $(CROSSING_BENCHES); do \
+	@mkdir -p build/crossings
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim scripts/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim scripts/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
+	    status=$$?; \
+	    grep -E '^(row |[a-z0-9_]+ [a-z0-9_]+.*: )' $$log; \
+	    if [ $$status -ne 0 ] || ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qv ', met '; then \
+	      echo "-- $$bench at $$corner: FAILED (exit $$status, see $$log)"; \
+	      failed="$$failed $$bench@$$corner"; \
+	    else \
+	      echo "-- $$bench at $$corner: passed"; \
+	    fi; \
 	  done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi; \
+	echo "crossings: every case passed"
 
 clean:
 	rm -rf build

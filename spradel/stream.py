@@ -131,7 +131,7 @@ def release_cycle(waveform, vdd, period):
     if waveform.other["int_rst"][-1] > vdd / 2:
         raise StreamError("int_rst is high at the end of the record")
     release = releases[-1]
-    edges = crossings(waveform.time, waveform.other["clk"], vdd / 2, rising=True)
+    edges = clock_edges(waveform, vdd, rising=True)
     edges = edges[edges < release]
     if edges.size == 0:
         raise StreamError("int_rst falls before the first rising clk edge")

@@ -34,9 +34,13 @@ def test_derived_ntf_is_second_order_difference():
     assert np.allclose(derived.num[0][0], [1, -2, 1]) and np.allclose(derived.den[0][0], [1, 0, 0])
 
 
-@pytest.mark.parametrize("change", [{"a1": 0.3}, {"c1": 7.0}, {"c2": 4.4}])
+@pytest.mark.parametrize("change", [{"a1": 0.3}, {"a2": 1.1}, {"c1": 7.0}, {"c2": 4.4}])
 def test_wrong_coefficient_changes_ntf(change):
     assert not loop.same_transfer(loop.derived_ntf(loop.LoopCoefficients(**change)), loop.ideal_ntf())
+
+
+def test_transfers_of_other_sample_rates_differ():
+    assert not loop.same_transfer(loop.ideal_ntf(dt=1 / 20e6), loop.ideal_ntf())
 
 
 def test_stf_is_unity():

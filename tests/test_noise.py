@@ -2,6 +2,9 @@
 
 import importlib.util
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -177,3 +180,94 @@ def test_bench_fails_without_capacitors(bench, cells):
     with pytest.raises(SystemExit) as exit_info:
         bench.deck(cells, "plus", "header.spice", "cells.spice", 1.8)
     assert exit_info.value.code == 1
+
+
+# Bench arithmetic, with a stand-in for ngspice
+
+FAKE_NGSPICE = """#!{python}
+import re, sys
+import numpy as np
+deck = open(sys.argv[-1]).read()
+code = re.search(r"wrdata noise_(\\w+)\\.txt", deck).group(1)
+mode = "{mode}"
+if mode == "crash":
+    sys.exit(1)
+frequency = np.logspace(3, 11, 321)
+density = {loud}[code] * ({floor} + {floor} * 3e6 ** 0.85 * frequency ** -0.85) / (1 + (frequency / {pole}) ** 2)
+if mode == "nan":
+    density[10] = np.nan
+with open(f"noise_{{code}}.txt", "w") as table:
+    table.write(" frequency onoise_spectrum\\n")
+    for row in zip(frequency, np.sqrt(density)):
+        table.write(" %.10e %.10e\\n" % row)
+print("operating_point: vocm 0.6 vod 0 vcs 0")
+print("capacitors: {cs1} {ci1} {cs2}")
+print("onoise_total = %.10e" % np.sqrt(np.trapezoid(density, frequency)))
+if mode == "error":
+    print("noise_error: output common mode off VCMO")
+"""
+FLOOR, POLE, CS1, CI1, CS2 = 1e-16, 120e6, 2e-12, 8e-12, 0.4e-12
+
+
+def run_noise_bench(tmp_path, mode="pass", loud=None):
+    loud = loud or {"plus": 1.0, "zero": 1.05}
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    fake = binary / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode, loud=loud, floor=FLOOR,
+                                        pole=POLE, cs1=CS1, ci1=CI1, cs2=CS2))
+    fake.chmod(0o755)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "netlist" / f"{cell}.spice").read_text()
+                                 for cell in ("bias", "ota1", "integ1", "integ2", "tgate_wide", "tgate_narrow")))
+    run = tmp_path / "run"
+    run.mkdir()
+    environment = dict(os.environ, PATH=f"{binary}{os.pathsep}{os.environ['PATH']}", SIGNOFF_DIR=str(run),
+                       SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
+                       SIGNOFF_TEMP="85")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def printed(output):
+    pairs = [line.split(" = ") for line in output.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+@pytest.mark.parametrize("loud", [{"plus": 1.0, "zero": 1.05}, {"plus": 1.05, "zero": 1.0}],
+                         ids=["zero louder", "plus louder"])
+def test_noise_bench_adds_its_terms(tmp_path, loud):
+    result = run_noise_bench(tmp_path, loud=loud)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = printed(result.stdout)
+
+    # Work out every term by hand
+    kt = noise.BOLTZMANN * (85 + 273.15)
+    scale = max(loud.values())
+    sampling = 2 * kt / CS1 / 40
+    integrating = scale * FLOOR * POLE * (math.pi / 2 - math.atan(1e3 / POLE)) / 40
+    theta = math.pi / 40
+    excess = integrating * 40 / (2 * kt / CS1)
+    second = 2 * kt / CS2 * (1 + excess) * 2 * (theta - math.sin(theta)) / math.pi / (CS1 / CI1) ** 2
+    band = np.logspace(3, math.log10(500e3), 2000)
+    flicker = scale * np.trapezoid(FLOOR * 3e6 ** 0.85 * band ** -0.85, band)
+    expected = {
+        "noise_sampling_uvrms": sampling, "noise_integrating_uvrms": integrating,
+        "noise_second_uvrms": second, "inband_uvrms": sampling + integrating + second,
+        "flicker_uvrms": flicker, "total_uvrms": sampling + integrating + second + flicker,
+    }
+    for name, variance in expected.items():
+        print(f"{name}: {values[name]:.3f} printed, {1e6 * math.sqrt(variance):.3f} by hand")
+        assert values[name] == pytest.approx(1e6 * math.sqrt(variance), rel=0.01)
+    kept = max(loud, key=loud.get)
+    assert f"code {kept} kept" in result.stdout
+    assert result.stdout.count("estimate from .noise plus kT/C") == 2
+
+
+@pytest.mark.parametrize("mode", ["crash", "nan", "error"])
+def test_noise_bench_fails_on_a_bad_simulation(tmp_path, mode):
+    result = run_noise_bench(tmp_path, mode=mode)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "inband_uvrms" not in result.stdout

@@ -60,6 +60,16 @@ def test_tone_at_band_edge_counts_in_full():
     assert abs(reading - 60.0) < 0.05
 
 
+def test_fill_takes_lower_bin_on_a_tie():
+    # Tone at bin 7: bin 7 is filled from bin 5, not from bin 9 where the spur is, and bin 8 from 9.
+    amplitude = 0.5
+    tone, floor = white_noise_record(RECORD, 7, amplitude, 150.0, seed=7)
+    spur = spectrum.coherent_tone(RECORD, 9, amplitude * 1e-3, phase=1.1)
+    reading = spectrum.sndr_db(tone + floor + spur, 7)
+    print(f"spur at bin 9 beside a tone at bin 7 reads {reading:.2f} dB")
+    assert abs(reading - (60.0 - 10 * math.log10(1.5))) < 0.05
+
+
 def test_third_harmonic_is_counted_once():
     reading = spectrum.sndr_db(quiet_record_with_spur(3 * TONE, -60.0), TONE)
     print(f"third harmonic reads {reading:.2f} dB")
@@ -118,6 +128,8 @@ def test_bad_records_raise():
         spectrum.sndr_db(record[:15], TONE)
     with pytest.raises(ValueError):
         spectrum.sndr_db(record.reshape(2, -1), TONE)
+    with pytest.raises(ValueError, match="no signal"):
+        spectrum.analyse(np.zeros(RECORD), TONE)
     record[100] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
         spectrum.sndr_db(record, TONE)
