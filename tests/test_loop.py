@@ -75,6 +75,15 @@ def test_ideal_loop_first_integrator_swing():
     assert 0.1 < peak < 0.35
 
 
+def test_recorded_states_follow_the_difference_equations():
+    u = spectrum.coherent_tone(RECORD, TONE, 10 ** (-3 / 20), settle=SETTLE)
+    run = loop.simulate(u)
+    k = loop.IDEAL
+    assert np.allclose(np.diff(run.x1), k.a1 * (u - run.v)[:-1], atol=1e-12)
+    assert np.allclose(np.diff(run.x2), k.a2 * run.x1[:-1], atol=1e-12)
+    assert np.allclose(run.y, u + k.c1 * run.x1 + k.c2 * run.x2, atol=1e-12)
+
+
 def test_ideal_loop_dc_window_aligned():
     run = loop.simulate(np.full(200, 0.707))
     error = spectrum.dc_error_pct(run.v, 0.707, start=0)

@@ -190,8 +190,6 @@ import numpy as np
 deck = open(sys.argv[-1]).read()
 code = re.search(r"wrdata noise_(\\w+)\\.txt", deck).group(1)
 mode = "{mode}"
-if mode == "crash":
-    sys.exit(1)
 frequency = np.logspace(3, 11, 321)
 density = {loud}[code] * ({floor} + {floor} * 3e6 ** 0.85 * frequency ** -0.85) / (1 + (frequency / {pole}) ** 2)
 if mode == "nan":
@@ -205,6 +203,8 @@ print("capacitors: {cs1} {ci1} {cs2}")
 print("onoise_total = %.10e" % np.sqrt(np.trapezoid(density, frequency)))
 if mode == "error":
     print("noise_error: output common mode off VCMO")
+if mode == "crash":
+    sys.exit(1)
 """
 FLOOR, POLE, CS1, CI1, CS2 = 1e-16, 120e6, 2e-12, 8e-12, 0.4e-12
 
@@ -271,3 +271,4 @@ def test_noise_bench_fails_on_a_bad_simulation(tmp_path, mode):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "inband_uvrms" not in result.stdout
+    assert "noise: error:" in result.stderr and "Traceback" not in result.stderr

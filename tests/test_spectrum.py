@@ -221,6 +221,17 @@ def test_dc_error_four_zero_prefix_fails_and_aligned_passes():
     assert spectrum.dc_error_pct(prefixed, level, start=4) == pytest.approx(aligned_error, abs=1e-9)
 
 
+def test_dc_error_window_starts_at_start():
+    codes = np.array([1] + [0] * 199 + [-1] * 10)
+    assert spectrum.dc_error_pct(codes, 0.0, start=0) == pytest.approx(0.5, abs=1e-12)
+    assert spectrum.dc_error_pct(codes, 0.0, start=1) == pytest.approx(-0.5, abs=1e-12)
+
+
+def test_short_record_raises_at_any_osr():
+    with pytest.raises(ValueError, match="at least 16"):
+        spectrum.analyse(np.sin(np.arange(15)), 3, osr=1)
+
+
 def test_dc_error_window_past_end_raises():
     with pytest.raises(ValueError):
         spectrum.dc_error_pct(np.ones(199), 0.5, start=0)

@@ -120,6 +120,13 @@ def test_unparsable_file_raises(tmp_path, text):
         stream.sample_codes(path, 0.0, 1e-9, 1, VDD)
 
 
+def test_ragged_rows_named_as_such(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text(" 0.0 0.0 0.0\n 1e-9 0.0\n")
+    with pytest.raises(stream.StreamError, match="unequal or too few columns"):
+        stream.read_dout(path)
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(stream.StreamError):
         stream.sample_codes(tmp_path / "absent.txt", 0.0, 1e-9, 1, VDD)
@@ -212,6 +219,16 @@ def test_clock_period_and_edges():
     falling = stream.clock_edges(waveform, VDD, rising=False)
     assert rising[:3] == pytest.approx([synthetic.rising_edge(k) for k in range(3)], abs=1e-15)
     assert falling[:3] == pytest.approx([synthetic.falling_edge(k) for k in range(3)], abs=1e-15)
+
+
+def test_clock_period_ignores_a_missing_pulse():
+    waveform = synthetic.Run([0] * 20).waveform()
+    count = len(stream.clock_edges(waveform, VDD, rising=True))
+    held = (waveform.time > synthetic.rising_edge(8) - PERIOD / 8) & \
+        (waveform.time < synthetic.rising_edge(9) - PERIOD / 8)
+    waveform.other["clk"] = np.where(held, 0.0, waveform.other["clk"])
+    assert len(stream.clock_edges(waveform, VDD, rising=True)) == count - 1
+    assert stream.clock_period(waveform, VDD) == pytest.approx(PERIOD, rel=1e-9)
 
 
 def test_clock_period_needs_three_edges():

@@ -37,10 +37,12 @@ def x1_values(seed=5, scale=0.02):
 
 
 def run(codes=None, fall=None, rise=None, peaks=(), input_volts=LEVEL * 0.6, supply=None,
-        drop=None, before=-1, after=-1, **options):
+        drop=None, before=-1, after=-1, clock=None, **options):
     """Synthetic DC run whose window cycles register `codes`, with -1 on either side."""
     codes = pattern(LEVEL) if codes is None else codes
     built = synthetic.Run(codes, before=before, after=after, **options)
+    if clock:
+        built.add("clk", clock)
     default_fall, default_rise = x1_values()
     fall = default_fall if fall is None else fall
     rise = default_rise if rise is None else rise
@@ -115,6 +117,12 @@ def test_mid_phase_peak_counts_only_as_continuous():
     assert result.continuous_pct == pytest.approx(100 * 0.25 / 0.6, abs=1e-9)
 
 
+def test_continuous_peak_in_last_p2_counts():
+    peaks = [(synthetic.falling_edge(K + WINDOW - 1) + PERIOD / 4, 0.21)]
+    result = swing.measure(run(peaks=peaks), VDD)
+    assert result.continuous_pct == pytest.approx(35.0, abs=1e-9)
+
+
 def test_continuous_peak_outside_window_is_not_counted():
     peaks = [(synthetic.rising_edge(K) - PERIOD / 4, 0.3),
              (synthetic.rising_edge(K + WINDOW) + PERIOD / 4, 0.3)]
@@ -175,12 +183,12 @@ def test_window_mean_weights_time():
 
 
 def test_power_is_time_weighted_and_split_by_pin():
-    # A 10 mW triangle on every rising CLK edge, where the time grid is densest.
+    # A 10 mW triangle on every register edge, where the time grid is dense.
     built = synthetic.Run(pattern(LEVEL), before=-1, after=-1)
     width, peak = 0.5e-9, 10e-3
     points = [(0.0, 2e-3)]
     for cycle in range(built.cycles + 1):
-        edge = synthetic.rising_edge(cycle)
+        edge = synthetic.register_edge(cycle)
         points += [(edge - width / 2, 2e-3), (edge, 2e-3 + peak), (edge + width / 2, 2e-3)]
     points.append((built.end, 2e-3))
     result = swing.measure(run(supply=points), VDD)
@@ -235,11 +243,13 @@ def test_phase_ends_need_the_whole_window():
         swing.phase_ends(waveform, VDD, start, WINDOW + 4, PERIOD)
 
 
-def test_missing_clk_edge_raises():
-    waveform = run()
-    held = (waveform.time > synthetic.falling_edge(K + 40) - PERIOD / 8) & \
-        (waveform.time < synthetic.rising_edge(K + 41) + PERIOD / 8)
-    waveform.other["clk"] = np.where(held, VDD, waveform.other["clk"])
+@pytest.mark.parametrize("shift", [PERIOD / 3, -PERIOD / 3])
+def test_clk_edge_off_the_period_raises(shift):
+    # Move the falling edge of window cycle 40 by a third of a period.
+    changes = [change for cycle in range(CYCLES + 1)
+               for change in ((synthetic.rising_edge(cycle), VDD),
+                              (synthetic.falling_edge(cycle) + (shift if cycle == K + 40 else 0), 0.0))]
+    waveform = run(clock=synthetic.ramps(0.0, changes))
     with pytest.raises(stream.StreamError, match="window cycle 40 are off"):
         swing.measure(waveform, VDD)
 
@@ -259,7 +269,7 @@ def figures(output):
 
 def test_swing_post_prints_figures(tmp_path):
     fall, rise = planted(cycle_fall=K + 10, value=-0.132)
-    waveform = run(fall=fall, rise=rise)
+    waveform = run(fall=fall, rise=rise, peaks=[(synthetic.rising_edge(K + 60) + PERIOD / 4, 0.15)])
     names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
     synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
     result = run_swing_post(tmp_path)
@@ -267,6 +277,7 @@ def test_swing_post_prints_figures(tmp_path):
     assert result.returncode == 0
     values = figures(result.stdout)
     assert values["swing_pct"] == pytest.approx(22.0, abs=1e-3)
+    assert values["swing_continuous_pct"] == pytest.approx(25.0, abs=1e-3)
     assert values["dc_error_pct"] == pytest.approx(100 * abs(np.mean(pattern(LEVEL)) - LEVEL), abs=1e-3)
     assert values["power_mw"] == pytest.approx(2.026, abs=1e-4)
 
