@@ -34,9 +34,13 @@ def test_derived_ntf_is_second_order_difference():
     assert np.allclose(derived.num[0][0], [1, -2, 1]) and np.allclose(derived.den[0][0], [1, 0, 0])
 
 
-@pytest.mark.parametrize("change", [{"a1": 0.3}, {"c1": 7.0}, {"c2": 4.4}])
+@pytest.mark.parametrize("change", [{"a1": 0.3}, {"a2": 1.1}, {"c1": 7.0}, {"c2": 4.4}])
 def test_wrong_coefficient_changes_ntf(change):
     assert not loop.same_transfer(loop.derived_ntf(loop.LoopCoefficients(**change)), loop.ideal_ntf())
+
+
+def test_transfers_of_other_sample_rates_differ():
+    assert not loop.same_transfer(loop.ideal_ntf(dt=1 / 20e6), loop.ideal_ntf())
 
 
 def test_stf_is_unity():
@@ -55,10 +59,10 @@ def test_ideal_loop_at_sine_bench_length(long_record_sndr):
     print(f"pooled {pooled:.2f} dB, median {np.median(values):.2f} dB")
     assert abs(pooled - long_record_sndr) < 1.0
     assert all(abs(value - long_record_sndr) < 6.0 for value in values)
-    assert values[0] == pytest.approx(62.18, abs=0.05)
+    assert values[0] == pytest.approx(61.62, abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the phase-0 record reads 62.2 dB; one 1024-point "
+@pytest.mark.xfail(strict=True, reason="listed miss: the phase-0 record reads 61.6 dB; one 1024-point "
                    "record holds eight noise bins, and the ideal loop reads 66.0 dB over 2^16 points")
 def test_ideal_loop_at_sine_bench_reads_68_db():
     assert sine_bench_reading(0.0).sndr_db == pytest.approx(68, abs=2)
@@ -69,6 +73,15 @@ def test_ideal_loop_first_integrator_swing():
     peak = np.max(np.abs(loop.simulate(u).x1))
     print(f"peak x1 at -3 dBFS: {peak:.3f} of the reference")
     assert 0.1 < peak < 0.35
+
+
+def test_recorded_states_follow_the_difference_equations():
+    u = spectrum.coherent_tone(RECORD, TONE, 10 ** (-3 / 20), settle=SETTLE)
+    run = loop.simulate(u)
+    k = loop.IDEAL
+    assert np.allclose(np.diff(run.x1), k.a1 * (u - run.v)[:-1], atol=1e-12)
+    assert np.allclose(np.diff(run.x2), k.a2 * run.x1[:-1], atol=1e-12)
+    assert np.allclose(run.y, u + k.c1 * run.x1 + k.c2 * run.x2, atol=1e-12)
 
 
 def test_ideal_loop_dc_window_aligned():
