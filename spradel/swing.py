@@ -8,6 +8,9 @@ from spradel import stream
 
 REFERENCE = 0.6
 WINDOW = 200
+LEVELS = ("vcm", "vcmo", "sum1cm", "sum2cm", "ycm", "ylcm")
+SETTLED = 20
+BEFORE_EDGE = 0.2e-9
 
 
 @dataclass
@@ -88,7 +91,43 @@ def measure(waveform, vdd, reference=REFERENCE, window=WINDOW):
     for name in ("x2", "adder_high", "adder_low"):
         if name in waveform.other:
             extras[f"{name}_peak_pct"] = 100 * float(np.max(np.abs(waveform.other[name][inside]))) / reference
-    for name in ("ycm", "vcm", "vcmo"):
+    for name in LEVELS:
         if name in waveform.other:
             extras[f"{name}_v"] = window_mean(waveform.time, waveform.other[name], start, stop)
+            extras[f"{name}_deviation_mv"] = 1e3 * level_deviation(waveform, name, falling, rising)
+    if all(name in waveform.other for name in ("p1e", "p2", "p2e")):
+        extras.update(release_timing(waveform, vdd))
     return SwingResult(swing, continuous, error, mean_code, input_fs, power, extras)
+
+
+def level_deviation(waveform, name, falling, rising):
+    """Worst distance of a level from its settled value at the ends of the window's phases.
+
+    Each phase is judged against its own settled value, the mean of its last SETTLED samples,
+    because a switched level sits at different values at the ends of p1 and p2.
+    """
+    values = column(waveform, name)
+    worst = 0.0
+    for edges in (falling, rising):
+        sampled = np.interp(edges - BEFORE_EDGE, waveform.time, values)
+        settled = float(np.mean(sampled[-SETTLED:]))
+        worst = max(worst, float(np.max(np.abs(sampled - settled))))
+    return worst
+
+
+def release_timing(waveform, vdd):
+    """Timing of the last INT_RST fall against the rising p1e before it and the falls of p2 and p2e."""
+    releases = stream.crossings(waveform.time, column(waveform, "int_rst"), vdd / 2, rising=False)
+    if releases.size == 0:
+        raise stream.StreamError("int_rst never falls")
+    release = releases[-1]
+    timing = {}
+    for name, rising, figure in (("p1e", True, "release_after_p1e_ns"),
+                                 ("p2", False, "release_after_p2_ns"),
+                                 ("p2e", False, "release_after_p2e_ns")):
+        edges = stream.crossings(waveform.time, column(waveform, name), vdd / 2, rising=rising)
+        edges = edges[edges < release]
+        if edges.size == 0:
+            raise stream.StreamError(f"no {name} edge before int_rst falls")
+        timing[figure] = 1e9 * float(release - edges[-1])
+    return timing

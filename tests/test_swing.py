@@ -213,6 +213,76 @@ def test_side_figures():
     assert result.extras["x2_peak_pct"] == pytest.approx(40.0, abs=1e-9)
 
 
+def level_run(bump_cycle, bump, p2_offset=0.001):
+    """Run whose VCM sits 1 mV higher at the end of p2 than of p1, with a bump at one end of p1."""
+    built = synthetic.Run(pattern(LEVEL), before=-1, after=-1)
+    fall, rise = x1_values()
+    built.add("x1", synthetic.phase_end_points(fall, rise))
+    for name, value in (("input", LEVEL * 0.6), ("pvdd", 2e-3), ("pvrefp", 1e-5), ("pvrefn", 1e-6)):
+        built.add(name, synthetic.constant(built, value))
+    cycles = built.cycles
+    p1_end = np.full(cycles, 0.4)
+    p2_end = np.full(cycles, 0.4 + p2_offset)
+    p1_end[bump_cycle] += bump
+    built.add("vcm", synthetic.phase_end_points(p1_end, p2_end))
+    return built.waveform()
+
+
+@pytest.mark.parametrize("bump", [3e-3, -3e-3, 6e-3])
+def test_level_deviation_reads_bump_of_either_sign(bump):
+    result = swing.measure(level_run(K + 30, bump), VDD)
+    print(f"bump {1e3 * bump:.1f} mV reads {result.extras['vcm_deviation_mv']:.3f} mV")
+    assert result.extras["vcm_deviation_mv"] == pytest.approx(1e3 * abs(bump), rel=0.03)
+
+
+def test_level_deviation_keeps_phases_apart():
+    result = swing.measure(level_run(K + 30, 0.0, p2_offset=0.005), VDD)
+    assert result.extras["vcm_deviation_mv"] < 0.1
+
+
+def test_level_deviation_ignores_cycles_before_the_window():
+    result = swing.measure(level_run(K - 2, 0.02), VDD)
+    assert result.extras["vcm_deviation_mv"] < 0.1
+
+
+def clock_phases(built, p1e_lead, p2_lag, p2e_lag):
+    """p1e rising p1e_lead after each rising CLK edge, p2 and p2e falling p2_lag and p2e_lag before."""
+    edges = [synthetic.rising_edge(cycle) for cycle in range(1, built.cycles)]
+    high = built.vdd
+    built.add("p1e", synthetic.ramps(0.0, [change for edge in edges for change in
+                                           ((edge + p1e_lead, high), (edge + PERIOD / 2 - 0.5e-9, 0.0))]))
+    built.add("p2", synthetic.ramps(high, [change for edge in edges for change in
+                                           ((edge - p2_lag, 0.0), (edge + PERIOD / 2 + 0.7e-9, high))]))
+    built.add("p2e", synthetic.ramps(high, [change for edge in edges for change in
+                                            ((edge - p2e_lag, 0.0), (edge + PERIOD / 2 + 0.4e-9, high))]))
+    return built
+
+
+def test_release_timing_reads_each_edge():
+    built = clock_phases(synthetic.Run(pattern(LEVEL), release_delay=1.0e-9), 0.3e-9, 0.2e-9, 0.5e-9)
+    fall, rise = x1_values()
+    built.add("x1", synthetic.phase_end_points(fall, rise))
+    for name, value in (("input", LEVEL * 0.6), ("pvdd", 2e-3), ("pvrefp", 1e-5), ("pvrefn", 1e-6)):
+        built.add(name, synthetic.constant(built, value))
+    extras = swing.measure(built.waveform(), VDD).extras
+    print(extras)
+    assert extras["release_after_p1e_ns"] == pytest.approx(0.7, abs=1e-6)
+    assert extras["release_after_p2_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert extras["release_after_p2e_ns"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_release_before_p1e_reads_the_previous_edge():
+    built = clock_phases(synthetic.Run(pattern(LEVEL), release_delay=0.2e-9), 0.3e-9, 0.2e-9, 0.5e-9)
+    timing = swing.release_timing(built.waveform(), VDD)
+    assert timing["release_after_p1e_ns"] == pytest.approx(25 - 0.1, abs=1e-6)
+
+
+def test_release_timing_needs_the_phases():
+    built = synthetic.Run(pattern(LEVEL))
+    with pytest.raises(stream.StreamError, match="no p1e"):
+        swing.release_timing(built.waveform(), VDD)
+
+
 # Missing and short runs
 
 @pytest.mark.parametrize("name", ["x1", "input", "pvdd", "pvrefp", "pvrefn", "clk", "int_rst"])
