@@ -198,7 +198,11 @@ for {set c -1} {$c <= 5} {incr c} {
         set bottom $bottom_net($kind)
 
         # top plate to the channel on the left
-        set near_top [expr {[string index $top end] eq "P"}]
+        # The P nets take the near lines left of the centre and the N nets right of it, so both
+        # halves see the same mix of stubs. In the Cs1 column the top and bottom plates alternate.
+        set positive [expr {[string index $top end] eq "P"}]
+        set near_top [expr {$c == 2 ? $positive : ($positive != ($c > 2))}]
+        set near_bottom [expr {$c == 2 ? !$positive : $near_top}]
         if {$near_top} {
             set line [expr {$cx - $column_pitch + $m4_near}]
             wire m4 1.0 [expr {$line - 0.3}] $cy [expr {$cx - 11.5}] $cy
@@ -211,7 +215,6 @@ for {set c -1} {$c <= 5} {incr c} {
         dict lappend top_reach [list m4 $line $top] $cy
 
         # bottom plate to the channel on the right
-        set near_bottom [expr {[string index $bottom end] eq "P"}]
         if {$near_bottom} {
             set line [expr {$cx + $m3_near}]
             wire m3 1.0 [expr {$cx + 12.0}] $cy [expr {$line + 0.3}] $cy
