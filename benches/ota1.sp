@@ -6,9 +6,6 @@ OTA1 loop gain, phase margin and DC gain in both integrator phases
 
 .control
 set bench = ota1
-* the DC sweep spans +-0.36 V, the gain is judged over +-0.3 V
-set limit = 0.36
-set wide = 0.3
 .endc
 
 Xota VDDOTA 0 GATEP GATEN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN ota1

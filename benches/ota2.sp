@@ -4,10 +4,9 @@ OTA2 loop gain, phase margin and DC gain in both integrator phases
 * second integrator: Cs2 = Ci2 = 0.4 pF, the adder's 0.8 pF, DAC source at 0.6 V
 .param ci=0.4p cs=0.4p cm_load=0.8p vdac=0.6
 
+* x2 swings wider than x1, so the gain is also judged over +-0.45 V
 .control
 set bench = ota2
-* the DC sweep spans +-0.51 V, the gain is judged over +-0.3 V and, as x2 swings wider, +-0.45 V
-set limit = 0.51
 set wide = 0.45
 set wide_figure = dc_gain_045_db
 .endc

@@ -1,6 +1,6 @@
 * Loop-gain, phase-margin and DC-gain bench around a folded-cascode OTA, shared by the ota1 and ota2
-* decks. The deck sets ci, cs, cm_load and vdac, places Xota, and sets bench, limit and wide (and,
-* for a second gain span, wide_figure) in a .control block before this file.
+* decks. The deck sets ci, cs, cm_load and vdac, places Xota, and sets bench (and, for a second gain
+* span besides +-0.3 V, wide and wide_figure) in a .control block before this file.
 
 * configuration, 1 for the integrating phase p2, 0 for the hold phase p1
 .param phase2=1
@@ -106,6 +106,16 @@ Shold_control xota.CONTROL HOLDCONTROL RELEASE 0 holdcontrol
 .control
 set num_threads=1
 set errors = 0
+
+* gain spans, the DC sweep reaching 60 mV past the widest
+set spans = 0.3
+let sweep_limit = 0.36
+if $?wide
+  set spans = ( 0.3 $wide )
+  let sweep_limit = $wide + 0.06
+end
+set limit = "$&sweep_limit"
+
 * report zero gain and margin from a broken operating point, so that its rows fail
 echo "bench_error = 1" > bench_error.txt
 echo "dc_gain_db = 0" >> bench_error.txt
@@ -119,27 +129,40 @@ echo "* figures" > figures.txt
 foreach config 1 0
   alterparam phase2=$config
   reset
-  echo "$bench: configuration phase2=$config, searching a starting point"
+  echo "$bench: configuration phase2=$config, checking the held nodes"
 
-  * start near the settled CM, or the CM step at the output moves the summing nodes through Ci
-  * Take the last crossing: a low control voltage can also give 0.6 V from a state with the OTA off.
-  dc Vhold_control 0.4 1.0 1m
-  let vocm_start = (v(OUTP) + v(OUTN)) / 2
-  let start_control = -1
-  meas dc start_control find v(COARSECONTROL) when vocm_start=0.6 cross=last
-  if start_control < 0
-    echo "$bench: no control voltage gives the output CM"
-    let e = $errors + 1
-    set errors = "$&e"
-    let start_control = 0.7
+  * check that the holds set the operating point
+  * A capacitor-only node without its hold sends every operating point through gmin and source
+  * stepping into a transient, which kept a broken bench running for many minutes, so stop at once.
+  op
+  let hold_error = abs(v(SUMA) - v(HOLDSUMA)) + abs(v(SUMB) - v(HOLDSUMB))
+  let hold_error = hold_error + abs(v(xota.CONTROL) - v(HOLDCONTROL))
+  if hold_error > 0.01
+    echo "$bench: the operating point leaves the held nodes $&hold_error V off their holds"
+    shell cat bench_error.txt
+    quit
   end
-  set start = "$&start_control"
-  let fine_low = start_control - 2m
-  let fine_high = start_control + 2m
-  dc Vhold_control $&fine_low $&fine_high 2u
-  let vocm_start = (v(OUTP) + v(OUTN)) / 2
-  let start_control = $start
-  meas dc start_control find v(COARSECONTROL) when vocm_start=0.6 cross=last
+
+  * search the control voltage for the output CM, coarse to fine
+  * Start the transient near the settled CM, or the CM step at the output moves the summing nodes
+  * through Ci. Take the last crossing: a low control voltage can also give 0.6 V with the OTA off.
+  set search_low = 0.4
+  set search_high = 1.0
+  foreach search_step 0.01 2e-4 4e-6
+    dc Vhold_control $search_low $search_high $search_step
+    let vocm_start = (v(OUTP) + v(OUTN)) / 2
+    let start_control = -1
+    meas dc start_control find v(COARSECONTROL) when vocm_start=0.6 cross=last
+    if start_control < 0
+      echo "$bench: no control voltage from $search_low to $search_high V gives the output CM"
+      shell cat bench_error.txt
+      quit
+    end
+    let window_low = start_control - 2 * $search_step
+    let window_high = start_control + 2 * $search_step
+    set search_low = "$&window_low"
+    set search_high = "$&window_high"
+  end
   set start = "$&start_control"
   alter Vhold_control dc = $start
   echo "$bench: starting control voltage $start, settling the CMFB"
@@ -150,14 +173,21 @@ foreach config 1 0
   let settled_suma = v(SUMA)[t_end]
   let settled_sumb = v(SUMB)[t_end]
   let settled_control = v(xota.CONTROL)[t_end]
-  let tran_vocm = (v(OUTP)[t_end] + v(OUTN)[t_end]) / 2
+  let cmfb_vocm = (v(OUTP)[t_end] + v(OUTN)[t_end]) / 2
   let trim_suma = settled_suma - 0.4
   let trim_sumb = settled_sumb - 0.4
   let trim_control = settled_control - $start
   set trim_suma = "$&trim_suma"
   set trim_sumb = "$&trim_sumb"
   set trim_control = "$&trim_control"
-  echo "$bench: settled summing nodes $&settled_suma $&settled_sumb, control $&settled_control, output CM $&tran_vocm"
+  set cmfb_vocm = "$&cmfb_vocm"
+  echo "$bench: settled summing nodes $&settled_suma $&settled_sumb, control $&settled_control"
+  echo "$bench: output CM from the SC CMFB $cmfb_vocm"
+  if abs(cmfb_vocm - 0.6) > 0.02
+    echo "$bench: SC CMFB output CM off VCMO"
+    let e = $errors + 1
+    set errors = "$&e"
+  end
 
   * hold the settled values for DC and AC
   alter Vtrim_suma dc = $trim_suma
@@ -241,7 +271,7 @@ foreach config 1 0
   let vid = v(GATEP) - v(GATEN)
   let gain = deriv(vod) / deriv(vid)
   let vocm_error = abs((v(OUTP) + v(OUTN)) / 2 - 0.6)
-  foreach span 0.3 $wide
+  foreach span $spans
     let from_break = 1
     let to_break = -1
     meas dc from_break find v(v-sweep) when vod=-$span
@@ -282,6 +312,7 @@ foreach config 1 0
     echo "pm_deg = $pm" >> figures.txt
     echo "ugf_mhz = $ugf" >> figures.txt
     echo "vocm = $vocm" >> figures.txt
+    echo "cmfb_vocm = $cmfb_vocm" >> figures.txt
     echo "ota_idd_ua = $idd" >> figures.txt
     echo "bias_idd_ua = $idd_bias" >> figures.txt
   else
@@ -289,6 +320,7 @@ foreach config 1 0
     echo "dc_gain_hold_db = $gain_narrow" >> figures.txt
     echo "ugf_hold_mhz = $ugf" >> figures.txt
     echo "vocm_hold = $vocm" >> figures.txt
+    echo "cmfb_vocm_hold = $cmfb_vocm" >> figures.txt
   end
 end
 
