@@ -1,8 +1,9 @@
 OTA1 loop gain, phase margin and DC gain in both integrator phases
 * The circuit around the OTA and the analyses are in ota_loop.inc, shared with the ota2 deck.
 
-* first integrator: Cs1 2 pF, Ci1 8 pF, the adder's 1.6 pF, DAC source at 0.4 V
-.param ci=8p cs=2p cm_load=1.6p vdac=0.4
+* first integrator: Cs1 2 pF, Ci1 8 pF, DAC source at 0.4 V
+* In p1 each output drives two adders' x1 inputs, 8 units of 200 fF each.
+.param ci=8p cs=2p cm_load=3.2p vdac=0.4
 
 .control
 set bench = ota1
