@@ -89,8 +89,10 @@ Vhold_control COARSECONTROL 0 0.7
 Vtrim_suma HOLDSUMA COARSESUMA 0
 Vtrim_sumb HOLDSUMB COARSESUMB 0
 Vtrim_control TRIMCONTROL COARSECONTROL 0
-* The gain sweep keeps the output CM on VCMO, as the SC CMFB does at DC, by closing this bench
-* loop on the held control node. Its gain is zero in the operating point and AC runs.
+* The operating point, AC and DC runs keep the output CM on VCMO by closing this bench loop on the
+* held control node, since the output CM moves by volts for a millivolt of control and the held
+* transient value alone would leave it tens of millivolts off. Its gain is zero in the searches and
+* the transient.
 Ecm_sense OUTCM 0 VOL='(V(OUTP) + V(OUTN)) / 2 - 0.6'
 Ecm_loop HOLDCONTROL TRIMCONTROL OUTCM 0 0
 Rhold_suma SUMA HOLDSUMA 1T
@@ -193,6 +195,7 @@ foreach config 1 0
   alter Vtrim_suma dc = $trim_suma
   alter Vtrim_sumb dc = $trim_sumb
   alter Vtrim_control dc = $trim_control
+  alter @Ecm_loop[gain] = 1
   op
   let vocm_op = (v(OUTP) + v(OUTN)) / 2
   let vod_op = v(OUTP) - v(OUTN)
@@ -243,7 +246,6 @@ foreach config 1 0
   echo "$bench: loop crosses at $ugf MHz with $pm degrees"
 
   * DC transfer through the broken loop, coarse and then over the span
-  alter @Ecm_loop[gain] = 1
   * Tighten the tolerances for the sweep: at the default reltol the point-to-point error is as large
   * as the output step, and the derivative turns to noise.
   option reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -300,7 +302,6 @@ foreach config 1 0
     echo "$bench: minimum gain over +-$span V $&gain_db dB, output CM within $&cm_drift_mv mV of VCMO"
   end
 
-  alter @Ecm_loop[gain] = 0
   option reltol=1e-3 vntol=1e-6 abstol=1e-12
 
   * record the figures of the configuration
