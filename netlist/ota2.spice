@@ -2,24 +2,26 @@
 .subckt ota2 VDD VSS INP INN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN
 
 * tail and input pair
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 150 uA, 18 reference units as it runs at low Vsd
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ gm 0.75 mS for GBW into 0.6 pF, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 160 uA, 18 reference units
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ gm 1 mS at 80 uA, long for output resistance
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58
 
 * folding sinks, half fixed and half under CMFB control
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 2 x 56 uA at 2.5 uA/um, low Vdsat for output swing
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+* The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
+* 0.375 V output at 85 C with the fold nodes near 0.2 V.
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 2 x 60 uA at 0.67 uA/um, as OTA1
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 ad=10.875 as=10.875 pd=75.58 ps=75.58   $ 38 uA at 1 uA/um, as OTA1
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ lvt so that VBPC stays above ground at ss
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 40 uA at 0.53 uA/um, as OTA1
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
+XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 38 uA, 4.5 reference units
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 40 uA, 4.5 reference units
 XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * switched-capacitor CMFB
