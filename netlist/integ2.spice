@@ -1,5 +1,5 @@
 * Second integrator capacitors and switches
-.subckt integ2 VDD VSS X1P X1N VCM SUMP SUMN OUTP OUTN
+.subckt integ2 VDD VSS X1P X1N VCM VCMO SUMP SUMN OUTP OUTN
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST RSTB
 
 * sample x1, late phase
@@ -14,11 +14,11 @@ XSCMN TOPN VCM P1E P1EB VDD VSS tgate_narrow
 XSSUMP TOPP SUMP P2E P2EB VDD VSS tgate_narrow
 XSSUMN TOPN SUMN P2E P2EB VDD VSS tgate_narrow
 
-* bottom plates meet at the x1 common mode, so only the differential x1 is integrated
-* Shorting keeps the common mode that x1 drove in p1, so Cs2 moves no common-mode charge. Plates
-* returned to VCMO would instead integrate OTA1's output common-mode error (8 mV at tt) into the
-* summing node of OTA2.
-XSBOT BOTP BOTN P2 P2B VDD VSS tgate_narrow
+* bottom plates to VCMO, the x1 common mode, so only the differential x1 is integrated
+* A shorted pair would float in common mode together with the summing node, which then walked
+* 70 mV off VCM. Returned to VCMO, the summing node only carries OTA1's output common-mode error.
+XSBOTP BOTP VCMO P2 P2B VDD VSS tgate_narrow
+XSBOTN BOTN VCMO P2 P2B VDD VSS tgate_narrow
 
 * Cs2 = Ci2 = 0.4 pF, a2 = 1
 XCSP TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14

@@ -27,7 +27,7 @@ XI1 VDD VSS VINP VINN VREFP VREFN VCM SUM1P SUM1N X1P X1N
 XOTA1 VDD VSS SUM1N SUM1P X1P X1N VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN ota1
 
 * second integrator
-XI2 VDD VSS X1P X1N VCM SUM2P SUM2N X2P X2N
+XI2 VDD VSS X1P X1N VCM VCMO SUM2P SUM2N X2P X2N
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST RSTB integ2
 XOTA2 VDD VSS SUM2N SUM2P X2P X2N VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN ota2
 
