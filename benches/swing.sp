@@ -19,7 +19,9 @@ RINN vinn_src vinn 100
 * clock and reset
 VCLK clk_src 0 PULSE(0 {vdd} {delay} 150p 150p {period/2 - 150p} {period})
 RCLK clk_src clk 50
-VRST rst_src 0 PWL(0 0 300n 0 300.15n {vdd})
+* Hold RST_N for 0.7 us, because the CMFB control nodes start from an arbitrary operating point
+* and the common modes take about 0.5 us to settle.
+VRST rst_src 0 PWL(0 0 700n 0 700.15n {vdd})
 RRST rst_src rst_n 50
 
 XDUT vdd 0 vinp vinn vrefp vrefn clk rst_n dout1 dout0 spradel
@@ -36,7 +38,7 @@ save vdd vrefp vrefn vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdu
 * Cap the step at 0.1 ns: at 0.25 ns ngspice steps over flip-flop transitions now and then and
 * the output code goes wrong.
 option klu
-tran 0.1n 5.42u
+tran 0.1n 5.82u
 
 * write the run for the post script
 let x1 = v(xdut.x1p) - v(xdut.x1n)
