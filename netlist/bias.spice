@@ -19,18 +19,18 @@ XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * The cascodes hold each device near its drain voltage in the OTA, so the CMFB settles with its
 * control node at VBN and the output common mode lands on VCMO.
 XMP3 REPLICATOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP3C VBN VBPC REPLICATOP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN3C VBN VBNC REPLICAN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.247 as=1.247 pd=9.18 ps=9.18   $ sink density, wide by the tail current the replica lacks
+XMP3C VBN VBPC REPLICATOP VDD sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 ad=5.336 as=5.336 pd=37.38 ps=37.38   $ PMOS cascode density
+XMN3C VBN VBNC REPLICAN VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58   $ NMOS cascode density
+XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ sink density, 10 uA here for 403 uA in 600 um of OTA1
 
-* NMOS cascode gate, sink drain near 0.2 V
+* NMOS cascode gate, sink drain near 0.19 V at tt
 XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN4 VBNC VBNC LIFT VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ cascode density, 2 uA/um
-XR2 LIFT VSS VSS sky130_fd_pr__res_high_po w=1 l=60   $ 0.2 V at 10 uA
+XMN4 VBNC VBNC LIFT VSS sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78   $ twice the cascode density
+XR2 LIFT VSS VSS sky130_fd_pr__res_high_po w=1 l=45   $ 0.155 V at 10 uA
 
-* PMOS cascode gate, top source drain near VDD-0.45 V
-XR3 VDD DROP VSS sky130_fd_pr__res_high_po w=1 l=135   $ 0.45 V at 10 uA
-XMP5 VBPC VBPC DROP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ cascode density
+* PMOS cascode gate, top source drain near VDD-0.4 V
+XR3 VDD DROP VSS sky130_fd_pr__res_high_po w=1 l=120   $ 0.4 V at 10 uA
+XMP5 VBPC VBPC DROP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ cascode density
 XMN5 VBPC CORE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirrors the core, as VBN needs VBPC to start
 
 * decoupling

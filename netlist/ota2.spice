@@ -2,49 +2,52 @@
 .subckt ota2 VDD VSS INP INN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN
 
 * tail and input pair
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 150 uA, 18 reference units as it runs at low Vsd
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ gm 0.75 mS for GBW into 0.6 pF, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 160 uA, 18 reference units
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ gm 1 mS at 80 uA, long for output resistance
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58
 
 * folding sinks, half fixed and half under CMFB control
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 2 x 56 uA at 2.5 uA/um, low Vdsat for output swing
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+* The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
+* 0.375 V output at 85 C with the fold nodes near 0.2 V.
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 2 x 60 uA at 0.67 uA/um, as OTA1
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 ad=10.875 as=10.875 pd=75.58 ps=75.58   $ 38 uA at 1 uA/um, as OTA1
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ lvt so that VBPC stays above ground at ss
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 40 uA at 0.53 uA/um, as OTA1
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
+XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 38 uA, 4.5 reference units
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 40 uA, 4.5 reference units
 XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * switched-capacitor CMFB
-XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071   $ sense caps, an eighth of the load
-XCCN OUTN CONTROL sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
-XCSP PLATEOUTP PLATECONTROLP sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071   $ refresh caps
-XCSN PLATEOUTN PLATECONTROLN sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
+XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sense caps, large against the sinks' gate capacitance so that the CM settles within a phase
+XCCN OUTN CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP PLATEOUTP PLATECONTROLP sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ refresh caps, large against switch charge injection
+XCSN PLATEOUTN PLATECONTROLN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB switches, nfet does the work at these levels
-XMS1N PLATEOUTP P1 VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small switch, little charge injection
-XMS1P PLATEOUTP P1B VCMO VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2N PLATECONTROLP P1 VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width on the control side
-XMS2P PLATECONTROLP P1B VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3N PLATEOUTP P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3P PLATEOUTP P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4N PLATECONTROLP P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4P PLATECONTROLP P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS5N PLATEOUTN P1 VCMO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS5P PLATEOUTN P1B VCMO VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS6N PLATECONTROLN P1 VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS6P PLATECONTROLN P1B VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS7N PLATEOUTN P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS7P PLATEOUTN P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS8N PLATECONTROLN P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS8P PLATECONTROLN P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each is sized for a refresh time constant under a quarter phase at ss_cold, where the pfet is off.
+XMS1N PLATEOUTP P1 VCMO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.2 kOhm at VCMO, ss_cold
+XMS1P PLATEOUTP P1B VCMO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2N PLATECONTROLP P1 VBN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 2.9 kOhm at VBN, ss_cold
+XMS2P PLATECONTROLP P1B VBN VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS3N PLATEOUTP P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 7.4 kOhm at a 0.825 V output, ss_cold
+XMS3P PLATEOUTP P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4N PLATECONTROLP P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 2.9 kOhm at the control node, ss_cold
+XMS4P PLATECONTROLP P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS5N PLATEOUTN P1 VCMO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS5P PLATEOUTN P1B VCMO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS6N PLATECONTROLN P1 VBN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS6P PLATECONTROLN P1B VBN VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS7N PLATEOUTN P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS7P PLATEOUTN P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS8N PLATECONTROLN P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS8P PLATECONTROLN P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * wire loads, estimates
 Cw_OUTP OUTP VSS 5f
