@@ -72,3 +72,40 @@ proc place {name device x y args} {
     move to [expr {[lindex $bounds 0] + $dx}]i [expr {[lindex $bounds 1] + $dy}]i
     select clear
 }
+
+# Read the devices of one subcircuit from a SPICE file
+# Returns a dict from instance name to its nets, model and parameters (w, l, ...).
+proc read_subckt {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $cell]}]
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || ![string match x* $first]} { continue }
+        set nets {}
+        set parameters [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        dict set devices [lindex $words 0] [dict create nets [lrange $nets 0 end-1] model $model {*}$parameters]
+    }
+    if {[dict size $devices] == 0} {
+        error "no devices of $cell in $path"
+    }
+    return $devices
+}
