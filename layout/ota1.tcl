@@ -306,9 +306,12 @@ dict for {row data} $layout {
     dict for {net place} [dict get $data bar_y] {
         if {$net ni $supplies} { continue }
         lassign $place bar width
-        wire m2 $width [expr {-$spine($net)}] $bar $spine($net) $bar
-        via m2 m3 [expr {-$spine($net)}] $bar
-        via m2 m3 $spine($net) $bar
+        wire m2 $width [expr {-$spine($net) - 0.85}] $bar [expr {$spine($net) + 0.85}] $bar
+        foreach x [list [expr {-$spine($net)}] $spine($net)] {
+            foreach offset {-0.6 0 0.6} {
+                via m2 m3 [expr {$x + $offset}] $bar
+            }
+        }
     }
 }
 set core_top [expr {0.5}]
@@ -398,7 +401,16 @@ foreach net $links {
 set cmfb_left [expr {$x + 2.3}]
 set switch_pitch 7.0
 set pair_gap 3.2
-set cmfb_right [expr {$cmfb_left + 4 * $switch_pitch}]
+set cap_gap 4.5
+set cmfb_right 0.0
+foreach {side switches capacitors tracks} $halves {
+    set right [expr {$cmfb_left + [llength $switches] * $switch_pitch}]
+    set cx [expr {$cmfb_left + 6.0}]
+    foreach name $capacitors {
+        set cx [expr {$cx + [size $name w] + $cap_gap}]
+    }
+    set cmfb_right [expr {max($cmfb_right, $right, $cx)}]
+}
 
 # clock band
 set band_y {}
@@ -508,11 +520,10 @@ foreach {side switches capacitors tracks} $halves {
             wire m4 0.5 $free $jog_y $free $target
             via m2 m4 $free $target
         }
-        set cx [expr {$cx + $w + 4.5}]
+        set cx [expr {$cx + $w + $cap_gap}]
     }
-    set cmfb_right [expr {max($cmfb_right, $cx)}]
 
-    # tracks from their link to the last user
+    # tracks across the half, from the channel where they have a link
     dict for {net y} $track_y {
         set start [expr {[info exists link_x($net)] ? $link_x($net) : $cmfb_left}]
         wire m2 0.5 $start $y [expr {$cmfb_right - 2.0}] $y
