@@ -204,6 +204,7 @@ let kick = 0
 let reset_kick = 0
 let cm_error = 0
 let large_input = 0
+let slack = 1000
 
 * cycle 0: high above, code +1
 meas tran p1e_fall_0 when v(p1e)=$&half fall=1 td=15.0n
@@ -253,6 +254,7 @@ let delay_small = larger(delay_small, delay_0)
 let overdrive_small = smaller(overdrive_small, abs(high_latch_0 - trip_high)*1e3)
 meas tran output_0 when v(hi)=$&half rise=1 td=$&latch_rise_0
 let comparator_small = larger(comparator_small, (output_0 - latch_rise_0)*1e9)
+let slack = smaller(slack, (p2_rise_0 - output_0)*1e9)
 
 * cycle 1: large negative, code -1
 meas tran p1e_fall_1 when v(p1e)=$&half fall=1 td=40.0n
@@ -349,6 +351,7 @@ let delay_small = larger(delay_small, delay_2)
 let overdrive_small = smaller(overdrive_small, abs(high_latch_2 - trip_high)*1e3)
 meas tran output_2 when v(hi)=$&half rise=1 td=$&latch_rise_2
 let comparator_small = larger(comparator_small, (output_2 - latch_rise_2)*1e9)
+let slack = smaller(slack, (p2_rise_2 - output_2)*1e9)
 
 * cycle 3: large positive, code +1
 meas tran p1e_fall_3 when v(p1e)=$&half fall=1 td=90.0n
@@ -633,6 +636,7 @@ let delay_small = larger(delay_small, delay_8)
 let overdrive_small = smaller(overdrive_small, abs(low_latch_8 - trip_low)*1e3)
 meas tran output_8 when v(lo)=$&half fall=1 td=$&latch_rise_8
 let comparator_small = larger(comparator_small, (output_8 - latch_rise_8)*1e9)
+let slack = smaller(slack, (p2_rise_8 - output_8)*1e9)
 
 * cycle 9: high above, code +1
 meas tran p1e_fall_9 when v(p1e)=$&half fall=1 td=240.0n
@@ -682,6 +686,7 @@ let delay_small = larger(delay_small, delay_9)
 let overdrive_small = smaller(overdrive_small, abs(high_latch_9 - trip_high)*1e3)
 meas tran output_9 when v(hi)=$&half rise=1 td=$&latch_rise_9
 let comparator_small = larger(comparator_small, (output_9 - latch_rise_9)*1e9)
+let slack = smaller(slack, (p2_rise_9 - output_9)*1e9)
 
 * cycle 10: low below, code -1
 meas tran p1e_fall_10 when v(p1e)=$&half fall=1 td=265.0n
@@ -731,6 +736,7 @@ let delay_small = larger(delay_small, delay_10)
 let overdrive_small = smaller(overdrive_small, abs(low_latch_10 - trip_low)*1e3)
 meas tran output_10 when v(lo)=$&half fall=1 td=$&latch_rise_10
 let comparator_small = larger(comparator_small, (output_10 - latch_rise_10)*1e9)
+let slack = smaller(slack, (p2_rise_10 - output_10)*1e9)
 
 * cycle 11: high below, code +0
 meas tran p1e_fall_11 when v(p1e)=$&half fall=1 td=290.0n
@@ -779,6 +785,9 @@ let delay_11 = (larger(select_on_11, selectb_on_11) - p1e_fall_11)*1e9
 let delay_small = larger(delay_small, delay_11)
 let overdrive_small = smaller(overdrive_small, abs(high_latch_11 - trip_high)*1e3)
 
+* The selects wait for p2, so delay_1mv_ns is set by the non-overlap gap and the DAC gates once
+* the comparators are ahead of p2. decision_slack_ns is how far ahead they are.
+
 * quantizer supply current over the last eight cycles
 meas tran quantizer_current avg i(vquant) from=110n to=310n
 let quantizer_ua = -quantizer_current*1e6
@@ -794,6 +803,7 @@ echo "attenuation_low = $&attenuation_low"
 echo "delay_1mv_ns = $&delay_small"
 echo "delay_large_ns = $&delay_large"
 echo "comparator_1mv_ns = $&comparator_small"
+echo "decision_slack_ns = $&slack"
 echo "large_input_mv = $&large_input"
 echo "overdrive_1mv_mv = $&overdrive_small"
 echo "kickback_mv = $&kick"
