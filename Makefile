@@ -22,7 +22,7 @@ signoff: ctrl
 	done
 
 # Run the short benches at the corner crossings outside CI
-CROSSING_BENCHES := ron ota1 ota2 clkgen decision dacsel
+CROSSING_BENCHES := ron ota1 ota2 clkgen decision dacsel threshold
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 
 # Every case runs, and a row that is not met, or a run that fails, fails the case.
