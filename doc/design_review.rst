@@ -120,3 +120,117 @@ and its rule stands in the pending list.
      - Hann window. DC's and the tone's leakage bins are left out, and each is given the power of its
        nearest counted bin.
      - test_spectrum: the ideal loop's bitstream at the sine bench's length reads 68 ± 2 dB.
+
+Review of the first cut
+-----------------------
+
+After the first transistor-level landing, the netlists, benches and waveforms were reviewed again (cases 14
+to 23), and the revised plan once more (cases 24 to 28). Each case below names its repair and the bench,
+test or run that shows it. The figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Common modes are undefined after reset: VCM at -0.09 V when the loop starts at ss_cold and still 9 mV
+       high after 5 us, because shorted plate pairs keep whatever common mode they had and the Cs top plates
+       pump charge into a 55 kOhm tap.
+     - degrades every transistor row
+     - Every switched-capacitor node has a driven common mode in every phase and in reset. The DAC zero level
+       puts both Cs1 bottom plates on VCM, the adder plates return to VCM (u) or VCMO (x1, x2), the Cs2
+       plates return to VCMO, and the divider runs at 38 uA. The decks hold RST_N for 0.7 us, so the
+       CMFB loops have settled from the operating point when the loop starts.
+     - startup bench: VCM, VCMO, both summing nodes and both comparator inputs within 10 mV of their settled
+       values (settle_us) at every corner. swing bench: each level's worst deviation in the window
+       (``*_deviation_mv``).
+   * - 15
+     - The analog reset is released 4.7 ns into p2, during a charge transfer, and the charge left over depends
+       on the time step.
+     - degrades margin
+     - INT_RST comes from a flip-flop chain on the rising p1e, where p2 and p2e are low. No code is dropped
+       any more, and the output is valid from the first register edge after the release.
+     - swing bench at every corner: rows reset_release_delay, reset_release_after_p2 and
+       reset_release_after_p2e. The 60-cycle step-cap comparison is listed as unmet (step_cap_check).
+   * - 16
+     - The adder attenuation with the preamplifier input is 27, not 15, so a 1 mV comparator offset is 27 mV
+       at the input, and the 30 fF threshold capacitor is not built of units.
+     - blocks sndr_peak
+     - Adder unit of 200 fF, C_T of three tenths of it by count, a standard-pfet preamplifier whose input
+       pair matches 1.5 times better for the same capacitance.
+     - threshold bench: rows threshold_high_sigma and threshold_low_sigma (30 samples, tt and ss_cold),
+       threshold_high and threshold_low at every corner.
+   * - 17
+     - The noise bench breaks the loop with voltage injection only, refers OTA noise at the summing node and
+       counts the p2 switch noise twice. Flicker is in no total.
+     - model parameters wrong
+     - The bench takes the noise across Cs1 in the closed p2 loop from .noise, adds kT/C of p1 and the second
+       integrator referred back, and prints thermal, flicker and their sum as estimates.
+     - noise bench, rows noise and noise_stretch; pytest test_noise.
+   * - 18
+     - The OTA NMOS stack is starved: 60.4 dB at ss_hot, 51 dB at ff, 1.71 V, 85 C, OTA2 47 dB over ±0.45 V.
+     - degrades margin
+     - The sinks and cascodes run near weak inversion with the fold nodes near 0.19 V, the input pairs are
+       1.5 times wider and the PMOS cascodes are 2 um long.
+     - ota1 and ota2 benches at every corner (64.5 dB worst over the corners and crossings) and the
+       crossings run. OTA2 over ±0.45 V at ff, 1.71 V, 85 C stays listed.
+   * - 19
+     - The CMFB control-side switches measure 103 kOhm at ss_cold, a 16 ns refresh time constant.
+     - degrades margin
+     - Switches of 1 to 4 um, each under a 2.6 ns time constant at ss_cold.
+     - ota1 and ota2 benches print the SC CMFB's own output common mode (cmfb_vocm, cmfb_vocm_hold).
+   * - 20
+     - The decision bench stands B-sources and an ideal switch in for the adder.
+     - hides faults
+     - The bench drives the real adders, quantizer, DAC logic and clock generator, and finds the thresholds at
+       the corner before it sets the 1 mV cases.
+     - decision bench at every corner. The 0.5 ns margin is not reached (2.47 ns at ss_cold) and is listed
+       (decision_margin).
+   * - 21
+     - 19 of 66 one-line slips in the measurement code pass the tests.
+     - tests too loose
+     - Tests for each slip. The band-edge bin now counts the leakage past the edge.
+     - pytest. Of 131 slips tried on a copy, 130 fail a test; the survivor gives the same crossing times.
+   * - 22
+     - ``make crossings`` stops at its first miss.
+     - crossings unrun
+     - Every case runs, and the target exits non-zero at the end, naming the failed cases.
+     - make crossings, recorded in the README.
+   * - 23
+     - A clean-clone CI took 6610 s, 1541 s of it on faults whose broken OTA bench ran for 15 minutes a corner.
+     - CI time
+     - The OTA bench stops at once on a broken operating point, the early phase drivers are sized to their
+       loads, and the threshold mismatch rows start ahead of the short rows.
+     - CI wall time in the README.
+   * - 24
+     - Holding only the top plates on VCM in reset leaves the summing nodes at VCMO, and the release pushes
+       3.4 pC into VCM.
+     - degrades margin
+     - The summing nodes are held on VCM and the OTA outputs shorted in reset, so Ci carries VCMO - VCM.
+     - startup bench, row release_step at ss_hot and ff_cold. VCM and VCMO hold within 1 mV, but the summing
+       node of OTA2 settles 5 to 12 mV from VCM and the row stays listed.
+   * - 25
+     - A 15 mV input-referred comparator sigma is out of reach with a 100 fF adder unit.
+     - degrades sndr_peak margin
+     - Adder unit of 200 fF. OTA1 drives 3.2 pF of adder a side in p1, and its bench carries that load.
+     - threshold bench: 10.1 to 13.8 mV sigma over the four corners (30 samples each).
+   * - 26
+     - One record's SNDR spread between noise seeds is larger than the margin of sndr_peak.
+     - sndr_peak can pass or fail on the seed
+     - The model will average each point over at least four seeds.
+     - Not built yet (model bench).
+   * - 27
+     - With one control-logic clock, INT_RST falls inside p2.
+     - degrades margin (partial first transfer)
+     - The reset chain runs on p1e and the output register on REGCLK.
+     - swing bench, rows reset_release_delay and reset_release_after_p2. The logic bench is not built yet.
+   * - 28
+     - The model's agreement check takes the codes from the record, so a wrong quantizer passes it.
+     - verification gap
+     - The model will check every recorded code against its own quantizer away from the thresholds.
+     - Not built yet (model bench).

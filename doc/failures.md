@@ -28,3 +28,27 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | whole modulator | With the step cap raised to 0.25 ns the -6 dBFS sine read 57.3 dB against 68.6 dB at 0.1 ns, with a flat in-band floor near -67 dBc, one ff_cold swing run wrote the impossible code 10, and INT_RST pulsed high for a cycle in two of the six -3 dBFS mismatch runs. | A 0.25 ns step still steps over flip-flop transitions now and then (60 cycles had shown none), and it leaves an unshaped error of about 2 mV at the input. | Both whole-modulator decks keep the 0.1 ns cap. |
 | CI | Starting every simulation at once, so that the sine run would not wait behind the swing runs, filled the machine's 23 GB. | Each whole-modulator ngspice run holds about 650 MB with the kit's models. | CI runs one simulation a core, and the README gives the longer wall time. |
 | OTA faults | With the hold removed, the OTA rows went unmeasured instead of failing, which a planted fault does not count as a catch. | The bench's own measures failed, and a failed measure that other lines use voids the run. | The benches list those measures as may_fail, handle each failure themselves, and report zero gain and margin from a broken operating point. |
+| whole modulator, reset | In reset VCM sat at 0.36 V and VCMO at 0.50 V, and VCM overshot to 0.60 V as the loop was released (swing bench, tt). | The CMFB control nodes are capacitor-only nodes, so the operating point starts both OTAs with their outputs near 0.07 V. As the output common modes settle, each Ci1 pushes about 4 pC through the held summing nodes into VCM. | The divider runs at 38 uA (taps near 4 kOhm), and the whole-modulator decks hold RST_N for 0.7 us, so the levels have settled when INT_RST falls. |
+| second integrator | With the Cs2 bottom plates shorted together in p2, the OTA2 summing node walked 70 mV above VCM after the release (startup bench, tt). | The shorted pair floats in common mode together with the summing node, so nothing sets their common mode in p2. | The bottom plates return to VCMO in p2. The summing node then carries only OTA1's output common-mode error. |
+| startup bench | The levels after the release differed from those in reset by 3 to 11 mV, so a check against the reset levels read a step that never settles. | Switch charge and the output common-mode error of the stage before settle each summing node at a slightly different level in operation. | The release is judged against the levels that the running loop settles to. The summing node of OTA2 still moves by 5 to 12 mV (row release_step, pending). |
+| whole modulator, step cap | 60 cycles at -3 dBFS with 0.1 and 0.05 ns step caps parted at cycle 51. | x1 agreed within 0.02 mV after the release, against 0.26 mV with the release inside p2, but the two runs drift apart by about 4 uV a cycle in the lossless integrator, and the DC pattern is chaotic. | The release now falls at the start of p1. The residual drift is listed (step_cap_check, pending). |
+| OTA benches | A broken operating point ran 493 s at tt before the bench failed. | Every later sweep point fell back to gmin and source stepping and a transient. | The bench checks the held nodes after the first operating point and stops at once (1.2 s). |
+| OTA benches | The hold-phase operating point read the output common mode 49 mV off while the settling transient gave 0.592 V (OTA1, ff_passives_high). | The output common mode moves about 4000 times faster than the control voltage, so a held control value does not reproduce the transient's common mode. | The bench common-mode loop is closed in the operating point and AC runs, and the SC CMFB's own output common mode is judged from the transient. |
+| bias replica | The OTA output common mode sat 14 mV off at tt after the sinks were widened. | The wide PMOS sources give about 12% less current per unit than the 5 um reference, and the replica did not carry the tail's share. | The replica sink was narrowed from 17.2 to 15 um. The offset is -4.6 to +2.8 mV over seven corners. |
+| OTA2 CMFB | The hold-phase output common mode sat 23 to 29 mV high at ff, 1.71 V, 85 C. | The loop through the sense capacitors is slow against the wide sinks' gate capacitance, and switch charge into 100 fF refresh capacitors shifts its steady state. | Sense and refresh capacitors of 200 fF and wider switches give 15.6 mV. OTA2's unity-gain frequency fell from 61 to 47 MHz at tt. |
+| CMFB switches | The 0.42 um switches measured 27 to 100 kOhm. | Narrow-width threshold rise. | Switches of 1 to 4 um, each with a refresh time constant under 2.6 ns at ss_cold. |
+| comparator threshold bench | Decisions flipped back and forth within 0.4 mV at the comparator at the default tolerance. | Numerical noise at reltol 1e-3 is as large as the input step. | reltol 1e-4 and vntol 1e-7 in the threshold and decision decks, which agree with 1e-5 within one 1 mV step. |
+| comparator threshold bench | Searching both thresholds in one cycle moved one of them by 45 mV. | The two comparators interact through the shared bias and supply. | One threshold is searched after the other. |
+| comparator | A saturated preamplifier coupled the previous decision onto the floating adder node, and the decision bench made six wrong decisions at ss_cold. | Cgd of the preamplifier input pair. | The preamplifier outputs are equalized once the latch has resolved. |
+| comparator | The thresholds moved by 8.4 mV at the input with the previous decision. | The latch node that held VDD kicked the preamplifier output as it reset. | The two latch nodes are shorted as they reset. The residual is below the 0.94 mV search step. |
+| comparator | The latch took 0.99 ns for 1 mV at ss_cold, and an 80 uA preamplifier drew 104 uA a comparator. | A 48/0.45 latch input pair, and the preamplifier current. | A 96/0.3 latch input pair (0.86 ns) and a 60 uA preamplifier with 13 kOhm loads (84 uA a comparator). |
+| decision bench | Decision to DAC rose to 2.60 ns at ss_cold with the real adders. | The adders' switch gates load the phase drivers. | Each adder switch is sized to its plate (2.47 ns). The 2.0 ns aim is listed (decision_margin, pending). |
+| noise bench | .noise stopped with "Too many iterations without convergence". | Its input source had no AC value. | The bench names a source with AC 1. |
+| noise bench | The first split of thermal and flicker noise undercounted the thermal part by 13%. | It subtracted an unrolled 1/f fit at high frequency, where the loop rolls the flicker off. | The thermal share A / (A + K / f^alpha) is taken at every frequency. |
+| measurement code | A clock check by edge alternation missed a merged cycle. | Alternation of rising and falling edges holds across a missing pair. | The edges are checked against the clock period. |
+| layout, device placement | The first integrator's switch wiring missed every gate and stripe by 0.265 um. | magic::gencell puts the lower left of the device's fixed box on the cursor, not the device's origin. | `place` moves each instance by its fixed box, so the device's own origin lands on the given point. |
+| layout, vias | A via cut painted alone gave enclosure errors on both metals. | Magic's contact layers need their metals painted around them. | `via` paints the cut and a pad of each metal, sized for each step's rule. |
+| layout, first integrator | No place along the switch row kept the switch verticals clear of the capacitor lines that come down to the same tracks. | Switches every 8 to 10 um and capacitor channels every 30.8 um overlap in x whatever the offset. | The switches and the capacitor array reach two separate bands of tracks, tied at the left end. |
+| layout, OTA1 | The device generator failed inside the script. | A script procedure named `snap` replaced Magic's own command, which the generator calls. | The procedure is named `on_grid`. |
+| layout, OTA1 | LVS found CONTROL shorted to both refresh-capacitor plates, and OUTP to OUTN. | A capacitor's via stack landed its m3 pad on a switch riser, and an m2 extension crossed the start of the other half's track. | An m4 jog moves each capacitor via clear of every riser, and the channel links are ordered so that each extension passes only tracks of the far half. |
+| layout, OTA1 | Fingers of 4.7 and 6.3 um fell in another model width bin than the bias devices they mirror, and the extracted OTA drew 858 uA. | The kit's models change parameters between width bins. | Each row's finger width is kept in the bin of its bias reference (835 uA extracted). |
