@@ -49,3 +49,23 @@ crossings: ctrl
 
 clean:
 	rm -rf build
+
+# Draw the first integrator and extract it
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ota1 integ1
+
+.PHONY: layout extract
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl netlist/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+extract: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl scripts/extracted_netlist.py
+	@mkdir -p build/extracted
+	CELL=$* $(MAGIC) layout/extract.tcl > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	python3 scripts/extracted_netlist.py build/layout/$*.extracted.spice netlist/$*.spice $* $@

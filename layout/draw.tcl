@@ -50,6 +50,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# Name an inner net on metal, so the extracted netlist keeps the schematic's node name
+proc name_net {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
+
 # Drop a via1 onto a 0.23 um source or drain stripe
 # The pad keeps the stripe's width across and adds 0.03 um along it, as via.5a asks.
 proc stripe_via {x y} {

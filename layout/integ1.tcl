@@ -254,6 +254,7 @@ pin VSS m1 $left $vss_y
 pin VDD m1 $left $vdd_y
 dict for {net y} $bus_y { pin $net m3 $left $y }
 foreach net {SUMP SUMN OUTP OUTN} { pin $net m2 $track_left [dict get $track_y $net] }
+foreach net {TOPP TOPN BOTP BOTN} { name_net $net m2 $track_left [dict get $track_y $net] }
 set spare_y [expr {[dict get $bus_y RSTB] - 2.0}]
 foreach net {P2 P2B} {
     rect m3 $left [expr {$spare_y - 0.25}] [expr {$left + 1.0}] [expr {$spare_y + 0.25}]

@@ -364,7 +364,9 @@ dict for {row data} $layout {
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         set left [expr {$net eq "CONTROL" ? [tcl::mathfunc::min {*}$xs] - 0.25 : $pin_x}]
         wire m2 0.5 $left $y $right $y
-        if {$net ni $pinned && $net ne "CONTROL"} {
+        if {$net eq "CONTROL"} {
+            name_net CONTROL m2 [expr {$left + 0.2}] $y
+        } elseif {$net ni $pinned} {
             pin $net m2 $pin_x $y
             lappend pinned $net
         }

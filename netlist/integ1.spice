@@ -54,13 +54,4 @@ XRSTP SUMP VCM RST RSTB VDD VSS tgate_narrow
 XRSTN SUMN VCM RST RSTB VDD VSS tgate_narrow
 XRSTO OUTP OUTN RST RSTB VDD VSS tgate_narrow
 
-* estimated wire and bottom-plate loads
-Cw_botp BOTP VSS 60f
-Cw_botn BOTN VSS 60f
-Cw_topp TOPP VSS 10f
-Cw_topn TOPN VSS 10f
-Cw_sump SUMP VSS 10f
-Cw_sumn SUMN VSS 10f
-Cw_outp OUTP VSS 150f
-Cw_outn OUTN VSS 150f
 .ends integ1
