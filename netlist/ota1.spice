@@ -49,11 +49,4 @@ XMS7P PLATEOUTN P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMS8N PLATECONTROLN P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMS8P PLATECONTROLN P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire loads, estimates
-Cw_OUTP OUTP VSS 5f
-Cw_OUTN OUTN VSS 5f
-Cw_FOLDP FOLDP VSS 3f
-Cw_FOLDN FOLDN VSS 3f
-Cw_TAIL TAIL VSS 3f
-Cw_CONTROL CONTROL VSS 3f
 .ends ota1
