@@ -21,6 +21,12 @@ proc size {device key} {
     return [expr {double([magic::spice2float [dict get $::devices $device $key]])}]
 }
 
+# Fingers of a device, its m
+proc fingers {device} {
+    if {![dict exists $::devices $device m]} { error "$device states no fingers (m)" }
+    return [expr {int([dict get $::devices $device m])}]
+}
+
 # Snap a coordinate to the 5 nm grid
 proc on_grid {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -40,18 +46,18 @@ proc clear_of {x taken distance} {
     error "no place near $x clear of $taken"
 }
 
-# Core rows from top to bottom: slot order, finger width range and aim, bars top to bottom, gate buses
-# The range keeps every finger in the model's width bin of the bias block's device that the row
-# mirrors (5 um units for VBP, 15 to 19 um for the sinks and cascodes). Every stripe net of a row
-# must have a bar there, and every gate net a bus.
+# Core rows from top to bottom: slot order, finger width range, bars top to bottom, gate buses
+# The schematic states every core device as its fingers (w per finger, m fingers). The range keeps
+# each finger in the model's width bin of the bias replica's device that the row mirrors. Every
+# stripe net of a row must have a bar there, and every gate net a bus.
 set rows [list \
-    tops  {XMPP XMPN XMPN XMPP} {5 7 6} {VDD TOPP TOPN} {VBP} \
-    pcasc [centroid XMCPP XMCPN] {7 100 15} {TOPP TOPN OUTP OUTN} {VBPC} \
-    ncasc [centroid XMCNP XMCNN] {7 100 15} {OUTP OUTN FOLDP FOLDN} {VBNC} \
+    tops  {XMPP XMPN XMPN XMPP} {5 7} {VDD TOPP TOPN} {VBP} \
+    pcasc [centroid XMCPP XMCPN] {7 100} {TOPP TOPN OUTP OUTN} {VBPC} \
+    ncasc [centroid XMCNP XMCNN] {7 100} {OUTP OUTN FOLDP FOLDN} {VBNC} \
     sinks {XMSFP XMSFN XMSFN XMSFP XMSCP XMSCN XMSCN XMSCP XMSCN XMSCP XMSCP XMSCN XMSFN XMSFP XMSFP XMSFN} \
-        {7 100 18.75} {FOLDP FOLDN VSS} {VBN CONTROL} \
-    pair  [centroid XMIP XMIN] {7 100 18.75} {FOLDP FOLDN TAIL} {INP INN} \
-    tail  {XMT} {5 7 6.5} {TAIL VDD} {VBP} \
+        {7 100} {FOLDP FOLDN VSS} {VBN CONTROL} \
+    pair  [centroid XMIP XMIN] {7 100} {FOLDP FOLDN TAIL} {INP INN} \
+    tail  {XMT} {5 7} {TAIL VDD} {VBP} \
 ]
 set supplies {VDD VSS}
 set wide_nets {VDD VSS TAIL}
@@ -69,7 +75,8 @@ foreach {row slots range bars buses} $rows {
     set count [dict create]
     foreach device $slots {
         dict incr count $device
-        if {[dict get $devices $device model] ne $model || [size $device w] != $w || [size $device l] != $l} {
+        if {[dict get $devices $device model] ne $model || [size $device w] != $w || [size $device l] != $l
+                || [fingers $device] != [fingers $first]} {
             error "row $row mixes sizes or models: $first and $device"
         }
     }
@@ -79,18 +86,12 @@ foreach {row slots range bars buses} $rows {
     }
 
     # fingers per device, a multiple of twice the slot count, so each slot holds whole pairs
-    lassign $range narrowest widest aim
+    lassign $range narrowest widest
     set step [expr {2 * $k}]
-    set fingers 0
-    for {set n $step} {$n <= 400} {incr n $step} {
-        set width [expr {round($w / $n * 100) / 100.0}]
-        if {$width >= $narrowest && $width < $widest
-                && ($fingers == 0 || abs($width - $aim) < abs($finger_w - $aim))} {
-            set fingers $n
-            set finger_w $width
-        }
-    }
-    if {$fingers == 0} { error "row $row: no multiple of $step fingers gives $w um in fingers of $narrowest to $widest um" }
+    set fingers [fingers $first]
+    set finger_w $w
+    if {$fingers % $step != 0} { error "row $row: $first has $fingers fingers, not a multiple of $step" }
+    if {$w < $narrowest || $w >= $widest} { error "row $row: fingers of $w um are outside $narrowest to $widest um" }
     set slot_fingers [expr {$fingers / $k}]
     set dummies 1
     foreach device [dict keys $count] {

@@ -2,33 +2,35 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN
 
 * tail and input pair
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58   $ 540 uA, 60 reference units
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=450 l=1 ad=130.5 as=130.5 pd=900.58 ps=900.58   $ gm 3 mS at 270 uA, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=450 l=1 ad=130.5 as=130.5 pd=900.58 ps=900.58
+* The large devices are stated as the fingers that the layout draws (w per finger, m fingers),
+* so that the schematic falls in the same model bins as the layout and the bias replica.
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=48 mult=48 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 550 uA, 48 fingers of the replica's top source
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 3 mS at 275 uA, long for output resistance
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
 * 0.375 V output at 85 C with the fold nodes near 0.2 V.
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58   $ 2 x 200 uA at 0.67 uA/um
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 2 x 205 uA at the replica's 0.69 uA/um
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58   $ 133 uA at 0.53 uA/um
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=16 mult=16 ad=2.262 as=2.262 pd=15.89 ps=15.89   $ 135 uA at 0.54 uA/um
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=16 mult=16 ad=2.262 as=2.262 pd=15.89 ps=15.89
+XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
+XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 133 uA, 15 reference units
-XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=12 mult=12 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 135 uA, 12 fingers of the replica's top source
+XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=12 mult=12 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
 
 * switched-capacitor CMFB
-XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66   $ sense caps, a tenth of the load
-XCCN OUTN CONTROL sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XCSP PLATEOUTP PLATECONTROLP sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66   $ refresh caps
-XCSN PLATEOUTN PLATECONTROLN sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sense caps, large against the switch charge
+XCCN OUTN CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSP PLATEOUTP PLATECONTROLP sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ refresh caps
+XCSN PLATEOUTN PLATECONTROLN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB switches, nfet does the work at these levels
 * Each is sized for a refresh time constant under a quarter phase at ss_cold, where the pfet is off.
@@ -49,11 +51,4 @@ XMS7P PLATEOUTN P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMS8N PLATECONTROLN P2 CONTROL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMS8P PLATECONTROLN P2B CONTROL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire loads, estimates
-Cw_OUTP OUTP VSS 5f
-Cw_OUTN OUTN VSS 5f
-Cw_FOLDP FOLDP VSS 3f
-Cw_FOLDN FOLDN VSS 3f
-Cw_TAIL TAIL VSS 3f
-Cw_CONTROL CONTROL VSS 3f
 .ends ota1
