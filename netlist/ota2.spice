@@ -2,27 +2,29 @@
 .subckt ota2 VDD VSS INP INN OUTP OUTN VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN
 
 * tail and input pair
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 160 uA, 18 reference units
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58   $ gm 1 mS at 80 uA, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=135 l=1 ad=39.15 as=39.15 pd=270.58 ps=270.58
+* The large devices are fingers of OTA1's widths, or of widths in the same model bins, at OTA1's
+* current densities, so that the one replica in the bias serves both OTAs.
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=16 mult=16 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 185 uA, a third of OTA1
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 1 mS at 90 uA, long for output resistance
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
 * 0.375 V output at 85 C with the fold nodes near 0.2 V.
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58   $ 2 x 60 uA at 0.67 uA/um, as OTA1
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29   $ 2 x 68 uA at the replica's 0.69 uA/um
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ 40 uA at 0.53 uA/um, as OTA1
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09   $ 45 uA at 0.54 uA/um, as OTA1
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09
+XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.29 ps=20.29   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
+XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58   $ 40 uA, 4.5 reference units
-XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=4 mult=4 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 45 uA, a third of OTA1
+XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=4 mult=4 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
 
 * switched-capacitor CMFB
 XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sense caps, large against the sinks' gate capacitance so that the CM settles within a phase
