@@ -15,13 +15,15 @@ XMS3 KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 XMS2 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA once running
 XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pulls VBP down while KICK is high
 
-* sink reference, a replica of the OTA output branch
+* sink reference, a replica of one finger of the OTA sources and its share of the output branch
 * The cascodes hold each device near its drain voltage in the OTA, so the CMFB settles with its
-* control node at VBN and the output common mode lands on VCMO.
-XMP3 REPLICATOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP3C VBN VBPC REPLICATOP VDD sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 ad=5.336 as=5.336 pd=37.38 ps=37.38   $ PMOS cascode density
-XMN3C VBN VBNC REPLICAN VSS sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58   $ NMOS cascode density
-XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ sink density, 10 uA here for 403 uA in 600 um of OTA1
+* control node near VBN and the output common mode near VCMO. XMN3 is trimmed to leave the control
+* node 1 to 3 mV below VBN, which centres the output common mode of both phases against the CMFB
+* switch charge.
+XMP3 REPLICATOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.6675 as=1.6675 pd=12.08 ps=12.08   $ one finger of the OTA tail and top sources
+XMP3C VBN VBPC REPLICATOP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ PMOS cascode density, OTA1 has 240 um for 12 fingers
+XMN3C VBN VBNC REPLICAN VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 ad=6.032 as=6.032 pd=42.18 ps=42.18   $ NMOS cascode density, OTA1 has 249.6 um for 12 fingers
+XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=1 ad=4.698 as=4.698 pd=32.98 ps=32.98   $ sink density, OTA1 has 600 um for 36 fingers
 
 * NMOS cascode gate, sink drain near 0.19 V at tt
 XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
