@@ -27,55 +27,51 @@ transfer is (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the schematic: transistor-level netlists with junction areas and
-estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model
-rows are not built yet. The figures come from four runs on 2026-12-23, all with the committed
-netlists:
+estimated wire loads. The first integrator is drawn (see Layout), but run F still simulates its
+schematic, and the model rows are not built yet. The figures come from run F, `bash .ci/run` on a clean
+clone with an empty HOME, on 2026-12-24. It ended SIGNOFF OPEN, with every failure on the pending list.
 
-- A: the sine bench alone, `signoff sim` at tt with a 0.1 ns step cap (the committed deck).
-- B: a first CI run of `signoff run signoff/spradel.toml` with the 0.1 ns cap, stopped after its swing
-  runs at every corner and the zero-input mismatch samples.
-- C: a CI run of every row with the cap raised to 0.25 ns. Its OTA, noise, start-up, clock, decision,
-  DAC and switch benches do not depend on that cap. Its whole-modulator figures are not used here,
-  because the coarser step spoilt them (Design failures, whole modulator).
-- D: the CI run of the committed benches with the 0.1 ns cap. Its swing runs repeated those of B to the
-  last digit and added the -3 dBFS mismatch samples. It ran to the end; its verdict failed only on a
-  pending row for the stretch SNDR figure, which gates nothing and was removed from the list after it.
-
-`signoff run` repeats all of them, and `build/signoff/spradel/spec/table.md` holds the full table of
-the last run.
-
-| Row | Limit | Typical (tt) | Worst corner or sample | Run | Status |
-|---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 68.6 dB | tt only | A | met |
-| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22 % | 0.72 % (ff_cold) | B | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 21.0 % | 22.5 % (ff_cold) | B | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 0 % | 0 % | B | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.0 % | B | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 21.4 % | D | met |
-| Total power (power) | ≤ 3.5 mW, tt | 2.38 mW | tt only | B | met |
-| In-band thermal noise at 85 C (noise) | ≤ 50 uVrms | 38.1 uVrms | 40.1 uVrms (ff_cold) | C | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 64.0 dB | 60.4 dB (ss_hot) | C | met |
-| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 63.9 dB | 60.4 dB (ss_hot) | C | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 81.3, 76.4 deg | 77.2, 75.3 deg (ff_cold) | C | met |
-| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 82.9, 82.5 deg | 79.4, 81.4 deg (ss_cold) | C | met |
-| Start-up: supply ramp, released zero-current state, 1 ms ramp (startup) | ≤ 2 us | 0.63 us | 1.03 us (ss_cold) | C | met |
-| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 55.3 dB | 47.3 dB (ss_hot) | C | unmet, pending |
-| Decision to DAC select, 1 mV (project row decision_delay) | ≤ 2.5 ns | 1.67 ns | 2.32 ns (ss_cold) | C | met |
-| Clock non-overlap (project row clock_gap) | ≥ 0.3 ns | 0.77 ns | 0.57 ns (ff_cold) | C | met |
-| Input and DAC switch on-resistance (project row switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | C | met |
-| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | | pending |
-| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | | pending |
+| Row | Limit | Typical (tt) | Worst corner or sample | Status |
+|---|---|---|---|---|
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 63.9 dB | tt only | met |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28 % | 0.28 % | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 16.7 % | 17.4 % (ss_cold) | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 0 % | 0 % | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.0 % | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 16.6 % | met |
+| Total power (power) | ≤ 3.5 mW, tt | 2.51 mW | tt only | met |
+| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 23.2 uVrms | 26.7 uVrms (ff_cold) | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 67.9 dB | 67.0 dB (ss_hot) | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 67.8 dB | 67.0 dB (ss_hot) | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 69.8, 74.5 deg | 65.9 deg (ff_cold), 73.1 deg (ss_cold) | met |
+| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 78.2, 83.0 deg | 76.6 deg (ff_cold), 81.4 deg (ss_cold) | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | 0.67 us | 0.95 us (ff_cold) | met |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 65.4 dB | 62.8 dB (ss_hot) | met |
+| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | tt and ss_cold | met |
+| Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | met |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.26 ns | 0.39 ns (ss_cold) | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 0.90, 1.19 ns | 0.68, 0.91 ns (ff_cold) | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 12.4 mV (ss_hot) | unmet, pending |
+| Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.75 ns | 2.31 ns (ss_cold) | met |
+| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | met |
+| Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | met |
+| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | pending |
+| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | pending |
 
 The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. A zero input
-leaves the loop idle with a zero code, so the nominal zero-input swing is exactly 0; the mismatch
-samples show the limit cycles that offsets start. Rows that are not met, and parts not built yet,
-stand in `signoff/pending` with their reasons and best figures.
+leaves the loop idle with a zero code, so the nominal zero-input swing is exactly 0, and the mismatch
+samples show the limit cycles that offsets start. The noise row is an estimate from .noise of the
+closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise analysis. The bench also
+prints the in-band flicker noise (12.8 uVrms at ss_hot), which no row judges. Rows that are not met,
+and parts not built yet, stand in `signoff/pending` with their reasons and best figures.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run A, schematic), written by
+The spectrum is the output of the sine bench at typical (run F, schematic), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). `make sine` makes it again.
+(117.2 kHz). One record of 1024 codes holds only eight in-band noise bins, so a single reading moves by
+a few dB from record to record. The earlier reading of 68.6 dB came from another circuit and from
+measurement code that counted the band-edge bin short. `make sine` makes the plot again.
 
 ## Set-up
 
@@ -97,30 +93,40 @@ tests and then `signoff run` on every configuration in `signoff/`.
 
 ## Run time
 
-A whole-modulator transient costs about 2.4 s of CPU per clock cycle at typical on one core, so 200
-cycles take about 8 minutes (the swing bench at dcin = 0.4243 V wrote 65,000 time points for 220 cycles
-in 8.7 minutes, with three other simulations on the machine). The transient step is capped at 0.1 ns,
-because a 0.25 ns cap spoilt the output code. The sine bench runs 1096 cycles, about 45 minutes.
+A whole-modulator transient costs about 2.5 to 3 s of CPU per clock cycle at typical on one core, with
+the transient step capped at 0.1 ns, because coarser steps spoil the output code. The decks hold RST_N
+for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
+bench runs 233 cycles and the sine bench 1121.
 
-CI takes longer than the 30 minutes it aims at. Run C, with the cheaper 0.25 ns step, took 66 minutes
-for the simulations of its rows on 8 cores, with the sine run starting after 29 minutes, because the
-row order submits it after the swing and OTA runs. Run D, with the 0.1 ns step, took 5873 s (98
-minutes) in CI: 4536 s for the rows, with the sine run starting 34 minutes in, and 1314 s for the three
-planted faults. Run E, `.ci/run` on a clean clone of the commit that shares the OTA loop bench,
-took 5484 s (91 minutes): 4356 s for the rows and 1107 s for the faults, with the verdict SIGNOFF OPEN
-(every failure on the pending list) and the sine at 68.64 dB from the schematic. Starting every run
-at once does not fit: each whole-modulator ngspice run holds about 650 MB, and 30 of them filled the
-machine's 23 GB.
+Run F took 5329 s (89 minutes) for the whole of `.ci/run` on 8 cores: 5194 s for the rows and 106 s
+for the three planted faults, with a fourth worker running up to three OTA simulations beside it for
+most of the hour. The sine run starts first, because the rows are listed longest run first, and it is
+the last to finish. The OTA bench now stops at once on a broken operating point, so the two OTA faults
+take about a second a corner, against 15 minutes before. The 30-sample threshold rows cost about
+28 minutes of CPU a corner. Starting every run at once does not fit: each whole-modulator ngspice run
+holds about 650 MB.
 
 ## Corner crossings
 
 `make crossings` runs the short block benches once, outside CI, at the crossings that the supply and
-temperature ranges allow beyond the four sign-off corners: fast and hot at low supply (ff, 1.71 V,
-85 C) and the passives against the transistors (ss with low resistors and capacitors, ff with high
-ones). So far only the fast, hot, low-supply crossing has been run, for the OTA, comparator, decision
-and clock benches. The clock and decision paths pass there (gap 0.50 ns, decision 1.52 ns), and the
-OTAs fall to 51 dB of gain with their output common mode 24 to 29 mV off VCMO, where the bias current
-rises by 45%. That case stands in `signoff/pending`. The passive crossings have not been run.
+temperature ranges allow beyond the four sign-off corners: fast and hot at low supply (ff_hot_low, ff,
+1.71 V, 85 C) and the passives against the transistors (ss_passives_low with low resistors and
+capacitors, ff_passives_high with high ones). Slow and cold is a sign-off corner. Every case runs, and
+the target names the failed ones at the end. On the circuit of run F:
+
+| Bench | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|
+| ota1 gain, margins p2 / p1 | 64.5 dB, 70.9 / 77.1 deg | 67.4 dB, 70.7 / 77.3 deg | 67.3 dB, 69.6 / 73.3 deg |
+| ota2 gain ±0.3 V / ±0.45 V | 64.5 / 56.7 dB | 67.4 / 62.0 dB | 67.2 / 65.7 dB |
+| decision delay, wrong decisions | 1.51 ns, 0 | 2.28 ns, 0 | 1.28 ns, 0 |
+| thresholds | ±362.3 mV | ±362.3 mV | ±360.8 mV |
+| clock gap, register margin | 0.62, 4.25 ns | 1.00, 4.60 ns | 0.53, 4.33 ns |
+| switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
+
+OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
+fold nodes to 0.23 V. That case stands in `signoff/pending`. Each figure comes from one run of the
+block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI,
+on the schematic of run F's circuit.
 
 ## Layout of the project
 
@@ -140,8 +146,10 @@ rises by 45%. That case stands in `signoff/pending`. The passive crossings have 
 The clock generator makes two non-overlapping phases from CLK. In p1 (CLK high) the first integrator
 samples the input on Cs1 (2 pF), the second samples x1, and the adders track u, x1 and x2 with their
 comparator-side plates floating. The comparators latch when the early phase p1e falls. In p2 the
-shared Cs1 bottom plates go to VREFP, VREFN or to each other (zero), selected straight from the
-comparator outputs, and both integrators transfer their charge. The output register samples the code
+shared Cs1 bottom plates go to VREFP, VREFN or both to VCM (zero), selected straight from the
+comparator outputs, and both integrators transfer their charge. Every switched-capacitor plate has a
+driven common mode in each phase: the adder plates return to VCM (u) or VCMO (x1, x2) in p2, and the
+Cs2 bottom plates to VCMO. The output register samples the code
 in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in the middle of p1.
 
 | Pin | Direction | Description |
@@ -153,6 +161,9 @@ in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in th
 | RST_N | input | asynchronous reset, active low |
 | DOUT1, DOUT0 | output | two's complement code: 01 = +1, 00 = 0, 11 = -1 |
 
-After RST_N rises, INT_RST holds both integrating capacitors shorted and the DAC at zero for four
-cycles. The first code after INT_RST falls is dropped, so the output is valid from the second REGCLK
-edge after the release.
+While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
+together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
+differential charge. INT_RST falls on the fourth rising p1e after RST_N rises, at the start of p1,
+where p2 and p2e are already low. The loop therefore starts with a whole p2, no code is dropped, and
+DOUT is valid from the first REGCLK edge after INT_RST falls. Hold RST_N low for at least 1 us after
+the supply is up, so that the bias and the common-mode loops have settled.
