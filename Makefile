@@ -54,7 +54,7 @@ clean:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota1 integ1
 
-.PHONY: layout extract
+.PHONY: layout extract layout-png
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -69,3 +69,8 @@ build/extracted/%.spice: build/layout/%.gds layout/extract.tcl scripts/extracted
 	@mkdir -p build/extracted
 	CELL=$* $(MAGIC) layout/extract.tcl > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
 	python3 scripts/extracted_netlist.py build/layout/$*.extracted.spice netlist/$*.spice $* $@
+
+# Draw the layout pictures of the datasheet
+layout-png: layout
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/integ1.gds doc/layout_integ1.png --width 900 --height 1000
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/ota1.gds doc/layout_ota1.png --width 1000 --height 740

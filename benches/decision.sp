@@ -44,39 +44,30 @@ XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
 XQUANT vdd_quantizer 0 yhp yhn ylp yln latch hi lo pos zero vbp quantizer
 XDAC vdd 0 hi lo p2 rst selp selpb seln selnb selz selzb dac
 
-* phase loads of the integrators
-CP1 p1 0 150f
-CP1B p1b 0 150f
-CP1E p1e 0 150f
-CP1EB p1eb 0 150f
+* phase loads of the second integrator, the OTA switches and the wires: the loads first set for both
+* integrators less the first integrator's own gates, now in XI1 (102, 109, 77, 83, 92 and 68 fF on
+* p1, p1b, p1e, p1eb, p2e and p2eb, by the charge each line draws over a full swing, extracted, ss_cold)
+CP1 p1 0 48f
+CP1B p1b 0 41f
+CP1E p1e 0 73f
+CP1EB p1eb 0 67f
 CP2 p2 0 140f
 CP2B p2b 0 150f
-CP2E p2e 0 150f
-CP2EB p2eb 0 150f
+CP2E p2e 0 58f
+CP2EB p2eb 0 82f
 CREG regclk 0 20f
 CPOS pos 0 10f
 CZERO zero 0 10f
 
-* DAC switch gates: two NMOS 22/0.15 a select, two PMOS 44/0.15 a complement, 30 fF of wire each
-VSWITCH switch_level 0 0.40
-XNselp1 switch_level selp switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselpb1 switch_level selpb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XNselp2 switch_level selp switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselpb2 switch_level selpb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-CWselp selp 0 30f
-CWselpb selpb 0 30f
-XNseln1 switch_level seln switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselnb1 switch_level selnb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XNseln2 switch_level seln switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselnb2 switch_level selnb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-CWseln seln 0 30f
-CWselnb selnb 0 30f
-XNselz1 switch_level selz switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselzb1 switch_level selzb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XNselz2 switch_level selz switch_level 0 sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XPselzb2 switch_level selzb switch_level vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-CWselz selz 0 30f
-CWselzb selzb 0 30f
+* the first integrator, drawn (extracted wherever the configuration gives its layout): its DAC
+* switches are the select lines' load; its inputs, summing nodes and outputs sit at their common modes
+VRSTB rstb 0 {vdd}
+RSUMP cm sump 10
+RSUMN cm sumn 10
+RX1OP cmo x1op 10
+RX1ON cmo x1on 10
+XI1 vdd 0 cm cm refp refn cm sump sumn x1op x1on
++ p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb selz selzb rst rstb integ1
 
 * start both latches resolved to the zero code, as a finished cycle leaves them in p2
 .nodeset v(xquant.xhigh.regen_a)=1.7 v(xquant.xhigh.regen_b)=0 v(xquant.xlow.regen_a)=1.7 v(xquant.xlow.regen_b)=0

@@ -52,3 +52,5 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | layout, OTA1 | The device generator failed inside the script. | A script procedure named `snap` replaced Magic's own command, which the generator calls. | The procedure is named `on_grid`. |
 | layout, OTA1 | LVS found CONTROL shorted to both refresh-capacitor plates, and OUTP to OUTN. | A capacitor's via stack landed its m3 pad on a switch riser, and an m2 extension crossed the start of the other half's track. | An m4 jog moves each capacitor via clear of every riser, and the channel links are ordered so that each extension passes only tracks of the far half. |
 | layout, OTA1 | Fingers of 4.7 and 6.3 um fell in another model width bin than the bias devices they mirror, and the extracted OTA drew 858 uA. | The kit's models change parameters between width bins. | Each row's finger width is kept in the bin of its bias reference (835 uA extracted). |
+| OTA1, extracted | The extracted OTA1 held its output common mode 22 mV off VCMO, and its bench failed, while the schematic held it within 2 mV. | The schematic stated each large device as one wide transistor, which the models take from another width bin than the drawn fingers, so the extracted current and CMFB balance differed from the schematic's. | OTA1 and OTA2 are stated as the fingers that the layout draws (w per finger, m fingers), and the bias replica is trimmed for the CMFB switch charge: 3.7 mV worst extracted. |
+| decision bench | With the first integrator in the bench the decision-to-DAC delay rose from 2.31 to 2.39 ns at ss_cold. | The select lines now drive the drawn DAC switches and their wires, where the bench had gate replicas and 30 fF estimates. | Kept: the 2.5 ns row still holds, and the 2.0 ns aim stays listed (decision_margin). |
