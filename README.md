@@ -128,13 +128,41 @@ fold nodes to 0.23 V. That case stands in `signoff/pending`. Each figure comes f
 block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI,
 on the schematic of run F's circuit.
 
+## Layout
+
+The first integrator is drawn: OTA1 with its switched-capacitor CMFB (`layout/ota1.tcl`) and Cs1,
+Ci1 and their switches (`layout/integ1.tcl`). Each script places the kit's own device generators and
+wires them by hand; `layout/draw.tcl` holds the few drawing procedures that both share. `make layout`
+writes the GDS under `build/layout/`, and `make extract` extracts each cell with Magic (capacitance
+only, merged parallel devices) into `build/extracted/`, in the port order of the schematic.
+
+| Cell | Area | Drawn |
+|---|---|---|
+| ota1 | 14,699 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
+| integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 14 switches in one row with guard rings |
+
+Areas are the bounding boxes that the sign-off run reports. `signoff/integ1.toml` signs off the two
+drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
+netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners
+(66.9 dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture.
+Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the P-side minus-one DAC
+switch to VREFP instead of VREFN in the layout script, and LVS catches it. In `signoff/spradel.toml` both cells have their
+layouts, so every row that simulates them uses the extracted netlists, with no estimated wire loads.
+
+![First integrator layout](doc/layout_integ1.png)
+
+![OTA1 layout](doc/layout_ota1.png)
+
+`make layout-png` draws these pictures from the GDS with KLayout.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
 | `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
-| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the corner-crossing configuration |
+| `layout/` | Magic scripts of the drawn cells (ota1, integ1), their shared drawing procedures and the extraction script |
+| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration |
 | `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml`; the ota1 and ota2 decks share the circuit and analyses of `ota_loop.inc` |
 | `spradel/` | Python measurement code: bitstream reading, SNDR, swing and DC error, the ideal loop |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
@@ -161,9 +189,11 @@ in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in th
 | RST_N | input | asynchronous reset, active low |
 | DOUT1, DOUT0 | output | two's complement code: 01 = +1, 00 = 0, 11 = -1 |
 
-While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
-together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
-differential charge. INT_RST falls on the fourth rising p1e after RST_N rises, at the start of p1,
-where p2 and p2e are already low. The loop therefore starts with a whole p2, no code is dropped, and
-DOUT is valid from the first REGCLK edge after INT_RST falls. Hold RST_N low for at least 1 us after
-the supply is up, so that the bias and the common-mode loops have settled.
+While INT_RST is high, the two summing nodes of each integrator are shorted together, the two outputs of
+each OTA are shorted together and the DAC is held at zero, so no Ci keeps a differential charge. The Cs
+top plates go on switching between VCM and the summing nodes, as in operation, so the summing nodes'
+common mode settles during reset where the running loop keeps it. INT_RST falls on the fourth rising p1e
+after RST_N rises, at the start of p1, where p2 and p2e are already low. The loop therefore starts with
+a whole p2, no code is dropped, and DOUT is valid from the first REGCLK edge after INT_RST falls. Hold
+RST_N low for at least 1 us after the supply is up, so that the bias and the common-mode loops have
+settled.
