@@ -25,7 +25,8 @@ set switches {
     XSCMN narrow VCM TOPN P1E P1EB
     XSSUMP narrow SUMP TOPP P2E P2EB
     XSSUMN narrow SUMN TOPN P2E P2EB
-    XRSTS narrow SUMP SUMN RST RSTB
+    XRSTP narrow VCM SUMP RST RSTB
+    XRSTN narrow VCM SUMN RST RSTB
     XRSTO narrow OUTP OUTN RST RSTB
 }
 

@@ -47,12 +47,11 @@ XCIN6 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCIN7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCIN8 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* reset: summing nodes shorted together, outputs shorted together
-* Ci1 is not shorted across itself and keeps no differential charge. The summing nodes' common mode
-* is left to the Cs1 top plates, which go to VCM in every p1 and to the summing nodes in every p2 as in
-* operation, so in reset it settles to the level that the running loop keeps (each cycle takes away a
-* fifth of what is left, Cs1 being a fifth of Cs1 + Ci1) and the release moves it by nothing.
-XRSTS SUMP SUMN RST RSTB VDD VSS tgate_narrow
+* reset: summing nodes on VCM, outputs shorted
+* Ci1 is not shorted across itself. It keeps VCMO - VCM, its operating common-mode voltage, with no
+* differential charge, so the release moves no charge into VCM.
+XRSTP SUMP VCM RST RSTB VDD VSS tgate_narrow
+XRSTN SUMN VCM RST RSTB VDD VSS tgate_narrow
 XRSTO OUTP OUTN RST RSTB VDD VSS tgate_narrow
 
 .ends integ1

@@ -26,12 +26,9 @@ XCSN TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XCIP SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XCIN SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
-* reset: summing nodes shorted together, outputs shorted together
-* The summing nodes' common mode is left to the Cs2 top plates, which go to VCM in every p1 as in
-* operation, so it settles in reset to the level that the running loop keeps and the release moves it
-* by nothing; Cs2 equals Ci2, so each p2 halves what is left.
-XMRSTSN SUMP RST SUMN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest: its channel charge lands on the summing nodes at release
-XMRSTSP SUMP RSTB SUMN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset: summing nodes on VCM, outputs shorted, as in the first integrator
+XRSTP SUMP VCM RST RSTB VDD VSS tgate_narrow
+XRSTN SUMN VCM RST RSTB VDD VSS tgate_narrow
 XRSTO OUTP OUTN RST RSTB VDD VSS tgate_narrow
 
 * estimated wire and bottom-plate loads
