@@ -211,15 +211,12 @@ test or run that shows it. The figures come from the schematic.
      - Holding only the top plates on VCM in reset leaves the summing nodes at VCMO, and the release pushes
        3.4 pC into VCM.
      - degrades margin
-     - In reset the two summing nodes of each integrator are shorted together and the two OTA outputs
-       shorted together, so Ci keeps no differential charge. The summing nodes' common mode is left to
-       the Cs top plates, which go to VCM in p1 and to the summing nodes in p2 as in operation, so it
-       settles in reset where the running loop keeps it. Holding the summing nodes on VCM left OTA2's
-       7.3 mV from its running level at ss_hot. The second integrator's short is of minimum size, because
-       the channel charge of an 8 um switch moved its summing nodes by 8.6 mV at the release.
-     - startup bench, row release_step at ss_hot and ff_cold: 1.37 and 1.98 mV with the first integrator
-       extracted (0.70 and 0.91 mV on its schematic), where OTA1's summing nodes follow its output common
-       mode, about 1 mV lower with the outputs shorted. The row stays listed with three attempts.
+     - The summing nodes are held on VCM and the OTA outputs shorted in reset, so Ci carries VCMO - VCM.
+     - startup bench, row release_step at ss_hot and ff_cold. VCM and VCMO hold within 1 mV, but the summing
+       node of OTA2 settles 5 to 7 mV from VCM and the row stays listed with three attempts. Shorting the
+       summing nodes together instead, with their common mode left to the Cs top plates, moved them by
+       2 mV at most at the release, but left that common mode undriven from a cold start (swing bench,
+       ss_cold, zero input: 272 mV inside the window), and was taken back.
    * - 25
      - A 15 mV input-referred comparator sigma is out of reach with a 100 fF adder unit.
      - degrades sndr_peak margin

@@ -139,7 +139,7 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 | Cell | Area | Drawn |
 |---|---|---|
 | ota1 | 14,699 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
-| integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 14 switches in one row with guard rings |
+| integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
 Areas are the bounding boxes that the sign-off run reports. `signoff/integ1.toml` signs off the two
 drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
@@ -189,11 +189,9 @@ in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in th
 | RST_N | input | asynchronous reset, active low |
 | DOUT1, DOUT0 | output | two's complement code: 01 = +1, 00 = 0, 11 = -1 |
 
-While INT_RST is high, the two summing nodes of each integrator are shorted together, the two outputs of
-each OTA are shorted together and the DAC is held at zero, so no Ci keeps a differential charge. The Cs
-top plates go on switching between VCM and the summing nodes, as in operation, so the summing nodes'
-common mode settles during reset where the running loop keeps it. INT_RST falls on the fourth rising p1e
-after RST_N rises, at the start of p1, where p2 and p2e are already low. The loop therefore starts with
-a whole p2, no code is dropped, and DOUT is valid from the first REGCLK edge after INT_RST falls. Hold
-RST_N low for at least 1 us after the supply is up, so that the bias and the common-mode loops have
-settled.
+While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
+together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
+differential charge. INT_RST falls on the fourth rising p1e after RST_N rises, at the start of p1, where
+p2 and p2e are already low. The loop therefore starts with a whole p2, no code is dropped, and DOUT is
+valid from the first REGCLK edge after INT_RST falls. Hold RST_N low for at least 1 us after the supply
+is up, so that the bias and the common-mode loops have settled.

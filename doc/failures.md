@@ -54,6 +54,6 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | layout, OTA1 | Fingers of 4.7 and 6.3 um fell in another model width bin than the bias devices they mirror, and the extracted OTA drew 858 uA. | The kit's models change parameters between width bins. | Each row's finger width is kept in the bin of its bias reference (835 uA extracted). |
 | OTA1, extracted | The extracted OTA1 held its output common mode 22 mV off VCMO, and its bench failed, while the schematic held it within 2 mV. | The schematic stated each large device as one wide transistor, which the models take from another width bin than the drawn fingers, so the extracted current and CMFB balance differed from the schematic's. | OTA1 and OTA2 are stated as the fingers that the layout draws (w per finger, m fingers), and the bias replica is trimmed for the CMFB switch charge: 3.7 mV worst extracted. |
 | decision bench | With the first integrator in the bench the decision-to-DAC delay rose from 2.31 to 2.39 ns at ss_cold. | The select lines now drive the drawn DAC switches and their wires, where the bench had gate replicas and 30 fF estimates. | Kept: the 2.5 ns row still holds, and the 2.0 ns aim stays listed (decision_margin). |
-| reset release | With the summing nodes held on VCM in reset, OTA2's summing nodes moved 7.3 mV at the release at ss_hot. | In operation each summing node's common mode settles where the Cs top plates' charge and the stage before's output common mode put it, not on VCM. | The summing nodes are shorted together, not held, and their common mode settles in reset where it runs. |
-| reset release | With the summing nodes shorted by an 8 um transmission gate, OTA2's summing nodes stepped 8.6 mV at the release. | The channel charge of the switch's nfet, with 1.3 V of gate drive, lands on about 1 pF. | A minimum-size short in the second integrator (0.42/0.15 um): 0.69 mV at ss_hot. |
-| reset release | The first integrator's summing nodes still move 1.4 to 2.0 mV after the release with the drawn cells extracted (0.7 to 0.9 mV on the schematic). | They follow OTA1's output common mode, which the SC CMFB holds about 1 mV lower while the outputs are shorted. | Not mended; release_step stays listed with its figures. |
+| reset release | With the summing nodes held on VCM in reset, OTA2's summing nodes moved 7.3 mV at the release at ss_hot. | In operation each summing node's common mode settles where the Cs top plates' charge and the stage before's output common mode put it, not on VCM. | Tried: the summing nodes shorted together, not held, with their common mode left to the Cs top plates. Kept out, see the next rows; release_step stays listed. |
+| reset release | With the summing nodes shorted by an 8 um transmission gate, OTA2's summing nodes stepped 8.6 mV at the release. | The channel charge of the switch's nfet, with 1.3 V of gate drive, lands on about 1 pF. | A minimum-size short (0.42/0.15 um): 0.69 mV at ss_hot. |
+| reset release | With the summing nodes shorted, not held, the swing bench at ss_cold with zero input found OTA1's summing nodes at 0.74 to 1.02 V through the whole reset, VCM up to 0.56 V, and a 272 mV summing-node excursion inside the window. | From the deck's initial state nothing drives the summing nodes' common mode but the Cs top plates, and with the input pair near cut-off that path does not pull them in within 0.7 us. | The summing nodes are held on VCM again. The release check from a supply ramp (startup bench) had passed with 0.9 mV on the schematic, so it alone did not show the fault. |
