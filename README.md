@@ -26,57 +26,68 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-Every figure below comes from the schematic: transistor-level netlists with junction areas and
-estimated wire loads. The first integrator is drawn (see Layout), but run F still simulates its
-schematic, and the model rows are not built yet. The figures come from run F, `bash .ci/run` on a clean
-clone with an empty HOME, on 2026-12-24. It ended SIGNOFF OPEN, with every failure on the pending list.
+The figures come from run G, `bash .ci/run` on a clean clone with an empty HOME, on 2026-12-24. It ended
+SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the modulator
+(`signoff/spradel.toml`), with every failure on the pending list. OTA1 and the first integrator are
+drawn, and every row whose bench simulates them uses their extracted netlists (capacitance only);
+"extracted" below means that. Every other block is its schematic: a transistor-level netlist with
+junction areas and estimated wire loads. The model rows are not built yet.
 
-| Row | Limit | Typical (tt) | Worst corner or sample | Status |
-|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 63.9 dB | tt only | met |
-| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28 % | 0.28 % | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 16.7 % | 17.4 % (ss_cold) | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 0 % | 0 % | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.0 % | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 16.6 % | met |
-| Total power (power) | ≤ 3.5 mW, tt | 2.51 mW | tt only | met |
-| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 23.2 uVrms | 26.7 uVrms (ff_cold) | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 67.9 dB | 67.0 dB (ss_hot) | met |
-| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 67.8 dB | 67.0 dB (ss_hot) | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 69.8, 74.5 deg | 65.9 deg (ff_cold), 73.1 deg (ss_cold) | met |
-| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 78.2, 83.0 deg | 76.6 deg (ff_cold), 81.4 deg (ss_cold) | met |
-| Start-up after a supply ramp (startup) | ≤ 2 us | 0.67 us | 0.95 us (ff_cold) | met |
-| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 65.4 dB | 62.8 dB (ss_hot) | met |
-| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | tt and ss_cold | met |
-| Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | met |
-| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.26 ns | 0.39 ns (ss_cold) | met |
-| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 0.90, 1.19 ns | 0.68, 0.91 ns (ff_cold) | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 12.4 mV (ss_hot) | unmet, pending |
-| Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.75 ns | 2.31 ns (ss_cold) | met |
-| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | met |
-| Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | met |
-| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | pending |
-| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | pending |
+| Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
+|---|---|---|---|---|---|
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 60.7 dB | tt only | extracted | met |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28 % | 0.28 % | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 15.4 % | 17.3 % (ss_cold) | extracted | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.8 % | 28.4 % (ss_cold) | extracted | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.1 % | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 17.0 % | extracted | met |
+| Total power (power) | ≤ 3.5 mW, tt | 2.66 mW | tt only | extracted | met |
+| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 23.3 uVrms | 24.9 uVrms (ff_cold) | extracted | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 67.7 dB | 66.9 dB (ss_hot) | extracted | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 67.7 dB | 66.9 dB (ss_hot) | schematic | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 70.7, 74.7 deg | 66.8 deg (ff_cold), 73.3 deg (ff_cold) | extracted | met |
+| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 78.4, 83.3 deg | 76.6 deg (ff_cold), 81.8 deg (ss_cold) | schematic | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | 0.60 us | 0.98 us (ss_cold) | extracted | met |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 65.2 dB | 62.8 dB (ss_hot) | schematic | met |
+| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | tt and ss_cold | schematic | met |
+| Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | schematic | met |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | | 0.45 ns (ss_cold) | extracted | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | | 0.79, 0.97 ns (ff_cold) | extracted | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 7.3 mV (ss_hot) | extracted | unmet, pending |
+| Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.65 ns | 2.39 ns (ss_cold) | extracted | met |
+| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | schematic | met |
+| Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.59 ns | 3.68 ns (ff_cold) | schematic | met |
+| Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
+| DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
+| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | | 66.9 dB (ss_hot) | extracted | met |
+| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | model | pending |
+| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | model | pending |
 
-The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. A zero input
-leaves the loop idle with a zero code, so the nominal zero-input swing is exactly 0, and the mismatch
-samples show the limit cycles that offsets start. The noise row is an estimate from .noise of the
-closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise analysis. The bench also
-prints the in-band flicker noise (12.8 uVrms at ss_hot), which no row judges. Rows that are not met,
-and parts not built yet, stand in `signoff/pending` with their reasons and best figures.
+The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. With a zero input
+the schematic loop of run F stayed idle with a zero code (0 % swing). With the extracted first
+integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an offset that the
+symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code moves x1 by
+one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise row is an
+estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise
+analysis. The bench also prints the in-band flicker noise of OTA1 (13.4 uVrms at tt, 14.2 at ff_cold),
+which no row judges. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
+their reasons and best figures.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run F, schematic), written by
+The spectrum is the output of the sine bench at typical (run G, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
 (117.2 kHz). One record of 1024 codes holds only eight in-band noise bins, so a single reading moves by
-a few dB from record to record. The earlier reading of 68.6 dB came from another circuit and from
-measurement code that counted the band-edge bin short. `make sine` makes the plot again.
+a few dB from record to record: run F read 63.9 dB on the schematic, run G 60.7 dB with the first
+integrator extracted and the OTAs built of fingers. The row has 0.7 dB of margin in run G. The model's
+row (sndr_peak), not built yet, is to average noise seeds over longer records.
+`make sine` makes the plot again.
 
 ## Set-up
 
-The project needs ngspice, Yosys, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under
-`$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line
+The project needs ngspice, Yosys, Magic and netgen, Python 3 with the packages in `requirements.txt`
+(and KLayout's Python module for `make layout-png`), the SKY130 PDK under `$PDK_ROOT`, and the `signoff`
+command, which is the project's sign-off tool. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the main job, the transistor-level sine conversion at typical, which writes its spectrum to
@@ -88,8 +99,9 @@ Run the tests of the measurement code, the loop and the control-logic mapping:
 
     make test
 
-`bash .ci/run` installs the Python packages in a virtual environment, builds the control logic, runs the
-tests and then `signoff run` on every configuration in `signoff/`.
+`bash .ci/run` installs the Python packages in a virtual environment, builds the control logic, draws
+and extracts the drawn cells (`make ctrl layout extract`), runs the tests and then `signoff run` on every
+configuration in `signoff/`.
 
 ## Run time
 
@@ -98,13 +110,15 @@ the transient step capped at 0.1 ns, because coarser steps spoil the output code
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run F took 5329 s (89 minutes) for the whole of `.ci/run` on 8 cores: 5194 s for the rows and 106 s
-for the three planted faults, with a fourth worker running up to three OTA simulations beside it for
-most of the hour. The sine run starts first, because the rows are listed longest run first, and it is
-the last to finish. The OTA bench now stops at once on a broken operating point, so the two OTA faults
-take about a second a corner, against 15 minutes before. The 30-sample threshold rows cost about
-28 minutes of CPU a corner. Starting every run at once does not fit: each whole-modulator ngspice run
-holds about 650 MB.
+Run G took 6038 s (100.6 minutes) for the whole of `.ci/run` on 8 cores, with no other simulation
+running: 398 s to install, build, run the tests and sign off `signoff/integ1.toml` (whose OTA bench at
+four corners took 324 s), then 5529 s for the rows of `signoff/spradel.toml` and 111 s for its three
+planted faults. That is over the 100 minutes that CI must stay under. Run F, on the schematic and
+before the drawn-block configuration, took 5329 s. The rows start longest run first: the sine run
+(74 minutes) and the 30 swing runs (18 minutes for one at tt, seven running beside the sine run) took
+the first 65 minutes, and every short bench ran after them, the two 30-sample threshold rows (about
+28 minutes of CPU a corner) last. All eight workers were busy until the last threshold samples.
+Starting every run at once does not fit: each whole-modulator ngspice run holds about 650 MB.
 
 ## Corner crossings
 
@@ -112,21 +126,22 @@ holds about 650 MB.
 temperature ranges allow beyond the four sign-off corners: fast and hot at low supply (ff_hot_low, ff,
 1.71 V, 85 C) and the passives against the transistors (ss_passives_low with low resistors and
 capacitors, ff_passives_high with high ones). Slow and cold is a sign-off corner. Every case runs, and
-the target names the failed ones at the end. On the circuit of run F:
+the target names the failed ones at the end.
 
 | Bench | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|
-| ota1 gain, margins p2 / p1 | 64.5 dB, 70.9 / 77.1 deg | 67.4 dB, 70.7 / 77.3 deg | 67.3 dB, 69.6 / 73.3 deg |
-| ota2 gain ±0.3 V / ±0.45 V | 64.5 / 56.7 dB | 67.4 / 62.0 dB | 67.2 / 65.7 dB |
-| decision delay, wrong decisions | 1.51 ns, 0 | 2.28 ns, 0 | 1.28 ns, 0 |
+| ota1 gain, margins p2 / p1 (extracted) | 64.4 dB, 71.6 / 77.1 deg | 67.3 dB, 71.7 / 77.4 deg | 67.0 dB, 70.4 / 73.5 deg |
+| ota2 gain ±0.3 V / ±0.45 V | 64.4 / 56.7 dB | 67.3 / 62.1 dB | 67.0 / 65.5 dB |
+| decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.29 ns, 0 | 1.31 ns, 0 |
 | thresholds | ±362.3 mV | ±362.3 mV | ±360.8 mV |
 | clock gap, register margin | 0.62, 4.25 ns | 1.00, 4.60 ns | 0.53, 4.33 ns |
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
 fold nodes to 0.23 V. That case stands in `signoff/pending`. Each figure comes from one run of the
-block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI,
-on the schematic of run F's circuit.
+block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI.
+The OTA and decision figures are from the circuit of run G, the others from the circuit of run F,
+whose comparator, adder, clock generator, switches and DAC logic are unchanged in run G.
 
 ## Layout
 
@@ -141,13 +156,15 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 | ota1 | 14,699 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that the sign-off run reports. `signoff/integ1.toml` signs off the two
-drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
-netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners
-(66.9 dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture.
-Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the P-side minus-one DAC
-switch to VREFP instead of VREFN in the layout script, and LVS catches it. In `signoff/spradel.toml` both cells have their
-layouts, so every row that simulates them uses the extracted netlists, with no estimated wire loads.
+Areas are the bounding boxes that run G's sign-off reports; its extraction finds 2.26 pF of wiring
+capacitance in integ1 and 1.72 pF in ota1, summed over their nets. `signoff/integ1.toml` signs off the
+two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
+netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (66.9
+dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture. It ends
+SIGNOFF PASS in run G. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
+P-side minus-one DAC switch to VREFP instead of VREFN in the layout script, and LVS catches it. In
+`signoff/spradel.toml` both cells have their layouts, so every row that simulates them uses the
+extracted netlists, with no estimated wire loads.
 
 ![First integrator layout](doc/layout_integ1.png)
 

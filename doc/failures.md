@@ -57,3 +57,4 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | reset release | With the summing nodes held on VCM in reset, OTA2's summing nodes moved 7.3 mV at the release at ss_hot. | In operation each summing node's common mode settles where the Cs top plates' charge and the stage before's output common mode put it, not on VCM. | Tried: the summing nodes shorted together, not held, with their common mode left to the Cs top plates. Kept out, see the next rows; release_step stays listed. |
 | reset release | With the summing nodes shorted by an 8 um transmission gate, OTA2's summing nodes stepped 8.6 mV at the release. | The channel charge of the switch's nfet, with 1.3 V of gate drive, lands on about 1 pF. | A minimum-size short (0.42/0.15 um): 0.69 mV at ss_hot. |
 | reset release | With the summing nodes shorted, not held, the swing bench at ss_cold with zero input found OTA1's summing nodes at 0.74 to 1.02 V through the whole reset, VCM up to 0.56 V, and a 272 mV summing-node excursion inside the window. | From the deck's initial state nothing drives the summing nodes' common mode but the Cs top plates, and with the input pair near cut-off that path does not pull them in within 0.7 us. | The summing nodes are held on VCM again. The release check from a supply ramp (startup bench) had passed with 0.9 mV on the schematic, so it alone did not show the fault. |
+| CI time | The clean-clone CI of the extracted first integrator took 6038 s, 38 s over the 100-minute bound. | The 30 swing runs and the sine run fill the eight workers for 65 minutes, the short benches and the 60 threshold samples follow, and the drawn-block configuration adds 324 s of OTA bench before them. | Not mended; recorded in the README. |
