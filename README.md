@@ -26,7 +26,8 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run G, `bash .ci/run` on a clean clone with an empty HOME, on 2026-12-24. It ended
+The figures come from run G, `bash .ci/run` on a clean clone of commit bea1b1a with an empty HOME, on
+2026-12-24 (the commits after it change only the README and doc/). It ended
 SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the modulator
 (`signoff/spradel.toml`), with every failure on the pending list. OTA1 and the first integrator are
 drawn, and every row whose bench simulates them uses their extracted netlists (capacitance only);
