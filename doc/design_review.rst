@@ -212,9 +212,10 @@ test or run that shows it. The figures come from the schematic.
        3.4 pC into VCM.
      - degrades margin
      - The summing nodes are held on VCM and the OTA outputs shorted in reset, so Ci carries VCMO - VCM.
-     - startup bench, row release_step at ss_hot and ff_cold. VCM and VCMO hold within 1 mV, but the summing
-       node of OTA2 settles 5 to 7 mV from VCM and the row stays listed with three attempts. Shorting the
-       summing nodes together instead, with their common mode left to the Cs top plates, moved them by
+     - startup bench, row release_step at ss_hot and ff_cold. In run G (first integrator extracted) VCMO
+       holds within 0.5 mV and VCM within 1.3 mV at every corner, but the summing node of OTA2 moves up to
+       7.3 mV at the release (ss_hot), and the row stays listed with three attempts. Shorting the summing
+       nodes together instead, with their common mode left to the Cs top plates, moved them by
        2 mV at most at the release, but left that common mode undriven from a cold start (swing bench,
        ss_cold, zero input: 272 mV inside the window), and was taken back.
    * - 25
