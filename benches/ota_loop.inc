@@ -1,6 +1,7 @@
 * Loop-gain, phase-margin and DC-gain bench around a folded-cascode OTA, shared by the ota1 and ota2
 * decks. The deck sets ci, cs, cm_load and vdac, places Xota, and sets bench (and, for a second gain
-* span besides +-0.3 V, wide and wide_figure) in a .control block before this file.
+* span besides +-0.3 V, wide and wide_figure; for one configuration only, configs) in a .control
+* block before this file.
 
 * configuration, 1 for the integrating phase p2, 0 for the hold phase p1
 .param phase2=1
@@ -128,7 +129,11 @@ if $?wide_figure
 end
 echo "* figures" > figures.txt
 
-foreach config 1 0
+* configurations, the integrating phase p2 (1) and the hold phase p1 (0)
+if $?configs = 0
+  set configs = ( 1 0 )
+end
+foreach config $configs
   alterparam phase2=$config
   reset
   echo "$bench: configuration phase2=$config, checking the held nodes"
