@@ -74,3 +74,9 @@ build/extracted/%.spice: build/layout/%.gds layout/extract.tcl scripts/extracted
 layout-png: layout
 	$(PYTHON_EXE) scripts/render_layout.py build/layout/integ1.gds doc/layout_integ1.png --width 900 --height 1000
 	$(PYTHON_EXE) scripts/render_layout.py build/layout/ota1.gds doc/layout_ota1.png --width 1000 --height 740
+
+# Place and route the control logic
+.PHONY: flow
+
+flow: ctrl
+	bash flow/run.sh
