@@ -80,3 +80,9 @@ layout-png: layout
 
 flow: ctrl
 	bash flow/run.sh
+
+# Simulate the control logic
+.PHONY: logic
+
+logic: ctrl
+	bash benches/logic.sh
