@@ -235,6 +235,15 @@ foreach config $configs
   alter @Iinject_a[acmag] = 0
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+
+  * write the loop curve, loop_phase2_1.txt or loop_phase2_0.txt
+  * The braces keep ngspice from reading ".txt" as part of the variable name.
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_phase2_{$config}.txt loop_db loop_phase
+  unset wr_singlescale
+  unset wr_vecnames
+
   let ugf = -1
   let phase_at_ugf = -1000
   meas ac ugf when loop_db=0 fall=1
