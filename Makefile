@@ -73,4 +73,21 @@ build/extracted/%.spice: build/layout/%.gds layout/extract.tcl scripts/extracted
 # Draw the layout pictures of the datasheet
 layout-png: layout
 	$(PYTHON_EXE) scripts/render_layout.py build/layout/integ1.gds doc/layout_integ1.png --width 900 --height 1000
-	$(PYTHON_EXE) scripts/render_layout.py build/layout/ota1.gds doc/layout_ota1.png --width 1000 --height 740
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/ota1.gds doc/layout_ota1.png --width 800 --height 592
+
+# Write the datasheet, its plots and the area from a sign-off run
+# The OTA1 loop curve comes from OTA_RUN, which may be a one-corner run of the ota1 bench.
+BUILD ?= build/signoff
+OTA_RUN ?= $(BUILD)/spradel/spec/ota1/tt
+PYTHON ?= python3
+
+.PHONY: plots datasheet area
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --build $(BUILD) --ota-run $(OTA_RUN)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --build $(BUILD)
+
+area:
+	$(PYTHON) scripts/area.py --build $(BUILD)
