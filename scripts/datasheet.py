@@ -533,7 +533,7 @@ def open_items(run):
         lines.append("Every binding row is met.")
     if stretch:
         lines += ["", "Stretch rows gate nothing. Not met in this run: "
-                  + ", ".join(f"{row.spec.name} ({row.status})" for row in stretch) + "."]
+                  + ", ".join(f"{row.spec.name} ({status_text(row)})" for row in stretch) + "."]
 
     # List the open items that are not rows
     row_keys = [row.key for row in rows]
