@@ -96,6 +96,7 @@ class Configuration:
     report: dict
     specs: list
     layout_cells: set
+    corners: list
     rows: list = field(default_factory=list)
     model_figures: dict = field(default_factory=dict)
 
@@ -157,7 +158,8 @@ def read_configuration(path, root):
     for cell in data.get("cell", []):
         if cell.get("layout", library.get("layout", "")):
             layout_cells.add(cell["name"])
-    return data.get("name", path.stem), specs, layout_cells
+    corners = [corner for part in parts for corner in part.get("corner", [])]
+    return data.get("name", path.stem), specs, layout_cells, corners
 
 
 def read_table(path):
@@ -335,10 +337,10 @@ def read_model_figures(folder):
 
 
 def load_configuration(path, build, root, pending):
-    name, specs, layout_cells = read_configuration(path, root)
+    name, specs, layout_cells, corners = read_configuration(path, root)
     folder = build / name
     configuration = Configuration(name, folder, read_report(folder / "report.json"), specs,
-                                  layout_cells)
+                                  layout_cells, corners)
     table = read_table(folder / "spec" / "table.md")
     values = read_values(folder / "spec" / "values.csv")
     items = {item["name"]: item for item in configuration.report["checks"].get("spec", {}).get("items", [])}
@@ -448,6 +450,24 @@ def load_run(build, root, liberty):
         raise DatasheetError(f"area: {error}") from error
     return Run(build, root, commits.pop() if commits else None, configurations, pending, pins,
                lines, ratios)
+
+
+def corner_text(corner):
+    try:
+        text = f"{corner['name']} ({corner['process']}, {corner['vdd']:.2f} V, {corner['temp']} C"
+    except KeyError as error:
+        raise DatasheetError(f"corner {corner.get('name')} has no {error}") from error
+    if corner.get("res") and corner.get("res") == corner.get("cap"):
+        text += f", resistors and capacitors {corner['res']}"
+    return text + ")"
+
+
+def corners_text(run):
+    top = next(c for c in run.configurations if c.name == TOP)
+    if not top.corners:
+        raise DatasheetError(f"the {TOP} configuration names no corner")
+    texts = [corner_text(corner) for corner in top.corners]
+    return ", ".join(texts[:-1]) + " and " + texts[-1] if len(texts) > 1 else texts[0]
 
 
 def limit_text(spec):
@@ -622,13 +642,14 @@ after the reset is released, and is two's complement:
 | 0 | 0 | 0 |
 | 1 | 1 | -1 |
 
-The code 10 is never produced.
+The code 10 is not used.
 
 ## Results
 
-The run ended {verdicts}. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
-capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). The typical figure
-is the worst at tt, and the worst figure is the worst over every corner, input and sample of the row.
+The run ended {verdicts}. The corners are {corners_text(run)}. The typical figure is the worst at
+tt, and the worst figure is the worst over every corner, input and mismatch sample of the row. The
+place of the worst figure names its corner, and the input (dcin, V differential), temperature or
+sample where the row has several.
 The source column tells how the figure was made: "extracted" names the drawn cells that the bench
 simulated from their extracted layouts (capacitance only), with every other block as its schematic
 netlist, "schematic" means schematic netlists only, and "model" means the error-budget model.
@@ -645,7 +666,7 @@ few dB from record to record.
 
 ![In-band noise budget at 85 C]({plots['noise']})
 
-![OTA1 loop gain and phase at typical]({plots['ota1_loop']})
+![OTA1 loop gain and phase at typical, ota1 bench]({plots['ota1_loop']})
 
 ## Error budget
 

@@ -48,13 +48,14 @@ after the reset is released, and is two's complement:
 | 0 | 0 | 0 |
 | 1 | 1 | -1 |
 
-The code 10 is never produced.
+The code 10 is not used.
 
 ## Results
 
-The run ended SIGNOFF OPEN for spradel, SIGNOFF PASS for integ1. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
-capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). The typical figure
-is the worst at tt, and the worst figure is the worst over every corner, input and sample of the row.
+The run ended SIGNOFF OPEN for spradel, SIGNOFF PASS for integ1. The corners are tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low). The typical figure is the worst at
+tt, and the worst figure is the worst over every corner, input and mismatch sample of the row. The
+place of the worst figure names its corner, and the input (dcin, V differential), temperature or
+sample where the row has several.
 The source column tells how the figure was made: "extracted" names the drawn cells that the bench
 simulated from their extracted layouts (capacitance only), with every other block as its schematic
 netlist, "schematic" means schematic netlists only, and "model" means the error-budget model.
@@ -111,7 +112,7 @@ few dB from record to record.
 
 ![In-band noise budget at 85 C](plot_noise.png)
 
-![OTA1 loop gain and phase at typical](plot_ota1_loop.png)
+![OTA1 loop gain and phase at typical, ota1 bench](plot_ota1_loop.png)
 
 ## Error budget
 
