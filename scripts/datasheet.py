@@ -288,12 +288,18 @@ def extracted_cells(folder, bench):
 def source_of(configuration, spec, values):
     if spec.bench == "model":
         return "model"
+    source = bench_source(configuration, spec.bench, values)
     if spec.figure in MODEL_FIGURES:
-        return "model against " + source_of(configuration, Spec(spec.name, spec.about, spec.bench + ".x"), values)
-    cells, ran = extracted_cells(configuration.folder, spec.bench)
+        return f"model against {source}"
+    return source
+
+
+def bench_source(configuration, bench, values):
+    """Extracted with the drawn cells that the bench's runs used, else schematic."""
+    cells, ran = extracted_cells(configuration.folder, bench)
     unknown = cells - configuration.layout_cells
     if unknown:
-        raise DatasheetError(f"bench {spec.bench} simulated {sorted(unknown)} extracted, "
+        raise DatasheetError(f"bench {bench} simulated {sorted(unknown)} extracted, "
                              f"but {configuration.name} gives them no layout")
     if cells:
         return f"extracted ({', '.join(sorted(cells))})"
