@@ -239,3 +239,42 @@ def test_dc_error_window_past_end_raises():
         spectrum.dc_error_pct(np.ones(300), 0.5, start=101)
     with pytest.raises(ValueError):
         spectrum.dc_error_pct(np.ones(300), 0.5, start=-1)
+
+
+@pytest.mark.parametrize("target", [50.0, 70.0])
+def test_blackman_harris_white_noise_recovered(target):
+    tone, noise = white_noise_record(LONG, LONG_TONE, 0.5, target, seed=21)
+    reading = spectrum.sndr_db(tone + noise, LONG_TONE, window="blackman-harris")
+    print(f"Blackman-Harris, white noise at {target:.1f} dB reads {reading:.2f} dB")
+    assert abs(reading - target) < 0.5
+
+
+def test_blackman_harris_doubled_amplitude():
+    tone, noise = white_noise_record(LONG, LONG_TONE, 0.25, 60.0, seed=22)
+    single = spectrum.sndr_db(tone + noise, LONG_TONE, window="blackman-harris")
+    double = spectrum.sndr_db(2 * tone + noise, LONG_TONE, window="blackman-harris")
+    assert abs(double - single - 20 * math.log10(2)) < 0.05
+
+
+def test_blackman_harris_tone_power_and_edge_spur():
+    band_bins = spectrum.band_edge_bin(LONG)
+    tone = spectrum.coherent_tone(LONG, LONG_TONE, 0.5, phase=0.3)
+    spur = spectrum.coherent_tone(LONG, band_bins, 0.0005, phase=1.1)
+    result = spectrum.analyse(tone + spur, LONG_TONE, window="blackman-harris")
+    print(f"tone {result.signal_power:.6f}, edge spur reads {result.sndr_db:.2f} dB")
+    assert math.isclose(result.signal_power, 0.125, rel_tol=1e-9)
+    assert abs(result.sndr_db - 60.0) < 0.05
+
+
+def test_blackman_harris_catches_spur_next_to_tone():
+    # A spur four bins from the tone lies outside the window's leakage and must count.
+    tone = spectrum.coherent_tone(LONG, LONG_TONE, 0.5, phase=0.3)
+    spur = spectrum.coherent_tone(LONG, LONG_TONE + 4, 0.0005, phase=0.4)
+    reading = spectrum.sndr_db(tone + spur, LONG_TONE, window="blackman-harris")
+    assert reading < 60.5
+
+
+def test_unknown_window_fails():
+    tone = spectrum.coherent_tone(RECORD, TONE, 0.5)
+    with pytest.raises(ValueError):
+        spectrum.analyse(tone, TONE, window="nokit")
