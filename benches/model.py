@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+# Error-budget model at one corner
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from spradel import model  # noqa: E402
+from spradel import noise as noise_terms  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+VCM = 0.4
+VCMO = 0.6
+VREFP = 0.7
+VREFN = 0.1
+SMALL_STEP = 0.01
+
+# Comparator threshold sigma at the modulator input, from the threshold_high_sigma and
+# threshold_low_sigma rows; a corner that those rows do not run takes the larger of the two.
+THRESHOLD_SIGMA = {"tt": 11.9e-3, "ss_cold": 11.6e-3}
+
+# Time from the DAC select to the end of p2: half a period less the worst decision_delay row
+# figure (2.39 ns at ss_cold), because the selects switch after p2 rises.
+SETTLE_TIME = 12.5e-9 - 2.4e-9
+
+# Clock jitter on the input sampling edge, rms. No bench measures it, so the clock source's
+# jitter is taken at this value.
+JITTER = 5e-12
+
+AMPLITUDES = np.arange(-6.0, -0.99, 0.25)
+SEEDS = (1, 2, 3, 4)
+
+
+def fail(message):
+    print(f"model: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def noise_bench():
+    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def step_deck(bench, cells, header, netlist, vdd):
+    """The step deck, with the p2 levels of a plus code and the noise bench's instances."""
+    levels = {**bench.CODES["plus"]}
+    lines, nets = [], {}
+    for line, high in sorted(levels.items()):
+        nets[line] = "high" if high else "low"
+        nets[line + "b"] = "low" if high else "high"
+    for name in ("high", "low"):
+        lines.append(f"R{name.upper()} {name}_source {name} 50")
+    integ1 = bench.instance(cells, "XI1", "integ1", {
+        "vdd": "vdd", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn",
+        "vcm": "vcm", "sump": "sump", "sumn": "sumn", "outp": "x1p", "outn": "x1n",
+        **{name: nets[name] for name in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "selp",
+                                         "selpb", "seln", "selnb", "selz", "selzb", "rst", "rstb")},
+    })
+    ota1 = bench.instance(cells, "XOTA", "ota1", {
+        "vdd": "vdd", "vss": "0", "inp": "sumn", "inn": "sump", "outp": "x1p", "outn": "x1n",
+        "vcmo": "vcmo", "p1": nets["p1"], "p1b": nets["p1b"], "p2": nets["p2"], "p2b": nets["p2b"],
+        "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn",
+    })
+    bias = bench.instance(cells, "XBIAS", "bias", {
+        "vdd": "vdd", "vss": "0", "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
+    samplers = [bench.instance(cells, f"XSAMPLE{index}{side.upper()}", "tgate_narrow", {
+        "a": f"x1{side}", "b": "vcmo", "en": nets["p1"], "enb": nets["p1b"], "vdd": "vdd", "vss": "0"})
+        for index in range(3) for side in ("p", "n")]
+    wires = bench.top_wires({"cw_x1p": "x1p", "cw_x1n": "x1n", "cw_sum1p": "sump", "cw_sum1n": "sumn"})
+    template = (ROOT / "benches" / "model_step.sp").read_text()
+    return template.format(header=header, netlist=netlist, vdd=vdd, vcm=VCM, vcmo=VCMO, vrefp=VREFP,
+                           vrefn=VREFN, vrefp_small=VREFP - SMALL_STEP / 2, vrefn_small=VREFN + SMALL_STEP / 2,
+                           levels="\n".join(lines), bias=bias, integ1=integ1, ota1=ota1, wires=wires,
+                           samplers="\n".join(samplers))
+
+
+def step_response(run, bench, cells, header, netlist, vdd):
+    path = run / "model_step.sp"
+    path.write_text(step_deck(bench, cells, header, netlist, vdd))
+    print("model: running the DAC step of the first integrator in p2", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / "model_step.log").write_text(log)
+    if result.returncode != 0 or "model_step_error" in log or "singular matrix" in log.lower():
+        fail("step simulation failed, see model_step.log")
+    try:
+        table = np.loadtxt(run / "model_step.txt", skiprows=1)
+    except (OSError, ValueError) as error:
+        fail(f"model_step.txt: {error}")
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+        fail("model_step.txt is not a usable table")
+    return table[:, 0], table[:, 1]
+
+
+LARGE_STEP = 40e-9
+SMALL_STEP_TIME = 100e-9
+STEP_EDGE = 0.15e-9
+
+
+def stage_from_step(time_, x1, a1, reference):
+    """Effective gain, time constant and slew of the p2 loop from its two steps.
+
+    The full-code step first jumps the wrong way by the feedthrough of the floating summing node,
+    so the slew is the steepest slope in the direction of the step. The time constant comes from the
+    small step's tail.
+    """
+    def at(instant):
+        return float(np.interp(instant, time_, x1))
+
+    # Read the full-code step
+    start, final = at(LARGE_STEP - 0.1e-9), at(SMALL_STEP_TIME - 0.1e-9)
+    large = final - start
+    ideal = -a1 * reference
+    if not 0.5 < large / ideal < 1.0:
+        fail(f"full-code step of {1e3 * large:.1f} mV against {1e3 * ideal:.1f} mV ideal")
+    gain = (1 + a1) / (ideal / large - 1)
+    large_error = abs(at(LARGE_STEP + STEP_EDGE + SETTLE_TIME) - final)
+    inside = (time_ > LARGE_STEP) & (time_ < LARGE_STEP + SETTLE_TIME)
+    slope = np.diff(x1[inside]) / np.diff(time_[inside])
+    slew = float(np.max(slope * np.sign(large)))
+
+    # Fit the small step's exponential tail
+    base, end = at(SMALL_STEP_TIME - 0.1e-9), float(x1[-1])
+    small = end - base
+    window = (time_ > SMALL_STEP_TIME + 0.3e-9) & (time_ < SMALL_STEP_TIME + SETTLE_TIME)
+    error = np.abs(x1[window] - end)
+    usable = (error < 0.3 * abs(small)) & (error > 0.002 * abs(small))
+    if np.count_nonzero(usable) < 5:
+        fail("small step has too few points on its tail")
+    fit = np.polyfit(time_[window][usable], np.log(error[usable]), 1)
+    tau = -1 / fit[0]
+    if not 0 < tau < SETTLE_TIME:
+        fail(f"settling time constant {tau:.3g} s is not in the phase")
+    small_error = abs(at(SMALL_STEP_TIME + STEP_EDGE + SETTLE_TIME) - end)
+    return gain, slew, tau, large_error, small_error, large, small
+
+
+def noise_figures(run):
+    """In-band figures of the noise bench at this corner."""
+    folder = run / "noise"
+    folder.mkdir(exist_ok=True)
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    print("model: running the noise bench in noise/", flush=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    (folder / "noise.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail("noise bench failed, see noise/noise.log")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    wanted = ("noise_sampling_uvrms", "noise_integrating_uvrms", "noise_second_uvrms", "flicker_uvrms")
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        fail(f"noise bench printed no {', '.join(missing)}")
+    flicker = re.search(r"flicker as 1/f\^(\S+),", result.stdout)
+    return {name: float(figures[name]) * 1e-6 for name in wanted}, float(flicker.group(1)) if flicker else 1.0
+
+
+def main():
+    began = time.time()
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        fail(f"signoff environment incomplete ({error})")
+    bench = noise_bench()
+    cells = bench.subcircuits(netlist)
+    (run / ".spiceinit").write_text(bench.SPICEINIT)
+
+    # Read the coefficients from the capacitors
+    try:
+        k, kit = model.netlist_coefficients(header, netlist)
+    except (OSError, ValueError) as error:
+        fail(str(error))
+    print(f"model: MIM {1e15 * kit.area:.3f} fF/um2 with a {kit.edge:.3f} um edge term")
+    for name, value in k.capacitors.items():
+        print(f"{name}_ff = {1e15 * value:.2f}")
+    print(f"a1 = {k.a1:.5f}")
+    print(f"a2 = {k.a2:.5f}")
+    print(f"c1 = {k.c1:.5f}")
+    print(f"c2 = {k.c2:.5f}")
+    print(f"threshold = {k.threshold:.5f}")
+
+    # Simulate the p2 loop step
+    time_, x1 = step_response(run, bench, cells, header, netlist, vdd)
+    gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, VREFP - VREFN)
+    print("model: the effective gain lumps OTA1's gain with the extracted capacitor ratio")
+    print(f"ota1_effective_gain_db = {20 * math.log10(gain):.2f}")
+    print(f"ota1_settling_tau_ns = {1e9 * tau:.4f}")
+    print(f"ota1_slew_v_per_us = {1e-6 * slew:.1f}")
+    print("model: the full-code step rings past its final value, an error that the model's settling "
+          "does not hold")
+    print(f"step_error_full_code_uv = {1e6 * large_error:.2f}")
+    print(f"step_error_small_uv = {1e6 * small_error:.3f}")
+    print(f"model: steps of {1e3 * large:.2f} mV and {1e3 * small:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
+
+    # Simulate the noise
+    figures, exponent = noise_figures(run)
+    second_white = (figures["noise_second_uvrms"] ** 2 / noise_terms.referred_through_first(1.0, k.a1, model.OSR))
+    ref = model.REFERENCE
+    caps = k.capacitors
+    adder = caps["cu"] + caps["ct"] + caps["cx1"] + caps["cx2"]
+    sigma = THRESHOLD_SIGMA.get(corner, max(THRESHOLD_SIGMA.values()))
+    if corner not in THRESHOLD_SIGMA:
+        print(f"model: no threshold sigma row at {corner}, the larger of tt and ss_cold is taken")
+    print(f"threshold_sigma_mv = {1e3 * sigma:.2f}")
+    print(f"jitter_ps = {1e12 * JITTER:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {1e6 * value:.3f}")
+
+    # Set the error terms
+    # OTA2 has no step bench of its own, so the second stage takes OTA1's figures.
+    stage = model.Stage(gain=gain, tau_p2=tau, slew_p2=slew)
+    errors = model.Errors(
+        first=stage, second=stage, settle_time=SETTLE_TIME,
+        sampling_variance=figures["noise_sampling_uvrms"] ** 2 * model.OSR / ref ** 2,
+        integrating_variance=figures["noise_integrating_uvrms"] ** 2 * model.OSR / ref ** 2,
+        second_variance=second_white / ref ** 2,
+        adder_variance=model.ktc(temp, adder) * (caps["cu"] / adder) ** -2,
+        flicker_inband=(figures["flicker_uvrms"] / ref) ** 2, flicker_exponent=exponent,
+        jitter=JITTER)
+
+    # Sweep amplitude at each frequency and offset pair
+    spread = 3 * sigma / ref
+    worst = None
+    for tone_bin in model.TONE_BINS:
+        for label, high, low in (("narrowed", -spread, spread), ("widened", spread, -spread)):
+            sweep = model.sweep(AMPLITUDES, tone_bin, k, model.with_offsets(errors, high, low), SEEDS)
+            amplitude, peak = sweep.peak
+            index = int(np.argmax(sweep.sndr_db))
+            seeds = " ".join(f"{value:.2f}" for value in sweep.seed_sndr_db[:, index])
+            frequency = tone_bin * model.SAMPLE_RATE / model.RECORD
+            print(f"model: {frequency / 1e3:.1f} kHz, thresholds {label} by 3 sigma: peak "
+                  f"{peak:.2f} dB at {amplitude:.2f} dBFS, seeds {seeds} dB, x2 peak "
+                  f"{sweep.x2_peak[index]:.3f} of the reference", flush=True)
+            if worst is None or peak < worst[0]:
+                worst = (peak, frequency, label, amplitude)
+    print(f"model: worst peak at {worst[1] / 1e3:.1f} kHz, thresholds {worst[2]}, {worst[3]:.2f} dBFS")
+    print(f"sndr_peak_db = {worst[0]:.3f}")
+    print(f"model: {time.time() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
