@@ -342,9 +342,12 @@ def test_swing_post_prints_figures(tmp_path):
     waveform = run(fall=fall, rise=rise, peaks=[(synthetic.rising_edge(K + 60) + PERIOD / 4, 0.15)])
     names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
     synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
+    # Write a deck at zero input, so the model agreement is not asked for
+    (tmp_path / "run.sp").write_text("* swing run\n.param dcin=0\n")
     result = run_swing_post(tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
+    assert "swing_agreement_pct" not in result.stdout
     values = figures(result.stdout)
     assert values["swing_pct"] == pytest.approx(22.0, abs=1e-3)
     assert values["swing_continuous_pct"] == pytest.approx(25.0, abs=1e-3)
@@ -360,3 +363,15 @@ def test_swing_post_fails_without_x1(tmp_path):
     print(result.stderr)
     assert result.returncode != 0
     assert "swing_pct" not in result.stdout and "no x1" in result.stderr
+
+
+def test_swing_post_fails_without_netlist_at_nonzero_input(tmp_path):
+    fall, rise = planted(cycle_fall=K + 10, value=-0.132)
+    waveform = run(fall=fall, rise=rise)
+    names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
+    synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
+    (tmp_path / "run.sp").write_text("* swing run\n.param dcin=0.4243\n")
+    result = run_swing_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "swing_agreement_pct" not in result.stdout and "model agreement" in result.stderr
