@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine signoff crossings clean
+.PHONY: all sine signoff crossings model-sweep clean
 
 all: ctrl
 
@@ -46,6 +46,11 @@ crossings: ctrl
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi; \
 	echo "crossings: every case passed"
+
+# Sweep the model's SNDR against amplitude at typical, with the block figures of a model bench run
+model-sweep: ctrl layout extract
+	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out build/signoff/model_sweep
+	python3 scripts/model_sweep.py build/signoff/model_sweep/spec/model/tt/command.log
 
 clean:
 	rm -rf build

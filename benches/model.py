@@ -14,7 +14,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spradel import model  # noqa: E402
-from spradel import noise as noise_terms  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VCM = 0.4
@@ -105,6 +104,7 @@ def step_response(run, bench, cells, header, netlist, vdd):
 LARGE_STEP = 40e-9
 SMALL_STEP_TIME = 100e-9
 STEP_EDGE = 0.15e-9
+START_LIMIT = 0.02
 
 
 def stage_from_step(time_, x1, a1, reference):
@@ -119,6 +119,8 @@ def stage_from_step(time_, x1, a1, reference):
 
     # Read the full-code step
     start, final = at(LARGE_STEP - 0.1e-9), at(SMALL_STEP_TIME - 0.1e-9)
+    if abs(start) > START_LIMIT:
+        fail(f"x1 starts at {1e3 * start:.1f} mV, not near zero")
     large = final - start
     ideal = -a1 * reference
     if not 0.5 < large / ideal < 1.0:
@@ -207,32 +209,24 @@ def main():
 
     # Simulate the noise
     figures, exponent = noise_figures(run)
-    second_white = (figures["noise_second_uvrms"] ** 2 / noise_terms.referred_through_first(1.0, k.a1, model.OSR))
-    ref = model.REFERENCE
-    caps = k.capacitors
-    adder = caps["cu"] + caps["ct"] + caps["cx1"] + caps["cx2"]
     sigma = THRESHOLD_SIGMA.get(corner, max(THRESHOLD_SIGMA.values()))
     if corner not in THRESHOLD_SIGMA:
         print(f"model: no threshold sigma row at {corner}, the larger of tt and ss_cold is taken")
     print(f"threshold_sigma_mv = {1e3 * sigma:.2f}")
     print(f"jitter_ps = {1e12 * JITTER:.1f}")
+    print(f"temp_c = {temp:g}")
     for name, value in figures.items():
         print(f"{name} = {1e6 * value:.3f}")
+    print(f"flicker_exponent = {exponent:.3f}")
 
     # Set the error terms
-    # OTA2 has no step bench of its own, so the second stage takes OTA1's figures.
-    stage = model.Stage(gain=gain, tau_p2=tau, slew_p2=slew)
-    errors = model.Errors(
-        first=stage, second=stage, settle_time=SETTLE_TIME,
-        sampling_variance=figures["noise_sampling_uvrms"] ** 2 * model.OSR / ref ** 2,
-        integrating_variance=figures["noise_integrating_uvrms"] ** 2 * model.OSR / ref ** 2,
-        second_variance=second_white / ref ** 2,
-        adder_variance=model.ktc(temp, adder) * (caps["cu"] / adder) ** -2,
-        flicker_inband=(figures["flicker_uvrms"] / ref) ** 2, flicker_exponent=exponent,
-        jitter=JITTER)
+    errors = model.errors_from_figures(k, temp, {
+        "gain": gain, "tau": tau, "slew": slew, "noise_sampling": figures["noise_sampling_uvrms"],
+        "noise_integrating": figures["noise_integrating_uvrms"], "noise_second": figures["noise_second_uvrms"],
+        "flicker": figures["flicker_uvrms"], "flicker_exponent": exponent}, SETTLE_TIME, JITTER)
 
     # Sweep amplitude at each frequency and offset pair
-    spread = 3 * sigma / ref
+    spread = 3 * sigma / model.REFERENCE
     worst = None
     for tone_bin in model.TONE_BINS:
         for label, high, low in (("narrowed", -spread, spread), ("widened", spread, -spread)):

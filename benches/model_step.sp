@@ -33,14 +33,15 @@ VLOW low_source 0 0
 {samplers}
 
 * capacitor-only nodes held for DC only
-* A 1 GOhm hold carries no DC current into a gate node, and its time constant on these nodes is
-* microseconds, so the summing nodes and the CMFB control node float through the step as in p2. The
-* noise bench's 1 TH inductors stop the transient on a time step too small.
+* Resistive holds replace the noise bench's 1 TH inductors, which stop the transient on a time step
+* too small. 1 MOhm on the 8 pF summing nodes and 100 MOhm on the control node give time constants
+* of microseconds, so the nodes float through the step as in p2, and keep the junction leakage at
+* 85 C from moving x1 by more than millivolts.
 VHOLD_SUM hold_sum 0 {vcm}
 VHOLD_CONTROL hold_control 0 0.7
-RHOLD_SUMP sump hold_sum 1e9
-RHOLD_SUMN sumn hold_sum 1e9
-RHOLD_CONTROL xota.control hold_control 1e9
+RHOLD_SUMP sump hold_sum 1e6
+RHOLD_SUMN sumn hold_sum 1e6
+RHOLD_CONTROL xota.control hold_control 1e8
 
 .control
 * set the output common mode with the held control node

@@ -137,6 +137,11 @@ def coefficients(cells, kit):
         "cx2": plate(cells, "adder", "yp", "bx2p", kit),
     }
 
+    return from_capacitors(caps)
+
+
+def from_capacitors(caps):
+    """Coefficients of a set of capacitors named as coefficients() names them."""
     # The threshold plates swing by twice the reference differentially between the phases.
     return Coefficients(a1=caps["cs1"] / caps["ci1"], a2=caps["cs2"] / caps["ci2"],
                         c1=caps["cx1"] / caps["cu"], c2=caps["cx2"] / caps["cu"],
@@ -192,6 +197,30 @@ class Errors:
 
 
 IDEAL_ERRORS = Errors()
+
+
+def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
+    """Error terms from the block figures of one corner.
+
+    figures holds the p2 loop's effective gain (V/V), time constant (s) and slew (V/s), and the noise
+    bench's in-band input-referred figures (V rms) with the flicker exponent. OTA2 has no step bench
+    of its own, so the second stage takes OTA1's figures.
+    """
+    k = coefficients
+    ref = REFERENCE
+    caps = k.capacitors
+    adder = caps["cu"] + caps["ct"] + caps["cx1"] + caps["cx2"]
+    edge = math.pi / OSR
+    shaped = 2 * (edge - math.sin(edge)) / math.pi / k.a1 ** 2
+    stage = Stage(gain=figures["gain"], tau_p2=figures["tau"], slew_p2=figures["slew"])
+    return Errors(
+        first=stage, second=stage, settle_time=settle_time,
+        sampling_variance=figures["noise_sampling"] ** 2 * OSR / ref ** 2,
+        integrating_variance=figures["noise_integrating"] ** 2 * OSR / ref ** 2,
+        second_variance=figures["noise_second"] ** 2 / shaped / ref ** 2,
+        adder_variance=ktc(temp_c, adder) * (caps["cu"] / adder) ** -2,
+        flicker_inband=(figures["flicker"] / ref) ** 2, flicker_exponent=figures["flicker_exponent"],
+        jitter=jitter)
 
 
 def ktc(temp_c, capacitance, sides=2):
