@@ -57,4 +57,6 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | reset release | With the summing nodes held on VCM in reset, OTA2's summing nodes moved 7.3 mV at the release at ss_hot. | In operation each summing node's common mode settles where the Cs top plates' charge and the stage before's output common mode put it, not on VCM. | Tried: the summing nodes shorted together, not held, with their common mode left to the Cs top plates. Kept out, see the next rows; release_step stays listed. |
 | reset release | With the summing nodes shorted by an 8 um transmission gate, OTA2's summing nodes stepped 8.6 mV at the release. | The channel charge of the switch's nfet, with 1.3 V of gate drive, lands on about 1 pF. | A minimum-size short (0.42/0.15 um): 0.69 mV at ss_hot. |
 | reset release | With the summing nodes shorted, not held, the swing bench at ss_cold with zero input found OTA1's summing nodes at 0.74 to 1.02 V through the whole reset, VCM up to 0.56 V, and a 272 mV summing-node excursion inside the window. | From the deck's initial state nothing drives the summing nodes' common mode but the Cs top plates, and with the input pair near cut-off that path does not pull them in within 0.7 us. | The summing nodes are held on VCM again. The release check from a supply ramp (startup bench) had passed with 0.9 mV on the schematic, so it alone did not show the fault. |
-| CI time | The clean-clone CI of the extracted first integrator took 6038 s, 38 s over the 100-minute bound. | The 30 swing runs and the sine run fill the eight workers for 65 minutes, the short benches and the 60 threshold samples follow, and the drawn-block configuration adds 324 s of OTA bench before them. | Not mended; recorded in the README. |
+| CI time | The clean-clone CI of the extracted first integrator took 6038 s, 38 s over the 100-minute bound. | The 30 swing runs and the sine run fill the eight workers for 65 minutes, the short benches and the 60 threshold samples follow, and the drawn-block configuration adds 324 s of OTA bench before them. | The drawn-block row runs OTA1's integrating phase only (101 s at tt instead of 179 s). The rest is recorded in the README. |
+| CI | On a slower CI machine the sine run was stopped at its 90-minute time-out, so the sine row had no value and CI failed after 6902 s. | The run takes 68 minutes here with every core busy, which left the time-out 30% of room. | The sine run's time-out is 150 minutes and the swing runs' 60 minutes. |
+| whole-modulator run time | No simulator setting shortened the whole-modulator runs without spoiling them. Over 80 cycles at tt against a 0.05 ns step cap: the 0.1 ns cap kept x1 within 0.035 mV, a 0.2 ns cap saved 20% of the Newton iterations with x1 up to 0.14 mV off, a 0.5 ns cap saved 33% and changed a code at cycle 10, gear integration saved 8% at most, trtol=1 cost 25 to 60% more, and device bypass saved 10% with x1 150 mV off. | Device evaluation is about three quarters of the time and the kit's logic cells hold 736 of the 936 transistors, each finger a device of its own. | The 0.1 ns cap and the default integration stay. |
