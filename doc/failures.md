@@ -60,3 +60,10 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | CI time | The clean-clone CI of the extracted first integrator took 6038 s, 38 s over the 100-minute bound. | The 30 swing runs and the sine run fill the eight workers for 65 minutes, the short benches and the 60 threshold samples follow, and the drawn-block configuration adds 324 s of OTA bench before them. | The drawn-block row runs OTA1's integrating phase only (101 s at tt instead of 179 s). The rest is recorded in the README. |
 | CI | On a slower CI machine the sine run was stopped at its 90-minute time-out, so the sine row had no value and CI failed after 6902 s. | The run takes 68 minutes here with every core busy, which left the time-out 30% of room. | The sine run's time-out is 150 minutes and the swing runs' 60 minutes. |
 | whole-modulator run time | No simulator setting shortened the whole-modulator runs without spoiling them. Over 80 cycles at tt against a 0.05 ns step cap: the 0.1 ns cap kept x1 within 0.035 mV, a 0.2 ns cap saved 20% of the Newton iterations with x1 up to 0.14 mV off, a 0.5 ns cap saved 33% and changed a code at cycle 10, gear integration saved 8% at most, trtol=1 cost 25 to 60% more, and device bypass saved 10% with x1 150 mV off. | Device evaluation is about three quarters of the time and the kit's logic cells hold 736 of the 936 transistors, each finger a device of its own. | The 0.1 ns cap and the default integration stay. |
+| model, peak SNDR | The model's peak SNDR is 65.1 to 65.6 dB over the four corners, against 68 dB. | The worst case is the 159.9 kHz tone with both thresholds 3 sigma outward. There the ideal three-level loop alone reaches 67.1 dB at OSR 40 (2^15 samples, Blackman-Harris window), and the threshold spread costs about 2 dB more. | Not mended. More quantizer levels, the dual-quantizer range extension or a higher OSR would change the architecture; sndr_peak stays listed. |
+| model, swing agreement | The model's one-cycle prediction of x2 missed by 15 to 22 mV, over 10% of its peak, at ss_cold and ss_hot and in 3 of the 12 -3 dBFS mismatch samples at tt. | OTA2 is still moving about 0.8 mV/ns at the end of p2, and the adders' x2 plates kick x2 by about -14 mV at the start of p1, so the effective a2 is 0.86 to 0.90. The model's second stage settles like OTA1. | Not mended. A settling bench of OTA2 with its p1 load, or a faster OTA2, is needed; swing_agreement stays listed. |
+| model, first-integrator step | The full-code step of the extracted first integrator ends p2 18.8 mV past its final value at ss_cold (1.35 mV at tt), and the recorded x1 steps differ by 3.3 to 5.3 mV from the model's at the ss corners. | OTA1 rings in the p2 loop at ss_cold, which one time constant plus slew does not describe. | The model bench prints the step error (step_error_full_code_uv). The replay fits the effective reference and input offset per run so that the 200-cycle record does not drift. |
+| OTA benches, loop curve | `wrdata loop_phase2_$config.txt` wrote a file named `loop_phase2_`. | ngspice reads `.txt` as part of the variable name. | The name is written `loop_phase2_{$config}.txt`. |
+| datasheet, sources | The sign-off table says "on the schematic" for every row of `signoff/spradel.toml`, also for rows whose benches simulate the extracted OTA1 and first integrator. | In a configuration of kind models every row is reported against the schematic. | The generator takes each row's source from the "extracted by the project" lines in its runs' `cells.spice`, checked against the cells' layout keys. |
+| layout pictures | `doc/layout_ota1.png` was 101 kB. | It was drawn at 1000 x 740. | It is drawn at 800 x 592 (68 kB). |
+| datasheet tests | The generator's tests failed on a clean clone, because their small sign-off run was missing. | The ignore rule `build/` also hid `tests/cases/datasheet/build/`. | The rule is `/build/`, and the small run is committed. |
