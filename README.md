@@ -32,7 +32,13 @@ SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF 
 (`signoff/spradel.toml`), with every failure on the pending list. OTA1 and the first integrator are
 drawn, and every row whose bench simulates them uses their extracted netlists (capacitance only);
 "extracted" below means that. Every other block is its schematic: a transistor-level netlist with
-junction areas and estimated wire loads. The model rows are not built yet.
+junction areas and estimated wire loads. The model rows run the error-budget model with parameters
+from block simulations of the extracted first integrator at each corner.
+
+The model, swing-agreement, logic and flow rows come from run I, `bash .ci/run` on a clean clone of
+commit e092e75 with an empty HOME, on 2026-12-24. Run I simulated the same circuit as run G, and its
+sine run read 57.9 dB, under the 60 dB of sine_sndr, where runs G and H had read 60.7 and 60.6 dB, so
+run I failed. See the spectrum below.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
@@ -61,8 +67,11 @@ junction areas and estimated wire loads. The model rows are not built yet.
 | Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
 | DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
 | Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | | 66.9 dB (ss_hot) | extracted | met |
-| Peak SNDR, model (sndr_peak) | ≥ 68 dB | not built | | model | pending |
-| Model against transistors on swing (swing_agreement) | ≤ 10 % | not built | | model | pending |
+| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.1 dB | 65.1 dB (tt) | model, extracted first integrator | unmet, pending |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.10, 7.75 % | 303 % (ss_cold) | model against extracted | unmet, pending |
+| Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
+| Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
+| Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
 
 The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. With a zero input
 the schematic loop of run F stayed idle with a zero code (0 % swing). With the extracted first
@@ -80,9 +89,89 @@ The spectrum is the output of the sine bench at typical (run G, extracted first 
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
 (117.2 kHz). One record of 1024 codes holds only eight in-band noise bins, so a single reading moves by
 a few dB from record to record: run F read 63.9 dB on the schematic, run G 60.7 dB with the first
-integrator extracted and the OTAs built of fingers. The row has 0.7 dB of margin in run G. The model's
-row (sndr_peak), not built yet, is to average noise seeds over longer records.
+integrator extracted and the OTAs built of fingers. The row has 0.7 dB of margin in run G. Run H, on
+the same circuit, read 60.6 dB and run I 57.9 dB, so the same netlists give readings some 3 dB apart
+from one clean clone to the next, which a single 1024-code record cannot resolve against a 60 dB
+limit. The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
+
+## Error-budget model
+
+`spradel/model.py` runs the loop as its difference equations: two delaying integrators, the
+feedforward sum and the three-level quantizer. Each error is added where it acts: kT/C of Cs1, Cs2 and
+the adder units, OTA thermal and flicker noise from the noise bench, finite gain as integrator leakage,
+linear settling and slew in p2, capacitor ratios, an offset on each threshold and jitter on the input
+sampling. The coefficients come from the cap_mim_m3_1 instances of the netlist that the run simulates,
+with the kit's area capacitance and edge term, so a wrong capacitor in a netlist moves the figures.
+
+The model bench (`benches/model.py`) runs at each corner on the extracted first integrator. It steps
+the first integrator in p2 by a full code and by a small code (`benches/model_step.sp`), runs the noise
+bench, and then sweeps the model: three tones (64.7, 159.9 and 374.8 kHz), both thresholds moved 3
+sigma inward and outward, 21 amplitudes from -6 to -1 dBFS, four noise seeds a point, 2^15 codes and a
+Blackman-Harris window. The peak SNDR is the worst over tones and threshold pairs of the best amplitude.
+The threshold sigma is the comparator mismatch row's (11.9 mV at tt, 11.6 mV at ss_cold, and 11.9 mV at
+ss_hot and ff_cold, where that row does not run). Clock jitter is taken as 5 ps rms, because no bench
+measures it; its share is negligible.
+
+| Corner | Peak SNDR | OTA1 effective gain | Settling time constant | Slew rate | Full-code step error at the end of p2 |
+|---|---|---|---|---|---|
+| tt | 65.1 dB | 49.8 dB | 1.08 ns | 103 V/us | 1.35 mV |
+| ss_cold | 65.5 dB | 50.1 dB | 1.28 ns | 75 V/us | 18.8 mV |
+| ss_hot | 65.6 dB | 50.4 dB | 1.84 ns | 86 V/us | 1.19 mV |
+| ff_cold | 65.6 dB | 49.0 dB | 1.29 ns | 119 V/us | 0.03 mV |
+
+The row misses 68 dB at every corner, and the circuit is not what limits it. The worst case is the
+159.9 kHz tone with both thresholds 3 sigma outward, and there the ideal three-level loop alone reaches
+67.1 dB at an OSR of 40 (the model with every error term off, in an offline run of the same sweep).
+More quantizer levels, the dual-quantizer range extension or a higher
+OSR could raise it, and each changes the architecture. The row stands in `signoff/pending` with these figures.
+
+The swing bench's post script checks the model against the transistors on every -3 dBFS run. It
+replays the recorded input and codes through the model's first integrator, with the coefficients of
+that run's netlist and the effective reference and input offset fitted to the run, and compares the
+peak swing. It also predicts each cycle's x1, x2 and quantizer input from the recorded states (x1 and
+x2 within 10 % of their peaks, the quantizer input within 0.05 of the reference after one fitted scale),
+and checks each recorded code against the model's decision wherever the quantizer input lies more than
+3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
+agreement holds at tt (0.10 and 7.75 %) and ff_cold (0.58 and 8.20 %). At ss_cold and ss_hot the
+prediction of x2 misses by 15 to 22 mV, because OTA2 is still settling at the end of p2 and the
+adders' x2 plates kick it by about 14 mV in p1, which the model's second stage does not carry yet.
+The row stands in `signoff/pending`.
+
+`make model-sweep` runs the model over -80 to 0 dBFS with 2^16 codes at the typical figures, outside CI.
+A planted netlist slip for the model, one x2 unit missing on each side of the adder
+(`tests/faults/adder_x2_unit_missing.patch`), moves the peak SNDR at tt from 65.3 to 63.3 dB (c2 from
+4.0 to 3.0) in a run of the model bench. It has no [[fault]] entry yet, because a fault counts as caught
+only where the clean row passes.
+
+## Control logic
+
+`make logic` runs the control logic's testbench and reset test in Icarus (`tb/`, run by
+`benches/logic.sh`). The testbench compares DOUT and INT_RST with its own reference model 1 ps after
+every p1e, REGCLK and RST_N edge, 4,315 checks, with the reset released at 49 points of the cycle and
+within 2 to 50 ps of each clock edge, and random decisions from a fixed seed. The reset test holds the
+decisions unknown while RST_N is low and counts unknown outputs after reset, on the RTL and on the
+mapped netlist with the kit's cell models. Its planted fault (`tests/faults/logic_hold_short.patch`)
+releases INT_RST one p1e early, and the testbench counts 365 failures.
+
+`make flow` places and routes the logic with the PDK's stock OpenROAD flow (platform sky130hd, in
+`build/flow/`) from the same Yosys netlist that the transistor benches simulate, and times the routed
+design at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with its
+extracted parasitics and a 5 % derate. It takes about a minute. The constraints (`flow/spradel_ctrl.sdc`)
+place REGCLK's rise 4.0 ns after p1e falls, let the decisions arrive up to 2.5 ns after p1e falls, and
+ask INT_RST to settle before p2 rises. The 1 ns release after p1e is judged on transistors
+(reset_release_delay), because the flip-flop alone takes 1.2 ns at the slow Liberty corner, which lies
+outside the specified supply and temperature range. Note that the flow adds input, output and clock
+buffers, so the routed netlist is not exactly the simulated one.
+
+## Datasheet
+
+`doc/datasheet.md` is generated from a sign-off run by `scripts/datasheet.py`, with its plots from
+`scripts/datasheet_plots.py` and the area from `scripts/area.py`. Run `make plots BUILD=build/signoff`
+and then `make datasheet BUILD=build/signoff`. Each fails on a missing or unread input. Drawn cells are
+given at their layout areas, and every other block is estimated from its netlist's devices and the kit
+cells' Liberty areas and marked so. The SNDR-against-amplitude plot appears once the model bench writes
+`sndr_amplitude.txt` in its run folders.
 
 ## Set-up
 
@@ -180,10 +269,12 @@ extracted netlists, with no estimated wire loads.
 | `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
 | `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
 | `layout/` | Magic scripts of the drawn cells (ota1, integ1), their shared drawing procedures and the extraction script |
-| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration |
-| `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml`; the ota1 and ota2 decks share the circuit and analyses of `ota_loop.inc` |
-| `spradel/` | Python measurement code: bitstream reading, SNDR, swing and DC error, the ideal loop |
+| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration, the datasheet, its plots and the area estimate, the long model sweep |
+| `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml`; the ota1 and ota2 decks share the circuit and analyses of `ota_loop.inc`, and `logic.sh` runs the logic testbenches |
+| `spradel/` | Python measurement code and model: bitstream reading, SNDR, swing and DC error, the ideal loop, the error-budget model and its agreement with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
+| `tb/` | the control logic's testbench and reset test |
+| `flow/` | settings, constraints and timing script of the control logic's place and route; `make flow` runs it in `build/flow/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
 
