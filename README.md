@@ -92,7 +92,8 @@ a few dB from record to record: run F read 63.9 dB on the schematic, run G 60.7 
 integrator extracted and the OTAs built of fingers. The row has 0.7 dB of margin in run G. Run H, on
 the same circuit, read 60.6 dB and run I 57.9 dB, so the same netlists give readings some 3 dB apart
 from one clean clone to the next, which a single 1024-code record cannot resolve against a 60 dB
-limit. The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
+limit. The extraction writes the parasitic capacitors in a different order from build to build, which
+is enough to change the code pattern. The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
 ## Error-budget model

@@ -67,4 +67,4 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | datasheet, sources | The sign-off table says "on the schematic" for every row of `signoff/spradel.toml`, also for rows whose benches simulate the extracted OTA1 and first integrator. | In a configuration of kind models every row is reported against the schematic. | The generator takes each row's source from the "extracted by the project" lines in its runs' `cells.spice`, checked against the cells' layout keys. |
 | layout pictures | `doc/layout_ota1.png` was 101 kB. | It was drawn at 1000 x 740. | It is drawn at 800 x 592 (68 kB). |
 | datasheet tests | The generator's tests failed on a clean clone, because their small sign-off run was missing. | The ignore rule `build/` also hid `tests/cases/datasheet/build/`. | The rule is `/build/`, and the small run is committed. |
-| whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | A clean clone does not reproduce a whole-modulator run bit for bit, and the loop's chaotic code pattern carries a last-digit difference into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | Not mended. The row needs a reading that does not move by 3 dB between runs of one circuit (a longer record or averaged records at typical), or more SNDR margin in the circuit. |
+| whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | Magic's extraction writes the first integrator's parasitic capacitors in a different order from one clean build to the next, with a few values differing in the seventh digit (ff_cold swing runs of runs H and I compared), so the simulator's sums differ in their last digits and the loop's chaotic code pattern carries that into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | Not mended. The row needs a reading that does not move by 3 dB between runs of one circuit (a longer record or averaged records at typical), or more SNDR margin in the circuit. |
