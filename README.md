@@ -201,15 +201,15 @@ the transient step capped at 0.1 ns, because coarser steps spoil the output code
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run G took 6038 s (100.6 minutes) for the whole of `.ci/run` on 8 cores, with no other simulation
-running: 398 s to install, build, run the tests and sign off `signoff/integ1.toml` (whose OTA bench at
-four corners took 324 s), then 5529 s for the rows of `signoff/spradel.toml` and 111 s for its three
-planted faults. That is over the 100 minutes that CI must stay under. Run F, on the schematic and
-before the drawn-block configuration, took 5329 s. The rows start longest run first: the sine run
-(74 minutes) and the 30 swing runs (18 minutes for one at tt, seven running beside the sine run) took
-the first 65 minutes, and every short bench ran after them, the two 30-sample threshold rows (about
-28 minutes of CPU a corner) last. All eight workers were busy until the last threshold samples.
-Starting every run at once does not fit: each whole-modulator ngspice run holds about 650 MB.
+Run I took 5455 s (90.9 minutes) for the whole of `.ci/run` on 8 cores, with no other simulation
+running: the drawn-block configuration took 157 s of OTA bench (OTA1's integrating phase only), the
+rows of `signoff/spradel.toml` 5127 s and its four planted faults 102 s. Run G had taken 6038 s and run
+H 5712 s. The rows start longest run first: the sine run (about 75 minutes) and the 30 swing runs fill
+the eight workers, and the short benches, the model bench, the logic bench, the flow and the 60
+threshold samples follow. The sine run's time-out is 150 minutes and the swing runs' 60 minutes,
+because a slower machine took more than 90 minutes for the sine run. Starting every run at once does
+not fit: each whole-modulator ngspice run holds about 650 MB. The whole-modulator runs alone cost about
+9 CPU-hours, so CI cannot reach 30 minutes on 8 cores with these rows.
 
 ## Corner crossings
 
