@@ -4,27 +4,34 @@
 * tail and input pair
 * The large devices are stated as the fingers that the layout draws (w per finger, m fingers),
 * so that the schematic falls in the same model bins as the layout and the bias replica.
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=48 mult=48 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 550 uA, 48 fingers of the replica's top source
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 3 mS at 275 uA, long for output resistance
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=52 mult=52 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 596 uA, 52 fingers of the replica's top source
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 3 mS at 298 uA, long for output resistance
 XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
 * 0.375 V output at 85 C with the fold nodes near 0.2 V.
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 2 x 205 uA at the replica's 0.69 uA/um
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=16 mult=16 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+* Each output branch carries more than half the tail, so each sink carries more than the whole tail
+* at rest. A full-scale DAC step (u - v up to 1.5 of the reference) steers the whole tail into one
+* fold node; with less sink current there that cascode cuts off, the fold node runs up to 0.68 V
+* and x1 is still 10 mV off at the end of p2, an error cubic in the step that lifts the in-band floor.
+* Half the tail (298 uA) and the top source (321 uA) fill the 2 x 24 sink fingers (620 uA), so the
+* control half carries what the fixed half does and the SC CMFB sets the output CM on VCMO; a full
+* steer leaves the cascode 24 uA. Unequal halves put the CM 20 mV off VCMO at ss_hot and ff_cold.
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 2 x 310 uA at the replica's 0.69 uA/um
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=16 mult=16 ad=2.262 as=2.262 pd=15.89 ps=15.89   $ 135 uA at 0.54 uA/um
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=16 mult=16 ad=2.262 as=2.262 pd=15.89 ps=15.89
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=24 mult=24 ad=2.262 as=2.262 pd=15.89 ps=15.89   $ 321 uA at 0.86 uA/um
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=24 mult=24 ad=2.262 as=2.262 pd=15.89 ps=15.89
 XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
 XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=12 mult=12 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 135 uA, 12 fingers of the replica's top source
-XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=12 mult=12 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=28 mult=28 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 321 uA, 28 fingers of the replica's top source, above half the tail
+XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=28 mult=28 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
 
 * switched-capacitor CMFB
 XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sense caps, large against the switch charge

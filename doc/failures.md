@@ -67,4 +67,5 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | datasheet, sources | The sign-off table says "on the schematic" for every row of `signoff/spradel.toml`, also for rows whose benches simulate the extracted OTA1 and first integrator. | In a configuration of kind models every row is reported against the schematic. | The generator takes each row's source from the "extracted by the project" lines in its runs' `cells.spice`, checked against the cells' layout keys. |
 | layout pictures | `doc/layout_ota1.png` was 101 kB. | It was drawn at 1000 x 740. | It is drawn at 800 x 592 (68 kB). |
 | datasheet tests | The generator's tests failed on a clean clone, because their small sign-off run was missing. | The ignore rule `build/` also hid `tests/cases/datasheet/build/`. | The rule is `/build/`, and the small run is committed. |
-| whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | Magic's extraction writes the first integrator's parasitic capacitors in a different order from one clean build to the next, with a few values differing in the seventh digit (ff_cold swing runs of runs H and I compared), so the simulator's sums differ in their last digits and the loop's chaotic code pattern carries that into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | Not mended. The row needs a reading that does not move by 3 dB between runs of one circuit (a longer record or averaged records at typical), or more SNDR margin in the circuit. |
+| whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | Magic's extraction writes the first integrator's parasitic capacitors in a different order from one clean build to the next, with a few values differing in the seventh digit (ff_cold swing runs of runs H and I compared), so the simulator's sums differ in their last digits and the loop's chaotic code pattern carries that into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | The spread was real, but the circuit also sat 6 dB under the model: see the next row. |
+| OTA1, large steps | The transistor sine at -6 dBFS read 58 to 61 dB where the model of the same corner gives 66.4 dB (300 records of 1024 codes at tt: mean 67.0, lowest 60.8 dB), with a flat in-band floor near -67 dBc per bin instead of the model's f^2 rise. A 290-cycle swing run at tt driven with a -6 dBFS sine at fs/50 (not a project bench) showed x1 steps off the linear charge transfer by 0.76 mV rms and up to 4.8 mV, fitted by 0.014 V^-2 times the cube of u - v. | OTA1's output branches carried 135 uA against a 550 uA tail. A DAC step of u - v up to 1.5 of the reference steers the whole tail into one fold node, whose sink then carries less than the pair gives it: that NMOS cascode cuts off, the fold node runs from 0.19 to 0.68 V, and x1 is still 10.7 mV off at the end of p2 for u - v = 0.9 V (static p2 step of the schematic OTA1 with integ1 at tt), against 0.6 mV at 0.6 V. Small steps settle within 2 uV, so the OTA benches and the DC-input swing runs did not see it. | Top sources of 28 fingers (321 uA, above half the tail), a tail of 52 fingers (596 uA), sinks of 2 x 24 fingers and NMOS cascodes of 24 fingers: a full steer leaves each cascode 24 uA, the fold node stays under 0.31 V and the same step ends 0.49 mV off (0.21 mV at 0.6 V; the old sizes 10.7 and 0.57 mV), nearly in proportion to the step. With 24 top fingers and the 48-finger tail, a repeat of the sine-driven swing run cut the residual from 0.76 to 0.11 mV rms and the cubic term 18 times. The half tail and the top source fill the sinks, so the CMFB's control half carries what the fixed half does: with 24 or 28 top fingers on the 48-finger tail the control half carried 0.77 or 0.92 of the fixed half and the SC CMFB put the output common mode 20 to 23 mV under VCMO at ss_hot and ff_cold. OTA1 draws 1.23 mA instead of 0.82 mA, and its DC gain over +-0.3 V fell from 66.9 to 61.9 dB at ss_hot (drawn OTA1, extracted), under the 63 dB aim of the repair. |
