@@ -182,7 +182,7 @@ def sndr_amplitude_plot(model, path):
     sweeps = sorted(model.glob(f"*/{SWEEP_FILE}")) if model.exists() else []
     if not sweeps:
         print(f"plots: note: no {SWEEP_FILE} under {model}, so no SNDR against amplitude "
-              "(the model is not built yet)")
+              "(the model bench does not write it yet)")
         if path.exists():
             path.unlink()
             print(f"plots: removed the stale {path}")

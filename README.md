@@ -26,49 +26,45 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run G, `bash .ci/run` on a clean clone of commit bea1b1a with an empty HOME, on
-2026-12-24 (the commits after it change only the README and doc/). It ended
-SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the modulator
-(`signoff/spradel.toml`), with every failure on the pending list. OTA1 and the first integrator are
-drawn, and every row whose bench simulates them uses their extracted netlists (capacitance only);
-"extracted" below means that. Every other block is its schematic: a transistor-level netlist with
-junction areas and estimated wire loads. The model rows run the error-budget model with parameters
-from block simulations of the extracted first integrator at each corner.
-
-The model, swing-agreement, logic and flow rows come from run I, `bash .ci/run` on a clean clone of
-commit e092e75 with an empty HOME, on 2026-12-24. Run I simulated the same circuit as run G, and its
-sine run read 57.9 dB, under the 60 dB of sine_sndr, where runs G and H had read 60.7 and 60.6 dB, so
-run I failed. See the spectrum below.
+The figures come from run J, `bash .ci/run` on a clean clone of commit 558d70e with an empty HOME, on
+2026-12-24 (the commits after it change only the README, doc/ and the reasons in `signoff/pending`).
+It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the
+modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the
+first integrator are drawn, and every row whose bench simulates them uses their extracted netlists
+(capacitance only); "extracted" below means that. Every other block is its schematic: a
+transistor-level netlist with junction areas and estimated wire loads. The model rows run the
+error-budget model with parameters from block simulations of the extracted first integrator at each
+corner.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 60.7 dB | tt only | extracted | met |
-| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28 % | 0.28 % | extracted | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 15.4 % | 17.3 % (ss_cold) | extracted | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.8 % | 28.4 % (ss_cold) | extracted | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 25.1 % | extracted | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 17.0 % | extracted | met |
-| Total power (power) | ≤ 3.5 mW, tt | 2.66 mW | tt only | extracted | met |
-| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 23.3 uVrms | 24.9 uVrms (ff_cold) | extracted | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 67.7 dB | 66.9 dB (ss_hot) | extracted | met |
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 68.7 dB | tt only | extracted | met |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22, 0.28 % | 0.28 % | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 15.6 % | 18.4 % (ff_cold) | extracted | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.4 % | 24.7 % (ff_cold) | extracted | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.4 % | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 18.3 % | extracted | met |
+| Total power (power) | ≤ 3.5 mW, tt | 3.38 mW | tt only | extracted | met |
+| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 25.4 uVrms | 27.1 uVrms (ff_cold) | extracted | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 62.7 dB | 61.9 dB (ss_hot) | extracted | met |
 | OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 67.7 dB | 66.9 dB (ss_hot) | schematic | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 70.7, 74.7 deg | 66.8 deg (ff_cold), 73.3 deg (ff_cold) | extracted | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 75.4, 78.1 deg | 71.6 deg (ff_cold), 76.7 deg (ff_cold) | extracted | met |
 | OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 78.4, 83.3 deg | 76.6 deg (ff_cold), 81.8 deg (ss_cold) | schematic | met |
-| Start-up after a supply ramp (startup) | ≤ 2 us | 0.60 us | 0.98 us (ss_cold) | extracted | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | 0.78 us | 0.98 us (ss_cold) | extracted | met |
 | OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 65.2 dB | 62.8 dB (ss_hot) | schematic | met |
 | Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | tt and ss_cold | schematic | met |
 | Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | schematic | met |
 | INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | | 0.45 ns (ss_cold) | extracted | met |
 | INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | | 0.79, 0.97 ns (ff_cold) | extracted | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 7.3 mV (ss_hot) | extracted | unmet, pending |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 6.6 mV (ss_hot) | extracted | unmet, pending |
 | Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.65 ns | 2.39 ns (ss_cold) | extracted | met |
 | Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | schematic | met |
 | Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.59 ns | 3.68 ns (ff_cold) | schematic | met |
 | Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
 | DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
-| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | | 66.9 dB (ss_hot) | extracted | met |
-| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.1 dB | 65.1 dB (tt) | model, extracted first integrator | unmet, pending |
-| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.10, 7.75 % | 303 % (ss_cold) | model against extracted | unmet, pending |
+| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | | 61.9 dB (ss_hot) | extracted | met |
+| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.2 dB | 65.2 dB (tt) | model, extracted first integrator | unmet, pending |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.40, 8.15 % | 13.2 % (ff_cold), failed cycle check at ss_cold and ss_hot | model against extracted | unmet, pending |
 | Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
 | Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
 | Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
@@ -79,21 +75,26 @@ integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an 
 symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code moves x1 by
 one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise row is an
 estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise
-analysis. The bench also prints the in-band flicker noise of OTA1 (13.4 uVrms at tt, 14.2 at ff_cold),
+analysis. The bench also prints the in-band flicker noise of OTA1 (15.2 uVrms at tt, 16.2 at ff_cold),
 which no row judges. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
-their reasons and best figures.
+their reasons and best figures. OTA1 draws 1.23 mA in its branches (the plan had 0.8 mA), because each
+fold sink must carry more than the whole tail for a full-scale DAC step to leave its cascode on; that
+raised the power from 2.66 to 3.38 mW and cost OTA1 5 dB of DC gain (61.9 dB at ss_hot, against the
+repair's aim of 63 dB), which the loop does not notice: the model carries it as leakage.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run G, extracted first integrator), written by
+The spectrum is the output of the sine bench at typical (run J, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). One record of 1024 codes holds only eight in-band noise bins, so a single reading moves by
-a few dB from record to record: run F read 63.9 dB on the schematic, run G 60.7 dB with the first
-integrator extracted and the OTAs built of fingers. The row has 0.7 dB of margin in run G. Run H, on
-the same circuit, read 60.6 dB and run I 57.9 dB, so the same netlists give readings some 3 dB apart
-from one clean clone to the next, which a single 1024-code record cannot resolve against a 60 dB
-limit. The extraction writes the parasitic capacitors in a different order from build to build, which
-is enough to change the code pattern. The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
+(117.2 kHz). The in-band floor now rises with frequency, from -88 dBc at bin 5 to -74 dBc near the band
+edge, as the loop shapes it. Runs G, H and I, on OTA1's earlier sizes, read 60.7, 60.6 and 57.9 dB with
+a flat in-band floor near -67 dBc: a full-scale DAC step cut one of OTA1's fold cascodes off, which left
+an error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps"). One record of 1024
+codes holds only eight in-band noise bins, so a reading still moves by about 2 dB from record to record:
+the model of the typical corner, run on 300 such records at -6 dBFS, reads 67.0 dB on average and 60.8 dB
+at the lowest. Two one-corner runs of the sine bench outside CI read 68.3 dB (a 48-finger tail, an
+intermediate size) and 67.3 dB (the committed netlists, local build). The model's row (sndr_peak)
+averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
 ## Error-budget model
@@ -116,16 +117,25 @@ measures it; its share is negligible.
 
 | Corner | Peak SNDR | OTA1 effective gain | Settling time constant | Slew rate | Full-code step error at the end of p2 |
 |---|---|---|---|---|---|
-| tt | 65.1 dB | 49.8 dB | 1.08 ns | 103 V/us | 1.35 mV |
-| ss_cold | 65.5 dB | 50.1 dB | 1.28 ns | 75 V/us | 18.8 mV |
-| ss_hot | 65.6 dB | 50.4 dB | 1.84 ns | 86 V/us | 1.19 mV |
-| ff_cold | 65.6 dB | 49.0 dB | 1.29 ns | 119 V/us | 0.03 mV |
+| tt | 65.2 dB | 49.0 dB | 1.50 ns | 125 V/us | 0.88 mV |
+| ss_cold | 65.4 dB | 49.6 dB | 1.82 ns | 97 V/us | 3.23 mV |
+| ss_hot | 65.2 dB | 49.5 dB | 2.10 ns | 102 V/us | 4.74 mV |
+| ff_cold | 65.3 dB | 48.3 dB | 0.96 ns | 148 V/us | 0.03 mV |
+
+Figures of run J. The step error is the extracted first integrator's full-code step in the model bench's
+static p2 deck against its final value; at the ss corners it is mostly linear settling left at the end
+of p2, which scales a1 and which the model's settling carries.
 
 The row misses 68 dB at every corner, and the circuit is not what limits it. The worst case is the
-159.9 kHz tone with both thresholds 3 sigma outward, and there the ideal three-level loop alone reaches
-67.1 dB at an OSR of 40 (the model with every error term off, in an offline run of the same sweep).
-More quantizer levels, the dual-quantizer range extension or a higher
-OSR could raise it, and each changes the architecture. The row stands in `signoff/pending` with these figures.
+159.9 kHz tone with both thresholds 3 sigma outward. Three attempts, each a sweep of the model with the
+capacitors and block figures of run I at tt, are recorded in doc/failures.md ("model, peak SNDR"): a
+smaller comparator sigma gains at most 0.8 dB (65.9 dB at zero offset); moving the nominal thresholds
+from 0.6 to 0.5 of the reference gives the best of 0.40 to 0.70, 67.2 dB (67.5 dB with every error term
+off), but the locked threshold rows hold them at 360 mV; and spreading the NTF zeros over the band by a
+small feedback from x2 into the first integrator reaches 69.5 dB, but the specification fixes the NTF
+at (1 - z^-1)^2. Within those, three levels at OSR 40 do not reach 68 dB. More quantizer levels, the
+dual-quantizer range extension or a higher OSR would change the architecture. The row stands in
+`signoff/pending` with these figures.
 
 The swing bench's post script checks the model against the transistors on every -3 dBFS run. It
 replays the recorded input and codes through the model's first integrator, with the coefficients of
@@ -133,10 +143,12 @@ that run's netlist and the effective reference and input offset fitted to the ru
 peak swing. It also predicts each cycle's x1, x2 and quantizer input from the recorded states (x1 and
 x2 within 10 % of their peaks, the quantizer input within 0.05 of the reference after one fitted scale),
 and checks each recorded code against the model's decision wherever the quantizer input lies more than
-3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
-agreement holds at tt (0.10 and 7.75 %) and ff_cold (0.58 and 8.20 %). At ss_cold and ss_hot the
-prediction of x2 misses by 15 to 22 mV, because OTA2 is still settling at the end of p2 and the
-adders' x2 plates kick it by about 14 mV in p1, which the model's second stage does not carry yet.
+3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. In
+run J the agreement holds at tt (0.40 and 8.15 %) and in 8 of the 12 mismatch samples; at ff_cold the
+peak swings of model and transistors differ by 13.2 % with the positive input (0.47 % with the negative). At
+ss_cold and ss_hot, and in 4 mismatch samples at tt, the prediction of x2 misses by 12 to 19 mV, over 10 %
+of its peak, because OTA2 is still settling at the end of p2 and the adders' x2 plates kick it by about
+14 mV in p1, which the model's second stage does not carry yet.
 The row stands in `signoff/pending`.
 
 `make model-sweep` runs the model over -80 to 0 dBFS with 2^16 codes at the typical figures, outside CI.
@@ -172,7 +184,8 @@ buffers, so the routed netlist is not exactly the simulated one.
 and then `make datasheet BUILD=build/signoff`. Each fails on a missing or unread input. Drawn cells are
 given at their layout areas, and every other block is estimated from its netlist's devices and the kit
 cells' Liberty areas and marked so. The SNDR-against-amplitude plot appears once the model bench writes
-`sndr_amplitude.txt` in its run folders.
+`sndr_amplitude.txt` in its run folders; it does not yet, so the plot is left out. The committed
+datasheet and its plots come from run J's folder (`/tmp/ci/main/build/signoff` on the machine that ran it).
 
 ## Set-up
 
@@ -201,15 +214,17 @@ the transient step capped at 0.1 ns, because coarser steps spoil the output code
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run I took 5455 s (90.9 minutes) for the whole of `.ci/run` on 8 cores, with no other simulation
-running: the drawn-block configuration took 157 s of OTA bench (OTA1's integrating phase only), the
-rows of `signoff/spradel.toml` 5127 s and its four planted faults 102 s. Run G had taken 6038 s and run
-H 5712 s. The rows start longest run first: the sine run (about 75 minutes) and the 30 swing runs fill
-the eight workers, and the short benches, the model bench, the logic bench, the flow and the 60
-threshold samples follow. The sine run's time-out is 150 minutes and the swing runs' 60 minutes,
-because a slower machine took more than 90 minutes for the sine run. Starting every run at once does
-not fit: each whole-modulator ngspice run holds about 650 MB. The whole-modulator runs alone cost about
-9 CPU-hours, so CI cannot reach 30 minutes on 8 cores with these rows.
+Run J took about 6970 s (116 minutes, from its start at 19:16:53 to its log's last write at 21:13:06)
+for the whole of `.ci/run` on 8 cores: the drawn-block configuration took 160 s of OTA bench (OTA1's
+integrating phase only), the rows of `signoff/spradel.toml` 6614 s and its four planted faults 105 s.
+Two one-corner sine runs outside CI shared the machine with it for its first 75 minutes, so its time is
+longer than the 5455 s of run I, which ran alone (run G 6038 s, run H 5712 s). The rows start longest
+run first: the sine run and the 30 swing runs fill the eight workers, and the short benches, the model
+bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out is 150
+minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for the sine
+run. Starting every run at once does not fit: each whole-modulator ngspice run holds about 650 MB. The
+whole-modulator runs alone cost about 9 CPU-hours, so CI cannot reach 30 minutes on 8 cores with these
+rows.
 
 ## Corner crossings
 
@@ -221,7 +236,7 @@ the target names the failed ones at the end.
 
 | Bench | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|
-| ota1 gain, margins p2 / p1 (extracted) | 64.4 dB, 71.6 / 77.1 deg | 67.3 dB, 71.7 / 77.4 deg | 67.0 dB, 70.4 / 73.5 deg |
+| ota1 gain, margins p2 / p1 (extracted) | 58.8 dB, 75.9 / 80.0 deg | 62.0 dB, 76.4 / 80.8 deg | 61.8 dB, 74.9 / 76.9 deg |
 | ota2 gain ±0.3 V / ±0.45 V | 64.4 / 56.7 dB | 67.3 / 62.1 dB | 67.0 / 65.5 dB |
 | decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.29 ns, 0 | 1.31 ns, 0 |
 | thresholds | ±362.3 mV | ±362.3 mV | ±360.8 mV |
@@ -229,9 +244,11 @@ the target names the failed ones at the end.
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
-fold nodes to 0.23 V. That case stands in `signoff/pending`. Each figure comes from one run of the
+fold nodes to 0.23 V, and so does OTA1's gain over ±0.3 V (58.8 dB) since its fold sinks carry more than
+the whole tail. Both cases stand in `signoff/pending`. Each figure comes from one run of the
 block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI.
-The OTA and decision figures are from the circuit of run G, the others from the circuit of run F,
+The OTA1 figures are from the committed circuit of run J (one-corner runs outside CI on a local
+build), the OTA2 and decision figures from the circuit of run G, the others from the circuit of run F,
 whose comparator, adder, clock generator, switches and DAC logic are unchanged in run G.
 
 ## Layout
@@ -244,15 +261,16 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 
 | Cell | Area | Drawn |
 |---|---|---|
-| ota1 | 14,699 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
+| ota1 | 18,920 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that run G's sign-off reports; its extraction finds 2.26 pF of wiring
-capacitance in integ1 and 1.72 pF in ota1, summed over their nets. `signoff/integ1.toml` signs off the
+Areas are the bounding boxes that run J's sign-off reports; run G's extraction found 2.26 pF of wiring
+capacitance in integ1 and 1.72 pF in ota1 (before OTA1's larger sinks, cascodes and sources), summed
+over their nets. `signoff/integ1.toml` signs off the
 two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
-netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (66.9
+netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (61.9
 dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture. It ends
-SIGNOFF PASS in run G. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
+SIGNOFF PASS in run J. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
 P-side minus-one DAC switch to VREFP instead of VREFN in the layout script, and LVS catches it. In
 `signoff/spradel.toml` both cells have their layouts, so every row that simulates them uses the
 extracted netlists, with no estimated wire loads.
