@@ -27,7 +27,9 @@ transfer is (1 - z^-1)^2.
 ## Results
 
 The figures come from run J, `bash .ci/run` on a clean clone of commit 558d70e with an empty HOME, on
-2026-12-24 (the commits after it change only the README, doc/ and the reasons in `signoff/pending`).
+2026-12-24 (the commit after it changes only the README, doc/, one note printed by
+`scripts/datasheet_plots.py`, and `signoff/pending`, whose reasons it updates and to which it adds the
+project's own item crossing_ota1_ff_hot_low).
 It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the
 modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the
 first integrator are drawn, and every row whose bench simulates them uses their extracted netlists
