@@ -27,8 +27,8 @@ transfer is (1 - z^-1)^2.
 ## Results
 
 The figures come from run J, `bash .ci/run` on a clean clone of commit 558d70e with an empty HOME, on
-2026-12-24 (the commit after it changes only the README, doc/, one note printed by
-`scripts/datasheet_plots.py`, and `signoff/pending`, whose reasons it updates and to which it adds the
+2026-12-24 (the commits after it change only the README, doc/, one note printed by
+`scripts/datasheet_plots.py`, and `signoff/pending`, whose reasons they update and to which they add the
 project's own item crossing_ota1_ff_hot_low).
 It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the
 modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the
@@ -93,8 +93,8 @@ edge, as the loop shapes it. Runs G, H and I, on OTA1's earlier sizes, read 60.7
 a flat in-band floor near -67 dBc: a full-scale DAC step cut one of OTA1's fold cascodes off, which left
 an error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps"). One record of 1024
 codes holds only eight in-band noise bins, so a reading still moves by about 2 dB from record to record:
-the model of the typical corner, run on 300 such records at -6 dBFS, reads 67.0 dB on average and 60.8 dB
-at the lowest. Two one-corner runs of the sine bench outside CI read 68.3 dB (a 48-finger tail, an
+the model with run I's typical-corner figures (OTA1's earlier sizes), run offline on 300 such records at
+-6 dBFS, reads 67.0 dB on average and 60.8 dB at the lowest. Two one-corner runs of the sine bench outside CI read 68.3 dB (a 48-finger tail, an
 intermediate size) and 67.3 dB (the committed netlists, local build). The model's row (sndr_peak)
 averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
