@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from spradel import spectrum
+from spradel import loop, spectrum
 
-SAMPLE_RATE = 40e6
+SAMPLE_RATE = loop.SAMPLE_RATE
 PERIOD = 1 / SAMPLE_RATE
 REFERENCE = 0.6
 OSR = 40
@@ -111,13 +111,8 @@ def plate(cells, cell, first, second, kit):
 
 
 @dataclass(frozen=True)
-class Coefficients:
+class Coefficients(loop.LoopCoefficients):
     """Loop coefficients, and the capacitors that set them (F, one side)."""
-    a1: float = 0.25
-    a2: float = 1.0
-    c1: float = 8.0
-    c2: float = 4.0
-    threshold: float = 0.6
     capacitors: dict = field(default_factory=dict, compare=False)
 
 
