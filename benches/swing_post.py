@@ -2,7 +2,6 @@
 """Swing bench figures"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ def main():
     path = run_dir / "swing.txt"
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
+        dcin = run_input()
         waveform = stream.read_dout(path)
         print(f"swing_post: read {waveform.time.size} points from {path}")
         result = swing.measure(waveform, vdd)
@@ -34,17 +34,22 @@ def main():
         print(f"power_{pin}_mw = {result.power_mw[pin]:.4f}")
     for name, value in result.extras.items():
         print(f"{name} = {value:.4f}")
-    return compare(run_dir, waveform, vdd)
+    return compare(run_dir, waveform, vdd, dcin)
 
 
-def run_input(deck):
-    match = re.search(r"^\s*\.param\s+dcin\s*=\s*([-+0-9.eE]+)", deck.read_text(), re.M | re.I)
-    if not match:
-        raise ValueError(f"{deck}: no dcin parameter")
-    return float(match.group(1))
+def run_input():
+    """Differential input of the run, from the dcin that signoff sets for the post script."""
+    # Read the input from the environment, because run.sp holds several dcin lines in turn.
+    value = os.environ.get("SIGNOFF_DCIN", "").strip()
+    if not value:
+        raise ValueError("SIGNOFF_DCIN is not set, so the run's input is unknown")
+    try:
+        return float(value)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_DCIN is {value!r}, not a number") from None
 
 
-def compare(run_dir, waveform, vdd):
+def compare(run_dir, waveform, vdd, dcin):
     """Model against transistors, for a run with a nonzero input.
 
     A failed cycle-by-cycle prediction prints the figure as FAILED_PCT, over the row's limit, so the
@@ -53,7 +58,7 @@ def compare(run_dir, waveform, vdd):
     """
     deck = run_dir / "run.sp"
     try:
-        if run_input(deck) == 0:
+        if dcin == 0:
             print("swing_post: zero input, no model agreement")
             return 0
         coefficients, kit = model.netlist_coefficients(deck, run_dir / "cells.spice", deck)

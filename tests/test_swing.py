@@ -1,5 +1,6 @@
 """Swing bench measurement tests"""
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -326,8 +327,11 @@ def test_clk_edge_off_the_period_raises(shift):
 
 # Post script
 
-def run_swing_post(run_dir):
+def run_swing_post(run_dir, dcin="0"):
     environment = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=str(VDD))
+    environment.pop("SIGNOFF_DCIN", None)
+    if dcin is not None:
+        environment["SIGNOFF_DCIN"] = dcin
     return subprocess.run([sys.executable, str(ROOT / "benches" / "swing_post.py")], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
@@ -342,9 +346,8 @@ def test_swing_post_prints_figures(tmp_path):
     waveform = run(fall=fall, rise=rise, peaks=[(synthetic.rising_edge(K + 60) + PERIOD / 4, 0.15)])
     names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
     synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
-    # Write a deck at zero input, so the model agreement is not asked for
-    (tmp_path / "run.sp").write_text("* swing run\n.param dcin=0\n")
-    result = run_swing_post(tmp_path)
+    print("swing_post: a run at zero input, which asks for no model agreement")
+    result = run_swing_post(tmp_path, dcin="0")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert "swing_agreement_pct" not in result.stdout
@@ -370,8 +373,47 @@ def test_swing_post_fails_without_netlist_at_nonzero_input(tmp_path):
     waveform = run(fall=fall, rise=rise)
     names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
     synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
-    (tmp_path / "run.sp").write_text("* swing run\n.param dcin=0.4243\n")
-    result = run_swing_post(tmp_path)
+
+    # Put the deck's own zero ahead of the run's input, as signoff's run.sp does
+    (tmp_path / "run.sp").write_text("* swing run\n.param dcin=0\n.param dcin=0.4243\n")
+    print("swing_post: a run at 0.4243 V input without its netlist")
+    result = run_swing_post(tmp_path, dcin="0.4243")
     print(result.stderr)
     assert result.returncode != 0
     assert "swing_agreement_pct" not in result.stdout and "model agreement" in result.stderr
+
+
+def test_swing_post_fails_without_input(tmp_path):
+    waveform = run()
+    names = ["clk", "dout1", "dout0", "int_rst", "x1", "input", "pvdd", "pvrefp", "pvrefn"]
+    synthetic.write_single_scale(tmp_path / "swing.txt", waveform, names)
+    print("swing_post: a run without SIGNOFF_DCIN")
+    result = run_swing_post(tmp_path, dcin=None)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "swing_pct" not in result.stdout and "SIGNOFF_DCIN is not set" in result.stderr
+
+
+@pytest.fixture
+def swing_post():
+    spec = importlib.util.spec_from_file_location("swing_post", ROOT / "benches" / "swing_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("value, expected", [("0.4243", 0.4243), ("-0.4243", -0.4243), ("0", 0.0)])
+def test_run_input_from_the_environment(swing_post, monkeypatch, value, expected):
+    print(f"swing_post: SIGNOFF_DCIN={value}")
+    monkeypatch.setenv("SIGNOFF_DCIN", value)
+    assert swing_post.run_input() == expected
+
+
+@pytest.mark.parametrize("value, message", [(None, "not set"), ("", "not set"), ("half", "not a number")])
+def test_run_input_missing_or_garbled(swing_post, monkeypatch, value, message):
+    print(f"swing_post: SIGNOFF_DCIN of {value!r}")
+    monkeypatch.delenv("SIGNOFF_DCIN", raising=False)
+    if value is not None:
+        monkeypatch.setenv("SIGNOFF_DCIN", value)
+    with pytest.raises(ValueError, match=message):
+        swing_post.run_input()
