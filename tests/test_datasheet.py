@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet"
+RUN = Path("build", "signoff", "spradel")
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import area  # noqa: E402
@@ -24,8 +25,44 @@ def case(tmp_path):
     return copy
 
 
+@pytest.fixture
+def spec(case):
+    """The spec folder of the copied run."""
+    return case / RUN / "spec"
+
+
 def load(root):
     return datasheet.load_run(root / "build" / "signoff", root, root / "sky130_fd_sc_hd.lib")
+
+
+def load_fails(root, match=None):
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        load(root)
+
+
+def replace_in(path, old, new, count=-1):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    path.write_text(text.replace(old, new, count))
+
+
+def drop_lines(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(start)))
+
+
+def rewrite_report(root, **fields):
+    path = root / RUN / "report.json"
+    report = json.loads(path.read_text())
+    report.update(fields)
+    path.write_text(json.dumps(report))
+
+
+def model_log(root, text):
+    """A model run at tt that printed text."""
+    folder = root / RUN / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
 
 
 def rows(run):
@@ -38,6 +75,13 @@ def generate(root):
          "--build", str(root / "build" / "signoff"), "--liberty", str(root / "sky130_fd_sc_hd.lib"),
          "--output", str(root / "doc" / "datasheet.md")],
         capture_output=True, text=True)
+
+
+def generate_fails(root, words="datasheet: error:"):
+    result = generate(root)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert not (root / "doc" / "datasheet.md").exists()
 
 
 def test_rows_figures_and_sources(case):
@@ -97,10 +141,7 @@ def test_written_datasheet(case):
 
 def test_commit_named(case):
     print("datasheet: a run that records its commit")
-    path = case / "build" / "signoff" / "spradel" / "report.json"
-    report = json.loads(path.read_text())
-    report["commit"] = "0123456789abcdef0123456789abcdef01234567"
-    path.write_text(json.dumps(report))
+    rewrite_report(case, commit="0123456789abcdef0123456789abcdef01234567")
     result = generate(case)
     assert result.returncode == 0, result.stderr
     assert "the sign-off run of commit 0123456789abcdef" in (case / "doc" / "datasheet.md").read_text()
@@ -108,9 +149,7 @@ def test_commit_named(case):
 
 def test_model_budget(case):
     print("datasheet: model figures give the budget table")
-    run = case / "build" / "signoff" / "spradel" / "spec" / "model" / "tt"
-    run.mkdir(parents=True)
-    (run / "command.log").write_text("model: running\nsndr_peak_db = 68.4\nktc_loss_db = 0.3\n")
+    model_log(case, "model: running\nsndr_peak_db = 68.4\nktc_loss_db = 0.3\n")
     text = datasheet.model_section(load(case))
     assert "| sndr_peak_db | 68.40 |" in text
     assert "| ktc_loss_db | 0.3000 |" in text
@@ -119,66 +158,47 @@ def test_model_budget(case):
 
 def test_model_run_without_figures_fails(case):
     print("datasheet: a model run that printed nothing")
-    run = case / "build" / "signoff" / "spradel" / "spec" / "model" / "tt"
-    run.mkdir(parents=True)
-    (run / "command.log").write_text("model: crashed\n")
-    with pytest.raises(datasheet.DatasheetError, match="printed no figure"):
-        load(case)
+    model_log(case, "model: crashed\n")
+    load_fails(case, "printed no figure")
 
 
-def test_missing_row_fails(case):
+def test_missing_row_fails(case, spec):
     print("datasheet: a row missing from the table")
-    table = case / "build" / "signoff" / "spradel" / "spec" / "table.md"
-    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
-                             if not line.startswith("| Comparator threshold")))
-    with pytest.raises(datasheet.DatasheetError, match="table.md"):
-        load(case)
-    result = generate(case)
-    assert result.returncode != 0
-    assert "datasheet: error:" in result.stderr
-    assert not (case / "doc" / "datasheet.md").exists()
+    drop_lines(spec / "table.md", "| Comparator threshold")
+    load_fails(case, "table.md")
+    generate_fails(case)
 
 
-def test_row_unknown_to_the_configuration_fails(case):
+def test_row_unknown_to_the_configuration_fails(case, spec):
     print("datasheet: a value of a row that the configuration lacks")
-    values = case / "build" / "signoff" / "spradel" / "spec" / "values.csv"
+    values = spec / "values.csv"
     values.write_text(values.read_text() + "ghost_row,tt,1.0,dB,schematic\n")
-    with pytest.raises(datasheet.DatasheetError, match="ghost_row"):
-        load(case)
+    load_fails(case, "ghost_row")
 
 
 @pytest.mark.parametrize("garble", ["not_a_number", "nan", ""])
-def test_garbled_value_fails(case, garble):
+def test_garbled_value_fails(case, spec, garble):
     print(f"datasheet: value {garble!r} in values.csv")
-    values = case / "build" / "signoff" / "spradel" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("switch_ron,tt,92.1,", f"switch_ron,tt,{garble},"))
-    with pytest.raises(datasheet.DatasheetError):
-        load(case)
+    replace_in(spec / "values.csv", "switch_ron,tt,92.1,", f"switch_ron,tt,{garble},")
+    load_fails(case)
 
 
-def test_measured_row_without_values_fails(case):
+def test_measured_row_without_values_fails(case, spec):
     print("datasheet: a measured row with no values")
-    values = case / "build" / "signoff" / "spradel" / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("threshold,")))
-    with pytest.raises(datasheet.DatasheetError, match="no value"):
-        load(case)
+    drop_lines(spec / "values.csv", "threshold,")
+    load_fails(case, "no value")
 
 
-def test_worst_disagreeing_with_values_fails(case):
+def test_worst_disagreeing_with_values_fails(case, spec):
     print("datasheet: a table worst that the values do not give")
-    table = case / "build" / "signoff" / "spradel" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| 372 | mV |", "| 366 | mV |"))
-    with pytest.raises(datasheet.DatasheetError, match="worst"):
-        load(case)
+    replace_in(spec / "table.md", "| 372 | mV |", "| 366 | mV |")
+    load_fails(case, "worst")
 
 
-def test_status_disagreeing_with_report_fails(case):
+def test_status_disagreeing_with_report_fails(case, spec):
     print("datasheet: a table status that the report contradicts")
-    table = case / "build" / "signoff" / "spradel" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| missed on the schematic |", "| met on the schematic |", 1))
-    with pytest.raises(datasheet.DatasheetError, match="report.json"):
-        load(case)
+    replace_in(spec / "table.md", "| missed on the schematic |", "| met on the schematic |", 1)
+    load_fails(case, "report.json")
 
 
 @pytest.mark.parametrize("missing", [
@@ -192,43 +212,31 @@ def test_status_disagreeing_with_report_fails(case):
 def test_missing_input_fails(case, missing):
     print(f"datasheet: without {missing}")
     (case / missing).unlink()
-    result = generate(case)
-    assert result.returncode != 0
-    assert "datasheet: error:" in result.stderr
+    generate_fails(case)
 
 
 def test_missing_plot_fails(case):
     print("datasheet: without a plot")
     (case / "doc" / "plot_noise.png").unlink()
-    result = generate(case)
-    assert result.returncode != 0
-    assert "plot_noise.png" in result.stderr
+    generate_fails(case, "plot_noise.png")
 
 
-def test_unparsed_status_fails(case):
+def test_unparsed_status_fails(case, spec):
     print("datasheet: a status that is not read")
-    table = case / "build" / "signoff" / "spradel" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| met on the schematic |\n| Peak", "| waived |\n| Peak"))
-    with pytest.raises(datasheet.DatasheetError, match="unparsed status"):
-        load(case)
+    replace_in(spec / "table.md", "| met on the schematic |\n| Peak", "| waived |\n| Peak")
+    load_fails(case, "unparsed status")
 
 
 def test_pin_without_description_fails(case):
     print("datasheet: a top-level pin with no description")
-    netlist = case / "netlist" / "spradel.spice"
-    netlist.write_text(netlist.read_text().replace("DOUT0\n", "DOUT0 TEST\n", 1))
-    with pytest.raises(datasheet.DatasheetError, match="TEST"):
-        load(case)
+    replace_in(case / "netlist" / "spradel.spice", "DOUT0\n", "DOUT0 TEST\n", 1)
+    load_fails(case, "TEST")
 
 
 def test_changed_netlist_fails(case):
     print("datasheet: a top netlist changed since the run")
-    path = case / "build" / "signoff" / "spradel" / "report.json"
-    report = json.loads(path.read_text())
-    report["inputs"] = {"netlist/spradel.spice": "0" * 64}
-    path.write_text(json.dumps(report))
-    with pytest.raises(datasheet.DatasheetError, match="changed since the run"):
-        load(case)
+    rewrite_report(case, inputs={"netlist/spradel.spice": "0" * 64})
+    load_fails(case, "changed since the run")
 
 
 def test_device_areas():
@@ -251,7 +259,5 @@ def test_device_without_rule_fails():
 
 def test_unknown_kit_cell_fails(case):
     print("area: a kit cell missing from the Liberty file")
-    netlist = case / "netlist" / "spradel.spice"
-    netlist.write_text(netlist.read_text().replace("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_16"))
-    with pytest.raises(datasheet.DatasheetError, match="inv_16"):
-        load(case)
+    replace_in(case / "netlist" / "spradel.spice", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_16")
+    load_fails(case, "inv_16")
