@@ -14,12 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spradel import model  # noqa: E402
+from spradel.model import VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-VCM = 0.4
-VCMO = 0.6
-VREFP = 0.7
-VREFN = 0.1
 SMALL_STEP = 0.01
 
 # Comparator threshold sigma at the modulator input, from the threshold_high_sigma and
@@ -52,35 +49,9 @@ def noise_bench():
 
 def step_deck(bench, cells, header, netlist, vdd):
     """The step deck, with the p2 levels of a plus code and the noise bench's instances."""
-    levels = {**bench.CODES["plus"]}
-    lines, nets = [], {}
-    for line, high in sorted(levels.items()):
-        nets[line] = "high" if high else "low"
-        nets[line + "b"] = "low" if high else "high"
-    for name in ("high", "low"):
-        lines.append(f"R{name.upper()} {name}_source {name} 50")
-    integ1 = bench.instance(cells, "XI1", "integ1", {
-        "vdd": "vdd", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn",
-        "vcm": "vcm", "sump": "sump", "sumn": "sumn", "outp": "x1p", "outn": "x1n",
-        **{name: nets[name] for name in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "selp",
-                                         "selpb", "seln", "selnb", "selz", "selzb", "rst", "rstb")},
-    })
-    ota1 = bench.instance(cells, "XOTA", "ota1", {
-        "vdd": "vdd", "vss": "0", "inp": "sumn", "inn": "sump", "outp": "x1p", "outn": "x1n",
-        "vcmo": "vcmo", "p1": nets["p1"], "p1b": nets["p1b"], "p2": nets["p2"], "p2b": nets["p2b"],
-        "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn",
-    })
-    bias = bench.instance(cells, "XBIAS", "bias", {
-        "vdd": "vdd", "vss": "0", "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
-    samplers = [bench.instance(cells, f"XSAMPLE{index}{side.upper()}", "tgate_narrow", {
-        "a": f"x1{side}", "b": "vcmo", "en": nets["p1"], "enb": nets["p1b"], "vdd": "vdd", "vss": "0"})
-        for index in range(3) for side in ("p", "n")]
-    wires = bench.top_wires({"cw_x1p": "x1p", "cw_x1n": "x1n", "cw_sum1p": "sump", "cw_sum1n": "sumn"})
+    fields = bench.loop_fields(cells, bench.CODES["plus"], header, netlist, vdd)
     template = (ROOT / "benches" / "model_step.sp").read_text()
-    return template.format(header=header, netlist=netlist, vdd=vdd, vcm=VCM, vcmo=VCMO, vrefp=VREFP,
-                           vrefn=VREFN, vrefp_small=VREFP - SMALL_STEP / 2, vrefn_small=VREFN + SMALL_STEP / 2,
-                           levels="\n".join(lines), bias=bias, integ1=integ1, ota1=ota1, wires=wires,
-                           samplers="\n".join(samplers))
+    return template.format(**fields, vrefp_small=VREFP - SMALL_STEP / 2, vrefn_small=VREFN + SMALL_STEP / 2)
 
 
 def step_response(run, bench, cells, header, netlist, vdd):
@@ -196,7 +167,7 @@ def main():
 
     # Simulate the p2 loop step
     time_, x1 = step_response(run, bench, cells, header, netlist, vdd)
-    gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, VREFP - VREFN)
+    gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, model.REFERENCE)
     print("model: the effective gain lumps OTA1's gain with the extracted capacitor ratio")
     print(f"ota1_effective_gain_db = {20 * math.log10(gain):.2f}")
     print(f"ota1_settling_tau_ns = {1e9 * tau:.4f}")

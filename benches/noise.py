@@ -12,14 +12,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spradel import noise  # noqa: E402
+from spradel.model import VCM, VCMO, VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OSR = 40
 BAND = 500e3
-VCM = 0.4
-VCMO = 0.6
-VREFP = 0.7
-VREFN = 0.1
 
 # Fit floor and flicker where the closed p2 loop is flat
 FIT_LOW = 10e3
@@ -37,111 +34,6 @@ CODES = {
     "plus": {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1, "selp": 1, "seln": 0, "selz": 0, "rst": 0},
     "zero": {"p1": 0, "p1e": 0, "p2": 1, "p2e": 1, "selp": 0, "seln": 0, "selz": 1, "rst": 0},
 }
-
-DECK = """* First integrator in p2, noise across Cs1
-.include {header}
-.include {netlist}
-
-* supply, references, input and common modes through their source impedances
-VSUP vsup 0 {vdd}
-RSUP vsup vdd 1
-VREFP_SOURCE vrefp_source 0 {vrefp}
-RREFP vrefp_source vrefp 10
-VREFN_SOURCE vrefn_source 0 {vrefn}
-RREFN vrefn_source vrefn 10
-VIN_SOURCE vin_source 0 DC {vcm} AC 1
-RINP vin_source vinp 100
-RINN vin_source vinn 100
-VCM_SOURCE vcm_source 0 {vcm}
-RCM vcm_source vcm 10
-VCMO_SOURCE vcmo_source 0 {vcmo}
-RCMO vcmo_source vcmo 10
-
-* static p2 levels of the clock, DAC and reset lines
-VHIGH high_source 0 {vdd}
-VLOW low_source 0 0
-{levels}
-
-{bias}
-{integ1}
-{ota1}
-
-* x1 loads of the top level in p2: wires and the open samplers of integ2 and both adders
-{wires}
-{samplers}
-
-* capacitor-only nodes held for DC only
-* A 1 TH inductor is a DC short and an open circuit above a millihertz, and it makes no noise, where
-* a resistive hold would add noise or let junction leakage move the node.
-VHOLD_SUM hold_sum 0 {vcm}
-VHOLD_CONTROL hold_control 0 0.7
-LHOLD_SUMP sump hold_sum 1e12
-LHOLD_SUMN sumn hold_sum 1e12
-LHOLD_CONTROL xota.control hold_control 1e12
-{bottom_hold}
-
-* differential voltage across Cs1, sensed without load or noise
-ESENSEP csp 0 xi1.topp xi1.botp 1
-ESENSEN csn 0 xi1.topn xi1.botn 1
-
-* copies of the sampling and integrating capacitors for their values
-{probes}
-
-.control
-* set the output common mode with the held control node
-dc VHOLD_CONTROL 0.3 1.2 5m
-let vocm = (v(x1p) + v(x1n)) / 2
-let control = -1
-meas dc control find v(hold_control) when vocm={vcmo}
-if control < 0
-  echo "noise_error: no control voltage gives the output common mode"
-  quit 1
-end
-let low = control - 5m
-let high = control + 5m
-dc VHOLD_CONTROL $&low $&high 20u
-let vocm = (v(x1p) + v(x1n)) / 2
-let control = -1
-meas dc control find v(hold_control) when vocm={vcmo}
-if control < 0
-  echo "noise_error: fine search for the control voltage failed"
-  quit 1
-end
-alter VHOLD_CONTROL dc = $&control
-op
-
-* check the operating point
-let vocm_op = (v(x1p) + v(x1n)) / 2
-let vod_op = v(x1p) - v(x1n)
-let vcs_op = v(csp) - v(csn)
-echo "operating_point: vocm $&vocm_op vod $&vod_op vcs $&vcs_op"
-if abs(vocm_op - {vcmo}) > 0.02
-  echo "noise_error: output common mode off VCMO"
-  quit 1
-end
-if abs(vod_op) > 0.01
-  echo "noise_error: differential output off zero"
-  quit 1
-end
-
-* capacitor values
-ac lin 1 1meg 1meg
-let cs1 = mag(i(VPROBE_CS1)) / (2 * pi * 1e6)
-let ci1 = mag(i(VPROBE_CI1)) / (2 * pi * 1e6)
-let cs2 = mag(i(VPROBE_CS2)) / (2 * pi * 1e6)
-echo "capacitors: $&cs1 $&ci1 $&cs2"
-
-* noise across Cs1
-noise v(csp,csn) VIN_SOURCE dec 40 1k 100g
-print onoise_total
-setplot previous
-set wr_singlescale
-set wr_vecnames
-wrdata noise_{code}.txt onoise_spectrum
-quit 0
-.endc
-.end
-"""
 
 
 def fail(message):
@@ -219,14 +111,17 @@ def top_wires(names):
     return "\n".join(f"{found[name][0]} {net} 0 {found[name][3]}" for name, net in names.items())
 
 
-def deck(cells, code, header, netlist, vdd):
-    levels = CODES[code]
+def loop_fields(cells, levels, header, netlist, vdd):
+    """Format fields of the p2 loop that the noise and step decks share, at static line levels."""
+    # Tie each line high or low
     lines, nets = [], {}
     for line, high in sorted(levels.items()):
         nets[line] = "high" if high else "low"
         nets[line + "b"] = "low" if high else "high"
     for name in ("high", "low"):
         lines.append(f"R{name.upper()} {name}_source {name} 50")
+
+    # Place the integrator, its OTA and the bias
     integ1 = instance(cells, "XI1", "integ1", {
         "vdd": "vdd", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn",
         "vcm": "vcm", "sump": "sump", "sumn": "sumn", "outp": "x1p", "outn": "x1n",
@@ -242,10 +137,20 @@ def deck(cells, code, header, netlist, vdd):
     })
     bias = instance(cells, "XBIAS", "bias", {
         "vdd": "vdd", "vss": "0", "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
+
+    # Load x1 as the top level does
     samplers = [instance(cells, f"XSAMPLE{index}{side.upper()}", "tgate_narrow", {
         "a": f"x1{side}", "b": "vcmo", "en": nets["p1"], "enb": nets["p1b"], "vdd": "vdd", "vss": "0"})
         for index in range(3) for side in ("p", "n")]
     wires = top_wires({"cw_x1p": "x1p", "cw_x1n": "x1n", "cw_sum1p": "sump", "cw_sum1n": "sumn"})
+    return {"header": header, "netlist": netlist, "vdd": vdd, "vcm": VCM, "vcmo": VCMO, "vrefp": VREFP,
+            "vrefn": VREFN, "levels": "\n".join(lines), "bias": bias, "integ1": integ1, "ota1": ota1,
+            "wires": wires, "samplers": "\n".join(samplers)}
+
+
+def deck(cells, code, header, netlist, vdd):
+    levels = CODES[code]
+    fields = loop_fields(cells, levels, header, netlist, vdd)
 
     # The zero code leaves the Cs1 bottom plates on each other alone, so they need a hold too.
     bottom_hold = ""
@@ -255,10 +160,8 @@ def deck(cells, code, header, netlist, vdd):
     probes = "\n".join([probe(cells, "CS1", "integ1", "topp", "botp"),
                         probe(cells, "CI1", "integ1", "sump", "outp"),
                         probe(cells, "CS2", "integ2", "topp", "botp")])
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, vrefp=VREFP, vrefn=VREFN, vcm=VCM,
-                       vcmo=VCMO, levels="\n".join(lines), bias=bias, integ1=integ1, ota1=ota1,
-                       wires=wires, samplers="\n".join(samplers), bottom_hold=bottom_hold,
-                       probes=probes, code=code)
+    template = (ROOT / "benches" / "noise.sp").read_text()
+    return template.format(**fields, bottom_hold=bottom_hold, probes=probes, code=code)
 
 
 def simulate(run, cells, code, header, netlist, vdd):
