@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from spradel import stream
+from spradel import model, stream
 
-REFERENCE = 0.6
+REFERENCE = model.REFERENCE
 WINDOW = 200
 LEVELS = ("vcm", "vcmo", "sum1cm", "sum2cm", "ycm", "ylcm")
 SETTLED = 20
