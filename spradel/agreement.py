@@ -82,12 +82,14 @@ def effective_reference(rec, coefficients):
     """Reference and input offset of the run's first integrator, in volts.
 
     The reference reaches Cs1 through the source and switch resistance, and the extracted OTA1 has an
-    offset, so both are fitted to the recorded steps with a1 from the capacitors. Over 200 cycles a
-    0.3% reference error alone moves x1 by more than its own peak.
+    offset, so both are fitted with a1 from the capacitors. Over 200 cycles a 0.3% reference error
+    alone moves x1 by more than its own peak. The fit takes whole cycles, from one end of p1 to the
+    next, because switch charge and the hold phase also move x1 by a fraction of a millivolt each
+    cycle, which adds up over the window as an input offset does.
     """
     a1 = coefficients.a1
-    steps = rec.x1_next - rec.x1 - a1 * rec.u
-    basis = np.column_stack((-a1 * rec.codes, a1 * np.ones_like(rec.u)))
+    steps = np.diff(rec.x1) - a1 * rec.u[:-1]
+    basis = np.column_stack((-a1 * rec.codes[:-1], a1 * np.ones(steps.size)))
     (reference, offset), *_ = np.linalg.lstsq(basis, steps, rcond=None)
     return float(reference), float(offset)
 

@@ -62,11 +62,28 @@ def test_wrong_code_fails():
     assert result.code_misses
 
 
-def test_reference_and_offset_are_fitted():
+def shifted_record(reference, offset, hold):
+    """An ideal record whose integrator takes reference and offset, with hold added in each p1."""
     record = ideal_record()
-    record.x1_next = record.x1 + model.IDEAL.a1 * (record.u + 0.002 - 0.597 * record.codes)
+    steps = model.IDEAL.a1 * (record.u + offset - reference * record.codes)
+    record.x1 = record.x1[0] + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    record.x1_next = record.x1 + steps - hold
+    return record
+
+
+def test_reference_and_offset_are_fitted():
+    print("agreement: reference and offset from whole cycles")
+    record = shifted_record(0.597, 0.002, 0.0)
     reference, offset = agreement.effective_reference(record, model.IDEAL)
     assert abs(reference - 0.597) < 1e-9 and abs(offset - 0.002) < 1e-9
+
+
+def test_hold_phase_drift_is_replayed():
+    print("agreement: 0.1 mV added in every p1 is replayed as input offset")
+    record = shifted_record(0.6, 0.0, 1e-4)
+    reference, offset = agreement.effective_reference(record, model.IDEAL)
+    states = agreement.replay(record, model.IDEAL, reference, offset)
+    assert np.max(np.abs(states[:-1] - record.x1)) < 1e-9
 
 
 def test_swing_peak_in_either_order():
