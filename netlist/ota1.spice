@@ -10,7 +10,7 @@ XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
-* 0.375 V output at 85 C with the fold nodes near 0.2 V.
+* 0.375 V output at 85 C with the fold nodes near 0.22 V.
 * Each output branch carries more than half the tail, so each sink carries more than the whole tail
 * at rest. A full-scale DAC step (u - v up to 1.5 of the reference) steers the whole tail into one
 * fold node; with less sink current there that cascode cuts off, the fold node runs up to 0.68 V
@@ -24,10 +24,10 @@ XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71
 XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=24 mult=24 ad=2.262 as=2.262 pd=15.89 ps=15.89   $ 321 uA at 0.86 uA/um
-XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=15.6 l=1 m=24 mult=24 ad=2.262 as=2.262 pd=15.89 ps=15.89
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=16 mult=16 ad=2.175 as=2.175 pd=15.29 ps=15.29
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=40 mult=40 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 321 uA at 0.43 uA/um, wide so the fold nodes sit higher and the low output keeps its gain at ff 85 C
+XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=40 mult=40 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=24 mult=24 ad=2.175 as=2.175 pd=15.29 ps=15.29   $ long for gain at the high output, 24 fingers for top source headroom, lvt so that VBPC stays above ground at ss
+XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 m=24 mult=24 ad=2.175 as=2.175 pd=15.29 ps=15.29
 
 * top current sources
 XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=28 mult=28 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 321 uA, 28 fingers of the replica's top source, above half the tail
