@@ -34,6 +34,10 @@ JITTER = 5e-12
 AMPLITUDES = np.arange(-6.0, -0.99, 0.25)
 SEEDS = (1, 2, 3, 4)
 
+# Amplitudes of the datasheet curve, run at the worst case only
+CURVE_AMPLITUDES = np.arange(-60.0, -6.5, 3.0)
+SWEEP_FILE = "sndr_amplitude.txt"
+
 
 def fail(message):
     print(f"model: error: {message}", file=sys.stderr)
@@ -210,9 +214,20 @@ def main():
                   f"{peak:.2f} dB at {amplitude:.2f} dBFS, seeds {seeds} dB, x2 peak "
                   f"{sweep.x2_peak[index]:.3f} of the reference", flush=True)
             if worst is None or peak < worst[0]:
-                worst = (peak, frequency, label, amplitude)
+                worst = (peak, frequency, label, amplitude, tone_bin, high, low, sweep)
     print(f"model: worst peak at {worst[1] / 1e3:.1f} kHz, thresholds {worst[2]}, {worst[3]:.2f} dBFS")
     print(f"sndr_peak_db = {worst[0]:.3f}")
+
+    # Extend the worst case down to small inputs for the datasheet curve
+    peak, frequency, label, amplitude, tone_bin, high, low, sweep = worst
+    print(f"model: SNDR against amplitude at {frequency / 1e3:.1f} kHz, thresholds {label}, "
+          f"{CURVE_AMPLITUDES[0]:g} to {AMPLITUDES[-1]:g} dBFS", flush=True)
+    low_end = model.sweep(CURVE_AMPLITUDES, tone_bin, k, model.with_offsets(errors, high, low), SEEDS)
+    amplitudes = np.concatenate((low_end.amplitudes_dbfs, sweep.amplitudes_dbfs))
+    sndr = np.concatenate((low_end.sndr_db, sweep.sndr_db))
+    lines = ["amplitude_dbfs sndr_db", *(f"{a:.2f} {s:.3f}" for a, s in zip(amplitudes, sndr))]
+    (run / SWEEP_FILE).write_text("\n".join(lines) + "\n")
+    print(f"model: wrote {SWEEP_FILE}, {amplitudes.size} points")
     print(f"model: {time.time() - began:.0f} s")
     return 0
 

@@ -4,9 +4,12 @@
 * tail and input pair
 * The large devices are fingers of OTA1's widths, or of widths in the same model bins, at OTA1's
 * current densities, so that the one replica in the bias serves both OTAs.
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=16 mult=16 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 185 uA, a third of OTA1
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 1 mS at 90 uA, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+* The pair is short because its gate capacitance loads the summing node against the 0.4 pF Ci2.
+* At 1 um the hold loop's feedback factor was near 0.37, and by the end of p1 OTA2 had recovered
+* only 85% of the kick from the adders' 1.6 pF of x2 plates.
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=18 mult=18 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 208 uA, 18 fingers of the replica's top source
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.55 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 0.55 um keeps 60 dB over +-0.45 V at ss_hot
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.55 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
@@ -17,14 +20,16 @@ XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.
 XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * cascodes
-XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09   $ 45 uA at 0.54 uA/um, as OTA1
+XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09   $ 34 uA at 0.41 uA/um
 XMCNN OUTN VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09
 XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.29 ps=20.29   $ long for gain at the high output, lvt so that VBPC stays above ground at ss
 XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * top current sources
-XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=4 mult=4 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 45 uA, a third of OTA1
-XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=4 mult=4 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
+* The output branches carry a sixth of the tail, enough to recharge the adders' plates in p1, so
+* the rest of the current goes to the pair. Half the tail plus a branch fills the two sinks.
+XMPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=3 mult=3 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 34 uA
+XMPN TOPN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=3 mult=3 ad=0.83375 as=0.83375 pd=6.04 ps=6.04
 
 * switched-capacitor CMFB
 XCCP OUTP CONTROL sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sense caps, large against the sinks' gate capacitance so that the CM settles within a phase

@@ -30,6 +30,9 @@ NOISE_TERMS = [
     ("total_uvrms", "total"),
 ]
 SWEEP_FILE = "sndr_amplitude.txt"
+
+# Sine bench amplitude, 0.3 V differential peak against the 0.6 V full scale
+SINE_DBFS = -6.02
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 POST_LINE = re.compile(r"^sine_post: (t0|period|n_settle|n_record|vdd) (\S+) from ")
 
@@ -173,16 +176,15 @@ def loop_plot(run, path, name):
     save(figure, path)
 
 
-def sndr_amplitude_plot(model, path):
-    """Peak SNDR against amplitude from the model bench.
+def sndr_amplitude_plot(model, path, sine=None):
+    """Peak SNDR against amplitude from the model bench, with the transistor sine point.
 
     The model bench writes SWEEP_FILE into each run folder, with a header line `amplitude_dbfs
-    sndr_db` and one line a point. Until it does, the plot is left out with a note.
+    sndr_db` and one line a point. Without one the plot is left out with a note.
     """
     sweeps = sorted(model.glob(f"*/{SWEEP_FILE}")) if model.exists() else []
     if not sweeps:
-        print(f"plots: note: no {SWEEP_FILE} under {model}, so no SNDR against amplitude "
-              "(the model bench does not write it yet)")
+        print(f"plots: note: no {SWEEP_FILE} under {model}, so no SNDR against amplitude")
         if path.exists():
             path.unlink()
             print(f"plots: removed the stale {path}")
@@ -199,6 +201,13 @@ def sndr_amplitude_plot(model, path):
         if table.ndim != 2 or table.shape[0] < 2:
             raise PlotError(f"{sweep}: too few points")
         axes.plot(table[:, 0], table[:, 1], marker=".", linewidth=0.8, label=sweep.parent.name)
+    if sine is not None:
+        post = sine / "post.log"
+        sndr = printed_figures(post).get("sndr_db") if post.exists() else None
+        if sndr is None:
+            raise PlotError(f"no sndr_db in {post}")
+        axes.plot([SINE_DBFS], [sndr], marker="o", linestyle="none", color="black",
+                  label=f"transistors, {sine.name}")
     axes.axhline(68, color="red", linewidth=0.8, label="limit")
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 500 kHz (dB)")
@@ -224,7 +233,7 @@ def main():
         spectrum_plot(spec / "sine" / "tt", doc / "plot_spectrum.png")
         noise_plot(spec / "noise", doc / "plot_noise.png")
         loop_plot(ota_run, doc / "plot_ota1_loop.png", "OTA1")
-        sndr_amplitude_plot(spec / "model", doc / "plot_sndr_amplitude.png")
+        sndr_amplitude_plot(spec / "model", doc / "plot_sndr_amplitude.png", spec / "sine" / "tt")
     except (OSError, PlotError, stream.StreamError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

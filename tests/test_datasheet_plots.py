@@ -98,3 +98,28 @@ def test_garbled_sweep_fails(tmp_path):
     (run / plots.SWEEP_FILE).write_text("amplitude_dbfs sndr_db\n-6 x\n-3 68.9\n")
     with pytest.raises(plots.PlotError, match="numeric"):
         plots.sndr_amplitude_plot(tmp_path / "model", tmp_path / "sndr.png")
+
+
+def sine_case(tmp_path, post):
+    """A model sweep and a sine run whose post log reads post."""
+    run = tmp_path / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / plots.SWEEP_FILE).write_text("amplitude_dbfs sndr_db\n-6 66.1\n-3 68.9\n-1 62.0\n")
+    sine = tmp_path / "sine" / "tt"
+    sine.mkdir(parents=True)
+    (sine / "post.log").write_text(post)
+    return sine
+
+
+def test_sndr_amplitude_with_sine_point(tmp_path):
+    print("plots: the transistor sine point joins the model curve")
+    sine = sine_case(tmp_path, "sine_post: read 10 points\nsndr_db = 68.73\n")
+    plots.sndr_amplitude_plot(tmp_path / "model", tmp_path / "sndr.png", sine)
+    assert (tmp_path / "sndr.png").stat().st_size > 0
+
+
+def test_sine_point_without_figure_fails(tmp_path):
+    print("plots: a sine run without its figure")
+    sine = sine_case(tmp_path, "sine_post: read 10 points\n")
+    with pytest.raises(plots.PlotError, match="sndr_db"):
+        plots.sndr_amplitude_plot(tmp_path / "model", tmp_path / "sndr.png", sine)

@@ -185,9 +185,10 @@ buffers, so the routed netlist is not exactly the simulated one.
 `scripts/datasheet_plots.py` and the area from `scripts/area.py`. Run `make plots BUILD=build/signoff`
 and then `make datasheet BUILD=build/signoff`. Each fails on a missing or unread input. Drawn cells are
 given at their layout areas, and every other block is estimated from its netlist's devices and the kit
-cells' Liberty areas and marked so. The SNDR-against-amplitude plot appears once the model bench writes
-`sndr_amplitude.txt` in its run folders; it does not yet, so the plot is left out. The committed
-datasheet and its plots come from run J's folder (`/tmp/ci/main/build/signoff` on the machine that ran it).
+cells' Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that
+the model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and
+marks the transistor sine at -6 dBFS. The committed datasheet and its plots come from run K's folder
+(`/tmp/ci/main/build/signoff` on the machine that ran it).
 
 ## Set-up
 
@@ -238,20 +239,21 @@ the target names the failed ones at the end.
 
 | Bench | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|
-| ota1 gain, margins p2 / p1 (extracted) | 58.8 dB, 75.9 / 80.0 deg | 62.0 dB, 76.4 / 80.8 deg | 61.8 dB, 74.9 / 76.9 deg |
-| ota2 gain ±0.3 V / ±0.45 V | 64.4 / 56.7 dB | 67.3 / 62.1 dB | 67.0 / 65.5 dB |
+| ota1 gain, margins p2 / p1 (extracted) | 61.6 dB, 72.4 / 77.2 deg | 64.6 dB, 72.5 / 77.5 deg | 64.7 dB, 70.9 / 73.5 deg |
+| ota2 gain ±0.3 V / ±0.45 V | 62.6 / 54.2 dB | 65.8 / 60.0 dB | 65.7 / 64.1 dB |
 | decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.29 ns, 0 | 1.31 ns, 0 |
 | thresholds | ±362.3 mV | ±362.3 mV | ±360.8 mV |
 | clock gap, register margin | 0.62, 4.25 ns | 1.00, 4.60 ns | 0.53, 4.33 ns |
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
-fold nodes to 0.23 V, and so does OTA1's gain over ±0.3 V (58.8 dB) since its fold sinks carry more than
-the whole tail. Both cases stand in `signoff/pending`. Each figure comes from one run of the
-block's own bench at the crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI.
-The OTA1 figures are from the committed circuit of run J (one-corner runs outside CI on a local
-build), the OTA2 and decision figures from the circuit of run G, the others from the circuit of run F,
-whose comparator, adder, clock generator, switches and DAC logic are unchanged in run G.
+fold nodes. Its shorter input pair, which lets it recover the adders' kick within p1, took 2.5 dB of
+that case (56.7 dB before). The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing
+since its cascodes were widened. Each figure comes from one run of the block's own bench at the
+crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI. The OTA1 and OTA2 figures
+are from the circuit of run K (one-corner runs on a local build), the decision figures from the circuit
+of run G, the others from the circuit of run F, whose comparator, adder, clock generator, switches and
+DAC logic are unchanged since.
 
 ## Layout
 

@@ -61,7 +61,8 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | CI | On a slower CI machine the sine run was stopped at its 90-minute time-out, so the sine row had no value and CI failed after 6902 s. | The run takes 68 minutes here with every core busy, which left the time-out 30% of room. | The sine run's time-out is 150 minutes and the swing runs' 60 minutes. |
 | whole-modulator run time | No simulator setting shortened the whole-modulator runs without spoiling them. Over 80 cycles at tt against a 0.05 ns step cap: the 0.1 ns cap kept x1 within 0.035 mV, a 0.2 ns cap saved 20% of the Newton iterations with x1 up to 0.14 mV off, a 0.5 ns cap saved 33% and changed a code at cycle 10, gear integration saved 8% at most, trtol=1 cost 25 to 60% more, and device bypass saved 10% with x1 150 mV off. | Device evaluation is about three quarters of the time and the kit's logic cells hold 736 of the 936 transistors, each finger a device of its own. | The 0.1 ns cap and the default integration stay. |
 | model, peak SNDR | The model's peak SNDR is 65.1 to 65.6 dB over the four corners, against 68 dB. | The worst case is the 159.9 kHz tone with both thresholds 3 sigma outward. There the ideal three-level loop alone reaches 67.1 dB at OSR 40 (2^15 samples, Blackman-Harris window), and the threshold spread costs about 2 dB more. | Three attempts, each a sweep of the model with the capacitors and block figures of run I at tt (three tones, thresholds 3 sigma inward and outward, four seeds, 2^15 codes; offline runs, not kept): (1) a smaller comparator sigma: 8, 6, 4 and 0 mV give 65.2, 65.1, 65.6 and 65.9 dB, so the offsets are not what limits it; (2) the nominal thresholds from 0.40 to 0.70 of the reference: 62.5, 65.2, 67.2, 66.3, 65.1, 65.8 and 65.1 dB, best 67.2 dB at 0.50 (67.5 dB with every error term off), still under 68 dB, and the locked threshold rows hold the thresholds at 360 mV, 0.6 of the reference; (3) the NTF zeros spread over the band by feeding x2 back into the first integrator (x1 += a1 (u - v) - g x2, white noise only): g = 0.003 gives 69.5 dB and g = 0.0037 68.8 dB, but the specification fixes the NTF at (1 - z^-1)^2. Not mended: within the locked thresholds and the specified NTF the row is out of reach at OSR 40 with three levels, and sndr_peak stays listed with its best figure. |
-| model, swing agreement | The model's one-cycle prediction of x2 missed by 15 to 22 mV, over 10% of its peak, at ss_cold and ss_hot and in 3 of the 12 -3 dBFS mismatch samples at tt. | OTA2 is still moving about 0.8 mV/ns at the end of p2, and the adders' x2 plates kick x2 by about -14 mV at the start of p1, so the effective a2 is 0.86 to 0.90. The model's second stage settles like OTA1. | Not mended. A settling bench of OTA2 with its p1 load, or a faster OTA2, is needed; swing_agreement stays listed. |
+| model, swing agreement | The model's one-cycle prediction of x2 missed by 15 to 22 mV, over 10% of its peak, at ss_cold and ss_hot and in 3 of the 12 -3 dBFS mismatch samples at tt. | The adders' 1.6 pF of x2 plates pull x2 about 12% towards zero at the start of p1, and OTA2 had recovered only 85% of that by the end of p1 (hold loop crossing at 26 MHz at ss_hot). Its 150 um by 1 um input pair loaded the summing node with about twice Ci2, which held the hold loop's feedback factor near 0.37. | OTA2's pair is now 150 um by 0.55 um, and two top-source fingers moved to the tail (208 uA tail, 34 uA branches, the same current): the hold loop crosses at 43 MHz at ss_hot and the x2 prediction misses by 4.7% of its peak there (50-cycle scratch run). Tried and left out, each with the ota2 bench at ss_hot: a 0.5 um pair (59.9 dB over ±0.45 V, under the 60 dB row), sinks twice as long (CMFB output common mode 82 mV under VCMO), longer or wider NMOS cascodes (gain over ±0.45 V 0.3 to 0.7 dB lower), and Cs2 = Ci2 = 0.6 pF with a 0.6 um pair (hold loop 44 MHz, but p2 slower and OTA1's p1 load larger). |
+| model, swing replay | The model's first-integrator peak swing read 13.2% (run J) and 7.8% off the transistors' at ff_cold with the positive input, while each cycle's x1 prediction held within 0.6 mV. | The reference and offset were fitted to the p2 steps alone, and x1 also moves by about -0.09 mV in each p1 (switch charge and the hold phase), which added up to 17 mV over the 200-cycle replay. | The fit takes whole cycles, from one end of p1 to the next. The same run then agrees within 0.01%, and a unit test replays a record with 0.1 mV added in every p1. |
 | model, first-integrator step | The full-code step of the extracted first integrator ends p2 18.8 mV past its final value at ss_cold (1.35 mV at tt), and the recorded x1 steps differ by 3.3 to 5.3 mV from the model's at the ss corners. | OTA1 rings in the p2 loop at ss_cold, which one time constant plus slew does not describe. | The model bench prints the step error (step_error_full_code_uv). The replay fits the effective reference and input offset per run so that the 200-cycle record does not drift. |
 | OTA benches, loop curve | `wrdata loop_phase2_$config.txt` wrote a file named `loop_phase2_`. | ngspice reads `.txt` as part of the variable name. | The name is written `loop_phase2_{$config}.txt`. |
 | datasheet, sources | The sign-off table says "on the schematic" for every row of `signoff/spradel.toml`, also for rows whose benches simulate the extracted OTA1 and first integrator. | In a configuration of kind models every row is reported against the schematic. | The generator takes each row's source from the "extracted by the project" lines in its runs' `cells.spice`, checked against the cells' layout keys. |
@@ -69,3 +70,4 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | datasheet tests | The generator's tests failed on a clean clone, because their small sign-off run was missing. | The ignore rule `build/` also hid `tests/cases/datasheet/build/`. | The rule is `/build/`, and the small run is committed. |
 | whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | Magic's extraction writes the first integrator's parasitic capacitors in a different order from one clean build to the next, with a few values differing in the seventh digit (ff_cold swing runs of runs H and I compared), so the simulator's sums differ in their last digits and the loop's chaotic code pattern carries that into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | The spread was real, but the circuit also sat 6 dB under the model: see the next row. |
 | OTA1, large steps | The transistor sine at -6 dBFS read 58 to 61 dB where the model of the same corner gives 66.4 dB (300 records of 1024 codes at tt: mean 67.0, lowest 60.8 dB), with a flat in-band floor near -67 dBc per bin instead of the model's f^2 rise. A 290-cycle swing run at tt driven with a -6 dBFS sine at fs/50 (not a project bench) showed x1 steps off the linear charge transfer by 0.76 mV rms and up to 4.8 mV, fitted by 0.014 V^-2 times the cube of u - v. | OTA1's output branches carried 135 uA against a 550 uA tail. A DAC step of u - v up to 1.5 of the reference steers the whole tail into one fold node, whose sink then carries less than the pair gives it: that NMOS cascode cuts off, the fold node runs from 0.19 to 0.68 V, and x1 is still 10.7 mV off at the end of p2 for u - v = 0.9 V (static p2 step of the schematic OTA1 with integ1 at tt), against 0.6 mV at 0.6 V. Small steps settle within 2 uV, so the OTA benches and the DC-input swing runs did not see it. | Top sources of 28 fingers (321 uA, above half the tail), a tail of 52 fingers (596 uA), sinks of 2 x 24 fingers and NMOS cascodes of 24 fingers: a full steer leaves each cascode 24 uA, the fold node stays under 0.31 V and the same step ends 0.49 mV off (0.21 mV at 0.6 V; the old sizes 10.7 and 0.57 mV), nearly in proportion to the step. With 24 top fingers and the 48-finger tail, a repeat of the sine-driven swing run cut the residual from 0.76 to 0.11 mV rms and the cubic term 18 times. The half tail and the top source fill the sinks, so the CMFB's control half carries what the fixed half does: with 24 or 28 top fingers on the 48-finger tail the control half carried 0.77 or 0.92 of the fixed half and the SC CMFB put the output common mode 20 to 23 mV under VCMO at ss_hot and ff_cold. OTA1 draws 1.23 mA instead of 0.82 mA, and its DC gain over +-0.3 V fell from 66.9 to 61.9 dB at ss_hot (drawn OTA1, extracted), under the 63 dB aim of the repair. Run J's sine read 68.7 dB, and two one-corner sine runs outside CI 68.3 dB (48-finger tail) and 67.3 dB (committed sizes). |
+| OTA1, corner crossing | OTA1's gain over ±0.3 V read 58.8 dB at ff, 1.71 V, 85 C, once the fold sinks carried more than the whole tail. | The branches carry 448 uA there. At the low output the NMOS cascode had 0.24 V across it, with the fold nodes at 0.21 V, and the PMOS cascodes ran at 2.3 times the replica's current density, leaving the top sources 0.37 V. | The NMOS cascodes are 40 fingers of 18.75 um and the PMOS cascodes 24 fingers, which lifts the fold nodes by 35 mV and gives the top sources 60 mV more: 61.6 dB at the crossing and 64.5 dB at ss_hot (ota1 bench, extracted). Tried with a schematic copy of the bench and left out: longer NMOS cascodes, wider NMOS or PMOS cascodes alone (59.7 to 60.8 dB), VBNC 20 mV up or down, and NMOS cascodes 2 um long and 50 um wide (61.7 dB, but a 34 um taller row). |
