@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spradel import model  # noqa: E402
+from spradel import loop, model  # noqa: E402
 from spradel.model import VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,6 +168,7 @@ def main():
     print(f"c1 = {k.c1:.5f}")
     print(f"c2 = {k.c2:.5f}")
     print(f"threshold = {k.threshold:.5f}")
+    print(f"ntf_deviation_db = {loop.ntf_deviation_db(k):.3f}")
 
     # Simulate the p2 loop step
     time_, x1 = step_response(run, bench, cells, header, netlist, vdd)

@@ -87,6 +87,25 @@ def derived_stf(coefficients=IDEAL, dt=1 / SAMPLE_RATE):
     return (unity + loop_filter(coefficients, dt)) * derived_ntf(coefficients, dt)
 
 
+def ntf_deviation_db(coefficients=IDEAL, band=500e3, points=64, dt=1 / SAMPLE_RATE):
+    """In-band gain of the NTF against (1 - z^-1)^2, in dB, at the frequency where it differs most.
+
+    The grid starts at band / points, because both transfers vanish at DC.
+    """
+    if not (0 < band < 0.5 / dt) or points < 2:
+        raise ValueError("band must lie between DC and half the sample rate, over two points or more")
+    derived, ideal = derived_ntf(coefficients, dt), ideal_ntf(dt)
+    frequencies = np.linspace(band / points, band, points)
+    deviation = []
+    for frequency in frequencies:
+        point = np.exp(2j * np.pi * frequency * dt)
+        deviation.append(20 * np.log10(abs(complex(derived(point))) / abs(complex(ideal(point)))))
+    deviation = np.array(deviation)
+    if not np.all(np.isfinite(deviation)):
+        raise ValueError("the NTF is not finite in the band")
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def same_transfer(first, second, tolerance=1e-9):
     """True when two discrete transfer functions agree in gain, poles and zeros."""
     if first.dt != second.dt:

@@ -39,6 +39,30 @@ def test_wrong_coefficient_changes_ntf(change):
     assert not loop.same_transfer(loop.derived_ntf(loop.LoopCoefficients(**change)), loop.ideal_ntf())
 
 
+def test_ntf_deviation_of_ideal_coefficients_is_zero():
+    assert abs(loop.ntf_deviation_db()) < 1e-9
+
+
+@pytest.mark.parametrize("c2, expected", [(3.0, 2.5), (5.0, -1.94)])
+def test_ntf_deviation_follows_second_path_weight(c2, expected):
+    deviation = loop.ntf_deviation_db(loop.LoopCoefficients(c2=c2))
+    print(f"c2 = {c2}: NTF {deviation:+.2f} dB against (1 - z^-1)^2")
+    assert deviation == pytest.approx(expected, abs=0.1)
+
+
+def test_ntf_deviation_picks_largest_in_either_direction():
+    raised = loop.ntf_deviation_db(loop.LoopCoefficients(a1=0.25 * 0.9))
+    lowered = loop.ntf_deviation_db(loop.LoopCoefficients(a1=0.25 * 1.1))
+    assert raised > 0.5 and lowered < -0.5
+
+
+def test_ntf_deviation_rejects_bad_band():
+    with pytest.raises(ValueError):
+        loop.ntf_deviation_db(band=30e6)
+    with pytest.raises(ValueError):
+        loop.ntf_deviation_db(loop.LoopCoefficients(c2=float("nan")))
+
+
 def test_transfers_of_other_sample_rates_differ():
     assert not loop.same_transfer(loop.ideal_ntf(dt=1 / 20e6), loop.ideal_ntf())
 
