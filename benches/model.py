@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from spradel import loop, model  # noqa: E402
-from spradel.model import VREFN, VREFP  # noqa: E402
+from spradel.model import VCM, VCMO, VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL_STEP = 0.01
@@ -52,65 +53,103 @@ def noise_bench():
 
 
 def step_deck(bench, cells, header, netlist, vdd):
-    """The step deck, with the p2 levels of a plus code and the noise bench's instances."""
+    """The first integrator's step deck, with the p2 levels of a plus code and the noise bench's instances."""
     fields = bench.loop_fields(cells, bench.CODES["plus"], header, netlist, vdd)
     template = (ROOT / "benches" / "model_step.sp").read_text()
     return template.format(**fields, vrefp_small=VREFP - SMALL_STEP / 2, vrefn_small=VREFN + SMALL_STEP / 2)
 
 
-def step_response(run, bench, cells, header, netlist, vdd):
-    path = run / "model_step.sp"
-    path.write_text(step_deck(bench, cells, header, netlist, vdd))
-    print("model: running the DAC step of the first integrator in p2", flush=True)
+def second_step_deck(bench, cells, header, netlist, vdd):
+    """The second integrator's step deck, with x2 loaded as the top level loads it in p2."""
+    lines = {}
+    for phase in ("p1", "p1e", "p2", "p2e"):
+        lines[phase], lines[phase + "b"] = phase, phase + "b"
+    integ2 = bench.instance(cells, "XI2", "integ2", {
+        "vdd": "vdd", "vss": "0", "x1p": "x1p", "x1n": "x1n", "vcm": "vcm", "vcmo": "vcmo",
+        "sump": "sump", "sumn": "sumn", "outp": "x2p", "outn": "x2n", **lines, "rst": "low", "rstb": "high"})
+    ota2 = bench.instance(cells, "XOTA", "ota2", {
+        "vdd": "vdd", "vss": "0", "inp": "sumn", "inn": "sump", "outp": "x2p", "outn": "x2n",
+        "vcmo": "vcmo", "p1": "low", "p1b": "high", "p2": "high", "p2b": "low",
+        "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
+    bias = bench.instance(cells, "XBIAS", "bias", {
+        "vdd": "vdd", "vss": "0", "vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"})
+    samplers = [bench.instance(cells, f"XSAMPLE{index}{side.upper()}", "tgate_narrow", {
+        "a": f"x2{side}", "b": "vcmo", "en": "low", "enb": "high", "vdd": "vdd", "vss": "0"})
+        for index in range(2) for side in ("p", "n")]
+    wires = bench.top_wires({"cw_x2p": "x2p", "cw_x2n": "x2n", "cw_sum2p": "sump", "cw_sum2n": "sumn"})
+    template = (ROOT / "benches" / "model_step2.sp").read_text()
+    return template.format(
+        header=header, netlist=netlist, vdd=vdd, vcm=VCM, vcmo=VCMO, bias=bias, integ2=integ2, ota2=ota2,
+        wires=wires, samplers="\n".join(samplers),
+        x1p_large=VCMO + SECOND.large / 2, x1n_large=VCMO - SECOND.large / 2,
+        x1p_small=VCMO + SMALL_STEP / 2, x1n_small=VCMO - SMALL_STEP / 2)
+
+
+def step_response(run, name, deck, what):
+    path = run / f"{name}.sp"
+    path.write_text(deck)
+    print(f"model: running {what}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (run / "model_step.log").write_text(log)
+    (run / f"{name}.log").write_text(log)
     if result.returncode != 0 or "model_step_error" in log or "singular matrix" in log.lower():
-        fail("step simulation failed, see model_step.log")
+        fail(f"step simulation failed, see {name}.log")
     try:
-        table = np.loadtxt(run / "model_step.txt", skiprows=1)
+        table = np.loadtxt(run / f"{name}.txt", skiprows=1)
     except (OSError, ValueError) as error:
-        fail(f"model_step.txt: {error}")
+        fail(f"{name}.txt: {error}")
     if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
-        fail("model_step.txt is not a usable table")
+        fail(f"{name}.txt is not a usable table")
     return table[:, 0], table[:, 1]
 
 
-LARGE_STEP = 40e-9
-SMALL_STEP_TIME = 100e-9
-STEP_EDGE = 0.15e-9
+@dataclass(frozen=True)
+class Timing:
+    """Instants of a step deck: each step's start, the lead at which the level before it is read, the
+    edge, and the size of the large step (V)."""
+    large_time: float
+    small_time: float
+    lead: float
+    edge: float
+    large: float
+
+
+# The references step Cs1's bottom plates by a full code at 40 ns and back by 10 mV at 100 ns. x2 takes a 150 mV x1
+# sample when p2 rises at 10.9 ns and a 10 mV one at 60.9 ns.
+FIRST = Timing(large_time=40e-9, small_time=100e-9, lead=0.1e-9, edge=0.15e-9, large=model.REFERENCE)
+SECOND = Timing(large_time=10.9e-9, small_time=60.9e-9, lead=0.3e-9, edge=0.1e-9, large=0.15)
 START_LIMIT = 0.02
 
 
-def stage_from_step(time_, x1, a1, reference):
-    """Effective gain, time constant and slew of the p2 loop from its two steps.
+def stage_from_step(time_, x, a, timing, sign=1):
+    """Effective gain, time constant and slew of a p2 loop from its two steps.
 
-    The full-code step first jumps the wrong way by the feedthrough of the floating summing node,
-    so the slew is the steepest slope in the direction of the step. The time constant comes from the
-    small step's tail.
+    The first integrator's full-code step first jumps the wrong way by the feedthrough of the floating
+    summing node, so the slew is the steepest slope in the direction of the step. The time constant
+    comes from the small step's tail. sign is the direction of the large step in the deck.
     """
     def at(instant):
-        return float(np.interp(instant, time_, x1))
+        return float(np.interp(instant, time_, x))
 
-    # Read the full-code step
-    start, final = at(LARGE_STEP - 0.1e-9), at(SMALL_STEP_TIME - 0.1e-9)
+    # Read the large step
+    start, final = at(timing.large_time - timing.lead), at(timing.small_time - timing.lead)
     if abs(start) > START_LIMIT:
-        fail(f"x1 starts at {1e3 * start:.1f} mV, not near zero")
+        fail(f"the output starts at {1e3 * start:.1f} mV, not near zero")
     large = final - start
-    ideal = -a1 * reference
+    ideal = sign * a * timing.large
     if not 0.5 < large / ideal < 1.0:
-        fail(f"full-code step of {1e3 * large:.1f} mV against {1e3 * ideal:.1f} mV ideal")
-    gain = (1 + a1) / (ideal / large - 1)
-    large_error = abs(at(LARGE_STEP + STEP_EDGE + SETTLE_TIME) - final)
-    inside = (time_ > LARGE_STEP) & (time_ < LARGE_STEP + SETTLE_TIME)
-    slope = np.diff(x1[inside]) / np.diff(time_[inside])
+        fail(f"large step of {1e3 * large:.1f} mV against {1e3 * ideal:.1f} mV ideal")
+    gain = (1 + a) / (ideal / large - 1)
+    large_error = abs(at(timing.large_time + timing.edge + SETTLE_TIME) - final)
+    inside = (time_ > timing.large_time) & (time_ < timing.large_time + SETTLE_TIME)
+    slope = np.diff(x[inside]) / np.diff(time_[inside])
     slew = float(np.max(slope * np.sign(large)))
 
     # Fit the small step's exponential tail
-    base, end = at(SMALL_STEP_TIME - 0.1e-9), float(x1[-1])
+    base, end = at(timing.small_time - timing.lead), float(x[-1])
     small = end - base
-    window = (time_ > SMALL_STEP_TIME + 0.3e-9) & (time_ < SMALL_STEP_TIME + SETTLE_TIME)
-    error = np.abs(x1[window] - end)
+    window = (time_ > timing.small_time + 0.3e-9) & (time_ < timing.small_time + SETTLE_TIME)
+    error = np.abs(x[window] - end)
     usable = (error < 0.3 * abs(small)) & (error > 0.002 * abs(small))
     if np.count_nonzero(usable) < 5:
         fail("small step has too few points on its tail")
@@ -118,7 +157,7 @@ def stage_from_step(time_, x1, a1, reference):
     tau = -1 / fit[0]
     if not 0 < tau < SETTLE_TIME:
         fail(f"settling time constant {tau:.3g} s is not in the phase")
-    small_error = abs(at(SMALL_STEP_TIME + STEP_EDGE + SETTLE_TIME) - end)
+    small_error = abs(at(timing.small_time + timing.edge + SETTLE_TIME) - end)
     return gain, slew, tau, large_error, small_error, large, small
 
 
@@ -170,9 +209,10 @@ def main():
     print(f"threshold = {k.threshold:.5f}")
     print(f"ntf_deviation_db = {loop.ntf_deviation_db(k):.3f}")
 
-    # Simulate the p2 loop step
-    time_, x1 = step_response(run, bench, cells, header, netlist, vdd)
-    gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, model.REFERENCE)
+    # Step the first integrator in p2
+    time_, x1 = step_response(run, "model_step", step_deck(bench, cells, header, netlist, vdd),
+                              "the DAC step of the first integrator in p2")
+    gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, FIRST, sign=-1)
     print("model: the effective gain lumps OTA1's gain with the extracted capacitor ratio")
     print(f"ota1_effective_gain_db = {20 * math.log10(gain):.2f}")
     print(f"ota1_settling_tau_ns = {1e9 * tau:.4f}")
@@ -182,6 +222,16 @@ def main():
     print(f"step_error_full_code_uv = {1e6 * large_error:.2f}")
     print(f"step_error_small_uv = {1e6 * small_error:.3f}")
     print(f"model: steps of {1e3 * large:.2f} mV and {1e3 * small:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
+
+    # Step the second integrator in p2
+    time_, x2 = step_response(run, "model_step2", second_step_deck(bench, cells, header, netlist, vdd),
+                              "the x1 sample step of the second integrator in p2")
+    gain2, slew2, tau2, large_error2, small_error2, large2, small2 = stage_from_step(time_, x2, k.a2, SECOND)
+    print(f"ota2_effective_gain_db = {20 * math.log10(gain2):.2f}")
+    print(f"ota2_settling_tau_ns = {1e9 * tau2:.4f}")
+    print(f"ota2_slew_v_per_us = {1e-6 * slew2:.1f}")
+    print(f"step_error_second_uv = {1e6 * large_error2:.2f}")
+    print(f"model: steps of {1e3 * large2:.2f} mV and {1e3 * small2:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
 
     # Simulate the noise
     figures, exponent = noise_figures(run)
@@ -197,7 +247,8 @@ def main():
 
     # Set the error terms
     errors = model.errors_from_figures(k, temp, {
-        "gain": gain, "tau": tau, "slew": slew, "noise_sampling": figures["noise_sampling_uvrms"],
+        "gain": gain, "tau": tau, "slew": slew, "second_gain": gain2, "second_tau": tau2,
+        "second_slew": slew2, "noise_sampling": figures["noise_sampling_uvrms"],
         "noise_integrating": figures["noise_integrating_uvrms"], "noise_second": figures["noise_second_uvrms"],
         "flicker": figures["flicker_uvrms"], "flicker_exponent": exponent}, SETTLE_TIME, JITTER)
 

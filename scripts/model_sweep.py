@@ -19,7 +19,8 @@ def read_figures(path):
     text = Path(path).read_text()
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
     wanted = [f"{name}_ff" for name in CAPACITORS] + [
-        "ota1_effective_gain_db", "ota1_settling_tau_ns", "ota1_slew_v_per_us", "noise_sampling_uvrms",
+        "ota1_effective_gain_db", "ota1_settling_tau_ns", "ota1_slew_v_per_us", "ota2_effective_gain_db",
+        "ota2_settling_tau_ns", "ota2_slew_v_per_us", "noise_sampling_uvrms",
         "noise_integrating_uvrms", "noise_second_uvrms", "flicker_uvrms", "flicker_exponent", "jitter_ps",
         "temp_c"]
     missing = [name for name in wanted if name not in figures]
@@ -46,7 +47,10 @@ def main():
     k = model.from_capacitors({name: figures[f"{name}_ff"] * 1e-15 for name in CAPACITORS})
     errors = model.errors_from_figures(k, figures["temp_c"], {
         "gain": 10 ** (figures["ota1_effective_gain_db"] / 20), "tau": figures["ota1_settling_tau_ns"] * 1e-9,
-        "slew": figures["ota1_slew_v_per_us"] * 1e6, "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
+        "slew": figures["ota1_slew_v_per_us"] * 1e6,
+        "second_gain": 10 ** (figures["ota2_effective_gain_db"] / 20),
+        "second_tau": figures["ota2_settling_tau_ns"] * 1e-9, "second_slew": figures["ota2_slew_v_per_us"] * 1e6,
+        "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
         "noise_integrating": figures["noise_integrating_uvrms"] * 1e-6,
         "noise_second": figures["noise_second_uvrms"] * 1e-6, "flicker": figures["flicker_uvrms"] * 1e-6,
         "flicker_exponent": figures["flicker_exponent"]}, 12.5e-9 - 2.4e-9, figures["jitter_ps"] * 1e-12)

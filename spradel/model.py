@@ -201,9 +201,9 @@ IDEAL_ERRORS = Errors()
 def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
     """Error terms from the block figures of one corner.
 
-    figures holds the p2 loop's effective gain (V/V), time constant (s) and slew (V/s), and the noise
-    bench's in-band input-referred figures (V rms) with the flicker exponent. OTA2 has no step bench
-    of its own, so the second stage takes OTA1's figures.
+    figures holds each p2 loop's effective gain (V/V), time constant (s) and slew (V/s), the second
+    stage's under second_, and the noise bench's in-band input-referred figures (V rms) with the
+    flicker exponent.
     """
     k = coefficients
     ref = REFERENCE
@@ -211,9 +211,10 @@ def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
     adder = caps["cu"] + caps["ct"] + caps["cx1"] + caps["cx2"]
     edge = math.pi / OSR
     shaped = 2 * (edge - math.sin(edge)) / math.pi / k.a1 ** 2
-    stage = Stage(gain=figures["gain"], tau_p2=figures["tau"], slew_p2=figures["slew"])
+    first = Stage(gain=figures["gain"], tau_p2=figures["tau"], slew_p2=figures["slew"])
+    second = Stage(gain=figures["second_gain"], tau_p2=figures["second_tau"], slew_p2=figures["second_slew"])
     return Errors(
-        first=stage, second=stage, settle_time=settle_time,
+        first=first, second=second, settle_time=settle_time,
         sampling_variance=figures["noise_sampling"] ** 2 * OSR / ref ** 2,
         integrating_variance=figures["noise_integrating"] ** 2 * OSR / ref ** 2,
         second_variance=figures["noise_second"] ** 2 / shaped / ref ** 2,
