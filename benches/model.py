@@ -85,6 +85,135 @@ def second_step_deck(bench, cells, header, netlist, vdd):
         x1p_small=VCMO + SMALL_STEP / 2, x1n_small=VCMO - SMALL_STEP / 2)
 
 
+# Line schedules of the hold deck: level at 0 and each change (s). p2e falls 0.2 ns ahead of p2 and
+# p1e rises 0.2 ns ahead of p1, 0.5 ns after it, as the clock generator orders them.
+HOLD_LINES = {
+    "p2e": (1, ((30e-9, 0), (55.7e-9, 1), (80e-9, 0))),
+    "p2": (1, ((30.2e-9, 0), (55.9e-9, 1), (80.2e-9, 0))),
+    "p1e": (0, ((30.7e-9, 1), (55e-9, 0), (80.7e-9, 1))),
+    "p1": (0, ((30.9e-9, 1), (55.2e-9, 0), (80.9e-9, 1))),
+    "selp": (1, ((30.2e-9, 0),)),
+    "selz": (0, ((55.9e-9, 1), (80.2e-9, 0))),
+}
+HOLD_EDGE = 0.1e-9
+FIRST_KICK = 30.9e-9
+SECOND_KICK = 80.9e-9
+HOLD_LENGTH = 24e-9
+COMMON_LIMIT = 0.02
+
+
+def pwl(start, changes, vdd, invert=False):
+    level = (lambda high: vdd * (1 - high)) if invert else (lambda high: vdd * high)
+    points, current = [(0.0, level(start))], start
+    for instant, high in changes:
+        points += [(instant, level(current)), (instant + HOLD_EDGE, level(high))]
+        current = high
+    return "PWL(" + " ".join(f"{instant:.4g} {value:.4g}" for instant, value in points) + ")"
+
+
+def hold_deck(bench, cells, header, netlist, vdd):
+    """The hold deck: both integrators, both adders and the quantizer, with the phases of two cycles."""
+    phases = []
+    for line, (start, changes) in HOLD_LINES.items():
+        for name, invert in ((line, False), (line + "b", True)):
+            phases.append(f"V{name.upper()} {name}_source 0 {pwl(start, changes, vdd, invert)}")
+            phases.append(f"R{name.upper()} {name}_source {name} 50")
+    clocks = {name: name for line in ("p1", "p1e", "p2", "p2e") for name in (line, line + "b")}
+    cmfb = {"p1": "low", "p1b": "high", "p2": "high", "p2b": "low"}
+    biases = {"vbp": "vbp", "vbpc": "vbpc", "vbnc": "vbnc", "vbn": "vbn"}
+    integ1 = bench.instance(cells, "XI1", "integ1", {
+        "vdd": "vdd", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn",
+        "vcm": "vcm", "sump": "sum1p", "sumn": "sum1n", "outp": "x1p", "outn": "x1n", **clocks,
+        "selp": "selp", "selpb": "selpb", "seln": "low", "selnb": "high", "selz": "selz", "selzb": "selzb",
+        "rst": "low", "rstb": "high"})
+    ota1 = bench.instance(cells, "XOTA1", "ota1", {
+        "vdd": "vdd", "vss": "0", "inp": "sum1n", "inn": "sum1p", "outp": "x1p", "outn": "x1n",
+        "vcmo": "vcmo", **cmfb, **biases})
+    integ2 = bench.instance(cells, "XI2", "integ2", {
+        "vdd": "vdd", "vss": "0", "x1p": "x1p", "x1n": "x1n", "vcm": "vcm", "vcmo": "vcmo",
+        "sump": "sum2p", "sumn": "sum2n", "outp": "x2p", "outn": "x2n", **clocks, "rst": "low", "rstb": "high"})
+    ota2 = bench.instance(cells, "XOTA2", "ota2", {
+        "vdd": "vdd", "vss": "0", "inp": "sum2n", "inn": "sum2p", "outp": "x2p", "outn": "x2n",
+        "vcmo": "vcmo", **cmfb, **biases})
+    adders = [bench.instance(cells, f"XADD{label}", "adder", {
+        "vdd": "vdd", "vss": "0", "up": "vinp", "un": "vinn", "x1p": "x1p", "x1n": "x1n", "x2p": "x2p",
+        "x2n": "x2n", "vcm": "vcm", "vcmo": "vcmo", "ta": first, "tb": second, "yp": f"y{label.lower()}p",
+        "yn": f"y{label.lower()}n", **{name: name for name in ("p1", "p1b", "p2", "p2b", "p2e", "p2eb")}})
+        for label, first, second in (("H", "vrefn", "vrefp"), ("L", "vrefp", "vrefn"))]
+    quantizer = bench.instance(cells, "XQ", "quantizer", {
+        "vdd": "vdd", "vss": "0", "yhp": "yhp", "yhn": "yhn", "ylp": "ylp", "yln": "yln", "latch": "low",
+        "hi": "hi", "lo": "lo", "pos": "pos", "zero": "zero", "vbp": "vbp"})
+    bias = bench.instance(cells, "XBIAS", "bias", {"vdd": "vdd", "vss": "0", **biases})
+    wires = bench.top_wires({f"cw_{node}": node for node in
+                             ("x1p", "x1n", "x2p", "x2n", "sum1p", "sum1n", "sum2p", "sum2n")})
+    template = (ROOT / "benches" / "model_hold.sp").read_text()
+    return template.format(
+        header=header, netlist=netlist, vdd=vdd, vcm=VCM, vcmo=VCMO, vrefp=VREFP, vrefn=VREFN,
+        phases="\n".join(phases), bias=bias, integ1=integ1, ota1=ota1, integ2=integ2, ota2=ota2,
+        adders="\n".join(adders), quantizer=quantizer, wires=wires)
+
+
+def hold_response(run, deck):
+    path = run / "model_hold.sp"
+    path.write_text(deck)
+    print("model: running the p1 kick of both integrators", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / "model_hold.log").write_text(log)
+    if result.returncode != 0 or "model_step_error" in log or "singular matrix" in log.lower():
+        fail("hold simulation failed, see model_hold.log")
+    try:
+        table = np.loadtxt(run / "model_hold.txt", skiprows=1)
+    except (OSError, ValueError) as error:
+        fail(f"model_hold.txt: {error}")
+    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+        fail("model_hold.txt is not a usable table")
+    return table[:, 0], table[:, 1:3].T, table[:, 3:5].T
+
+
+def stage_from_kick(time_, x, common, kick_time):
+    """Kick as a fraction of the held output, slew and time constant of its recovery in p1.
+
+    The plates that sample the output connect when p1 rises and pull it toward zero; the OTA then
+    restores the charge that its integrating capacitor holds.
+    """
+    def at(instant):
+        return float(np.interp(instant, time_, x))
+
+    # Check the output common mode that the held control node gives
+    level = float(np.interp(kick_time - 0.05e-9, time_, common))
+    if abs(level - VCMO) > COMMON_LIMIT:
+        fail(f"the output common mode is {1e3 * level:.0f} mV before p1, not {1e3 * VCMO:.0f} mV")
+
+    held, final = at(kick_time - 0.05e-9), at(kick_time + HOLD_LENGTH - 0.1e-9)
+    if abs(held) < 0.05:
+        fail(f"the output holds {1e3 * held:.1f} mV before p1, too little to kick")
+    if abs(final - held) > 0.1 * abs(held):
+        fail(f"the output ends p1 at {1e3 * final:.1f} mV against {1e3 * held:.1f} mV held before it")
+
+    # Take the kick toward zero and the recovery's steepest slope
+    inside = (time_ > kick_time) & (time_ < kick_time + SETTLE_TIME)
+    deviation = (x[inside] - final) * np.sign(final)
+    kick = float(-np.min(deviation))
+    if kick <= 0:
+        fail("the output is not pulled toward zero when p1 rises")
+    slope = np.diff(x[inside]) / np.diff(time_[inside]) * np.sign(final)
+    slew = float(np.max(slope))
+
+    # Fit the recovery's exponential tail
+    error = np.abs(x[inside] - final)
+    after = time_[inside] > time_[inside][np.argmin(deviation)]
+    usable = after & (error < 0.3 * kick) & (error > 0.002 * kick)
+    if np.count_nonzero(usable) < 5:
+        fail("the recovery has too few points on its tail")
+    fit = np.polyfit(time_[inside][usable], np.log(error[usable]), 1)
+    tau = -1 / fit[0]
+    if not 0 < tau < SETTLE_TIME:
+        fail(f"recovery time constant {tau:.3g} s is not in the phase")
+    left = abs(at(kick_time + HOLD_EDGE + SETTLE_TIME) - final)
+    return kick / abs(final), slew, tau, left, final
+
+
 def step_response(run, name, deck, what):
     path = run / f"{name}.sp"
     path.write_text(deck)
@@ -233,6 +362,18 @@ def main():
     print(f"step_error_second_uv = {1e6 * large_error2:.2f}")
     print(f"model: steps of {1e3 * large2:.2f} mV and {1e3 * small2:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
 
+    # Kick both integrators in p1
+    time_, (x1, x2), (common1, common2) = hold_response(run, hold_deck(bench, cells, header, netlist, vdd))
+    kick1, slew1_p1, tau1_p1, left1, held1 = stage_from_kick(time_, x1, common1, FIRST_KICK)
+    kick2, slew2_p1, tau2_p1, left2, held2 = stage_from_kick(time_, x2, common2, SECOND_KICK)
+    for stage, kick, slew_p1, tau_p1, left, held in (("ota1", kick1, slew1_p1, tau1_p1, left1, held1),
+                                                       ("ota2", kick2, slew2_p1, tau2_p1, left2, held2)):
+        print(f"{stage}_kick_p1 = {kick:.4f}")
+        print(f"{stage}_recovery_tau_ns = {1e9 * tau_p1:.4f}")
+        print(f"{stage}_recovery_slew_v_per_us = {1e-6 * slew_p1:.1f}")
+        print(f"{stage}_recovery_error_uv = {1e6 * left:.2f}")
+        print(f"model: {stage} held {1e3 * held:.1f} mV in p1, {1e9 * SETTLE_TIME:.2f} ns to recover")
+
     # Simulate the noise
     figures, exponent = noise_figures(run)
     sigma = THRESHOLD_SIGMA.get(corner, max(THRESHOLD_SIGMA.values()))
@@ -248,7 +389,8 @@ def main():
     # Set the error terms
     errors = model.errors_from_figures(k, temp, {
         "gain": gain, "tau": tau, "slew": slew, "second_gain": gain2, "second_tau": tau2,
-        "second_slew": slew2, "noise_sampling": figures["noise_sampling_uvrms"],
+        "second_slew": slew2, "kick": kick1, "tau_p1": tau1_p1, "slew_p1": slew1_p1, "second_kick": kick2,
+        "second_tau_p1": tau2_p1, "second_slew_p1": slew2_p1, "noise_sampling": figures["noise_sampling_uvrms"],
         "noise_integrating": figures["noise_integrating_uvrms"], "noise_second": figures["noise_second_uvrms"],
         "flicker": figures["flicker_uvrms"], "flicker_exponent": exponent}, SETTLE_TIME, JITTER)
 

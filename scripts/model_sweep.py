@@ -20,7 +20,9 @@ def read_figures(path):
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
     wanted = [f"{name}_ff" for name in CAPACITORS] + [
         "ota1_effective_gain_db", "ota1_settling_tau_ns", "ota1_slew_v_per_us", "ota2_effective_gain_db",
-        "ota2_settling_tau_ns", "ota2_slew_v_per_us", "noise_sampling_uvrms",
+        "ota2_settling_tau_ns", "ota2_slew_v_per_us", "ota1_kick_p1", "ota1_recovery_tau_ns",
+        "ota1_recovery_slew_v_per_us", "ota2_kick_p1", "ota2_recovery_tau_ns", "ota2_recovery_slew_v_per_us",
+        "noise_sampling_uvrms",
         "noise_integrating_uvrms", "noise_second_uvrms", "flicker_uvrms", "flicker_exponent", "jitter_ps",
         "temp_c"]
     missing = [name for name in wanted if name not in figures]
@@ -50,6 +52,10 @@ def main():
         "slew": figures["ota1_slew_v_per_us"] * 1e6,
         "second_gain": 10 ** (figures["ota2_effective_gain_db"] / 20),
         "second_tau": figures["ota2_settling_tau_ns"] * 1e-9, "second_slew": figures["ota2_slew_v_per_us"] * 1e6,
+        "kick": figures["ota1_kick_p1"], "tau_p1": figures["ota1_recovery_tau_ns"] * 1e-9,
+        "slew_p1": figures["ota1_recovery_slew_v_per_us"] * 1e6, "second_kick": figures["ota2_kick_p1"],
+        "second_tau_p1": figures["ota2_recovery_tau_ns"] * 1e-9,
+        "second_slew_p1": figures["ota2_recovery_slew_v_per_us"] * 1e6,
         "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
         "noise_integrating": figures["noise_integrating_uvrms"] * 1e-6,
         "noise_second": figures["noise_second_uvrms"] * 1e-6, "flicker": figures["flicker_uvrms"] * 1e-6,

@@ -201,7 +201,8 @@ IDEAL_ERRORS = Errors()
 def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
     """Error terms from the block figures of one corner.
 
-    figures holds each p2 loop's effective gain (V/V), time constant (s) and slew (V/s), the second
+    figures holds each p2 loop's effective gain (V/V), time constant (s) and slew (V/s), each p1
+    kick (a fraction of the held output) with its recovery's time constant and slew, the second
     stage's under second_, and the noise bench's in-band input-referred figures (V rms) with the
     flicker exponent.
     """
@@ -211,8 +212,11 @@ def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
     adder = caps["cu"] + caps["ct"] + caps["cx1"] + caps["cx2"]
     edge = math.pi / OSR
     shaped = 2 * (edge - math.sin(edge)) / math.pi / k.a1 ** 2
-    first = Stage(gain=figures["gain"], tau_p2=figures["tau"], slew_p2=figures["slew"])
-    second = Stage(gain=figures["second_gain"], tau_p2=figures["second_tau"], slew_p2=figures["second_slew"])
+    first = Stage(gain=figures["gain"], tau_p2=figures["tau"], slew_p2=figures["slew"],
+                  kick_p1=figures["kick"], tau_p1=figures["tau_p1"], slew_p1=figures["slew_p1"])
+    second = Stage(gain=figures["second_gain"], tau_p2=figures["second_tau"], slew_p2=figures["second_slew"],
+                   kick_p1=figures["second_kick"], tau_p1=figures["second_tau_p1"],
+                   slew_p1=figures["second_slew_p1"])
     return Errors(
         first=first, second=second, settle_time=settle_time,
         sampling_variance=figures["noise_sampling"] ** 2 * OSR / ref ** 2,
@@ -271,6 +275,14 @@ def settle(step, duration, tau, slew):
     tail = slew * tau * np.exp(-(duration - start) / tau)
     error = np.where(size <= slew * tau, linear, np.where(start >= duration, slewing, tail))
     return step - direction * error
+
+
+def recovered(x, stage, duration):
+    """Output at the end of p1, after the sampling plates' kick and the hold loop's recovery."""
+    if stage.kick_p1 <= 0:
+        return x
+    kick = -stage.kick_p1 * x * REFERENCE
+    return x + (kick - settle(kick, duration, stage.tau_p1, stage.slew_p1)) / REFERENCE
 
 
 # Loop
@@ -348,12 +360,10 @@ def simulate(u, coefficients=IDEAL, errors=IDEAL_ERRORS, seeds=None, record=Fals
 
     # Step the difference equations
     for n in range(length):
-        # Sample x1 into the second integrator and the adder, with the hold loop's recovery
-        seen = x1
-        if settling and e.first.kick_p1 > 0:
-            kick = -e.first.kick_p1 * x1 * REFERENCE
-            seen = x1 + (kick - settle(kick, e.settle_time, e.first.tau_p1, e.first.slew_p1)) / REFERENCE
-        y = u[:, n] + k.c1 * seen + k.c2 * x2
+        # Sample x1 and x2 into the second integrator and the adder, with each hold loop's recovery
+        seen = recovered(x1, e.first, e.settle_time) if settling else x1
+        seen2 = recovered(x2, e.second, e.settle_time) if settling else x2
+        y = u[:, n] + k.c1 * seen + k.c2 * seen2
         if adder_noise is not None:
             y = y + adder_noise[:, n]
         code = (y > high).astype(np.int8) - (y < low).astype(np.int8)

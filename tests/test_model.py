@@ -152,3 +152,12 @@ def test_kit_read_from_header(tmp_path):
     deck.write_text(".param corner_factor=1\n")
     with pytest.raises(model.NetlistError):
         model.read_kit(deck)
+
+
+def test_recovered_output_keeps_what_p1_leaves():
+    stage = model.Stage(kick_p1=0.5, tau_p1=2e-9, slew_p1=math.inf)
+    x = np.array([0.25, -0.25])
+    seen = model.recovered(x, stage, 10e-9)
+    expected = x * (1 - 0.5 * math.exp(-5))
+    assert np.allclose(seen, expected)
+    assert np.allclose(model.recovered(x, model.Stage(), 10e-9), x)

@@ -59,3 +59,47 @@ def test_flat_record_fails():
     time_ = np.arange(0, 100e-9, 10e-12)
     with pytest.raises(SystemExit):
         BENCH.stage_from_step(time_, np.zeros_like(time_), 1.0, BENCH.SECOND)
+
+
+def kicked(kick_time, held, fraction, tau, slew, common=0.6):
+    """Output held before p1, pulled toward zero by a fraction of itself and recovered."""
+    time_ = np.arange(0, kick_time + BENCH.HOLD_LENGTH + 1e-9, 10e-12)
+    elapsed = np.clip(time_ - kick_time, 0, None)
+    kick = -fraction * held * np.ones_like(time_)
+    x = held + np.where(time_ > kick_time, kick - model.settle(kick, elapsed, tau, slew), 0.0)
+    return time_, x, np.full_like(time_, common)
+
+
+@pytest.mark.parametrize("held", [-0.2, 0.25])
+def test_known_kick_is_recovered(held):
+    time_, x, common = kicked(BENCH.FIRST_KICK, held, 0.4, 2e-9, 30e6)
+    fraction, slew, tau, left, final = BENCH.stage_from_kick(time_, x, common, BENCH.FIRST_KICK)
+    print(f"kick {fraction:.3f}, slew {slew / 1e6:.1f} V/us, tau {tau * 1e9:.3f} ns, {left * 1e6:.1f} uV left")
+    assert fraction == pytest.approx(0.4, rel=0.03)
+    assert tau == pytest.approx(2e-9, rel=0.05)
+    assert slew == pytest.approx(30e6, rel=0.05)
+    assert final == pytest.approx(held, abs=1e-6)
+
+
+def test_kick_in_second_p1_is_read_there():
+    time_, x, common = kicked(BENCH.SECOND_KICK, 0.15, 0.2, 1e-9, 100e6)
+    assert BENCH.stage_from_kick(time_, x, common, BENCH.SECOND_KICK)[0] == pytest.approx(0.2, rel=0.03)
+
+
+def test_kick_with_common_mode_off_fails():
+    time_, x, common = kicked(BENCH.FIRST_KICK, -0.15, 0.4, 2e-9, 30e6, common=0.26)
+    with pytest.raises(SystemExit):
+        BENCH.stage_from_kick(time_, x, common, BENCH.FIRST_KICK)
+
+
+def test_kick_away_from_zero_fails():
+    time_, x, common = kicked(BENCH.FIRST_KICK, -0.15, -0.3, 2e-9, 30e6)
+    with pytest.raises(SystemExit):
+        BENCH.stage_from_kick(time_, x, common, BENCH.FIRST_KICK)
+
+
+def test_unrecovered_output_fails():
+    time_, x, common = kicked(BENCH.FIRST_KICK, -0.15, 0.4, 2e-9, 30e6)
+    x = np.where(time_ > BENCH.FIRST_KICK, x * 0.8, x)
+    with pytest.raises(SystemExit):
+        BENCH.stage_from_kick(time_, x, common, BENCH.FIRST_KICK)
