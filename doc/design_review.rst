@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults that they could show. A second reading of the plan added four more
 cases (S1 to S4), found by reading alone. The table keeps each case, its severity, the fix and the bench,
-test or run that covers it. "Not built yet" means that the part that the case concerns does not exist yet
-and its rule stands in the pending list.
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +21,8 @@ and its rule stands in the pending list.
      - blocks swing_agreement
      - The model's first integrator is driven by the transistor run's own code sequence, with the same
        reset and window.
-     - Not built yet (model bench). The swing bench writes x1, x2, the adder outputs and the codes for it.
+     - swing bench post script, row swing_agreement at every corner and both signs; pytest
+       test_agreement (test_ideal_record_agrees, test_reference_and_offset_are_fitted).
    * - 2
      - The OTA benches have capacitor-only nodes with no DC path. ngspice falls back to a transient
        operating point and exits 0 with the output far from VCMO.
@@ -52,8 +52,9 @@ and its rule stands in the pending list.
      - x2 and y swing about three times the linear bound, beyond OTA2's verified output range.
      - degrades margin
      - OTA2 is checked over ±0.45 V differential output. The comparator preamplifier takes ±150 mV.
-     - ota2 bench, row ota2_gain_wide: 47 dB at ss_hot, still open and listed. The model flag is not
-       built yet.
+     - ota2 bench, row ota2_gain_wide at every corner. The model bench prints the x2 peak of each sweep's
+       best point as a fraction of the reference, but raises no flag of its own. OTA2 over ±0.45 V at ff,
+       1.71 V, 85 C stays listed (crossing_ota2_wide_ff_hot_low).
    * - 7
      - A transistor-level sine record of 1024 cycles takes 20 to 60 minutes on one core.
      - blocks sine_sndr by time-out
@@ -70,7 +71,8 @@ and its rule stands in the pending list.
      - Comparator offset had no line in the SNDR budget and can cost 0.5 dB at σ = 2 mV.
      - blocks sndr_peak
      - Thresholds at ±0.6 of the reference and a comparator offset σ of at most 1 mV.
-     - Comparator mismatch run. The model's offset pair is not built yet.
+     - threshold bench, rows threshold_high_sigma and threshold_low_sigma. The model bench moves both
+       thresholds 3 sigma inward and outward (row sndr_peak).
    * - 10
      - The power table did not add up.
      - cosmetic
@@ -97,9 +99,11 @@ and its rule stands in the pending list.
      - The swing agreement feeds the transistors' own codes to the model's first integrator, so a wrong
        second integrator, adder or quantizer passes it and the model's SNDR stays unchecked.
      - blocks sndr_peak silently
-     - The agreement figure will also predict each cycle's next x1, x2 and y from the recorded states with
-       the model's coefficients, and fail when any differs by more than 10% of its peak.
-     - Not built yet (model bench). The swing bench already writes x1, x2 and both adder outputs.
+     - The agreement figure also predicts each cycle's next x1, x2 and y from the recorded states with
+       the model's coefficients, and fails when x1 or x2 differs by more than 10% of its peak or y by
+       more than 0.05 of the reference.
+     - swing bench post script, row swing_agreement; pytest test_agreement (test_threshold_error_fails,
+       test_weight_error_fails, test_integrator_error_fails).
    * - S2
      - The plan's DAC select equations turn on both reference selects for hi = 1, lo = 0 and short VREFP
        to VREFN.
@@ -177,8 +181,9 @@ test or run that shows it. The figures come from the schematic.
      - degrades margin
      - The sinks and cascodes run near weak inversion with the fold nodes near 0.19 V, the input pairs are
        1.5 times wider and the PMOS cascodes are 2 um long.
-     - ota1 and ota2 benches at every corner (64.5 dB worst over the corners and crossings) and the
-       crossings run. OTA2 over ±0.45 V at ff, 1.71 V, 85 C stays listed.
+     - ota1 and ota2 benches at every corner, and the crossings run (README, "Corner crossings"). OTA1's
+       cascodes were widened later for 61.6 dB at ff, 1.71 V, 85 C, under the 63 dB aim but over the 60 dB
+       row. OTA2 over ±0.45 V at ff, 1.71 V, 85 C stays listed (54.2 dB).
    * - 19
      - The CMFB control-side switches measure 103 kOhm at ss_cold, a 16 ns refresh time constant.
      - degrades margin
@@ -226,15 +231,18 @@ test or run that shows it. The figures come from the schematic.
    * - 26
      - One record's SNDR spread between noise seeds is larger than the margin of sndr_peak.
      - sndr_peak can pass or fail on the seed
-     - The model will average each point over at least four seeds.
-     - Not built yet (model bench).
+     - The model averages each point's in-band noise power over four seeds and prints each seed's figure.
+     - model bench, row sndr_peak; pytest test_model (test_seed_sets_agree: two sets of eight seeds agree
+       within 0.2 dB).
    * - 27
      - With one control-logic clock, INT_RST falls inside p2.
      - degrades margin (partial first transfer)
      - The reset chain runs on p1e and the output register on REGCLK.
-     - swing bench, rows reset_release_delay and reset_release_after_p2. The logic bench is not built yet.
+     - swing bench, rows reset_release_delay and reset_release_after_p2; logic bench, rows logic_failures
+       and logic_reset_unknowns, with the planted fault logic_hold_short.
    * - 28
      - The model's agreement check takes the codes from the record, so a wrong quantizer passes it.
      - verification gap
-     - The model will check every recorded code against its own quantizer away from the thresholds.
-     - Not built yet (model bench).
+     - The swing post script checks every recorded code against the model's quantizer where the quantizer
+       input lies more than 3 sigma plus kickback from a threshold.
+     - swing bench post script, row swing_agreement; pytest test_agreement (test_wrong_code_fails).

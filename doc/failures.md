@@ -60,7 +60,7 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | CI time | The clean-clone CI of the extracted first integrator took 6038 s, 38 s over the 100-minute bound. | The 30 swing runs and the sine run fill the eight workers for 65 minutes, the short benches and the 60 threshold samples follow, and the drawn-block configuration adds 324 s of OTA bench before them. | The drawn-block row runs OTA1's integrating phase only (101 s at tt instead of 179 s). The rest is recorded in the README. |
 | CI | On a slower CI machine the sine run was stopped at its 90-minute time-out, so the sine row had no value and CI failed after 6902 s. | The run takes 68 minutes here with every core busy, which left the time-out 30% of room. | The sine run's time-out is 150 minutes and the swing runs' 60 minutes. |
 | whole-modulator run time | No simulator setting shortened the whole-modulator runs without spoiling them. Over 80 cycles at tt against a 0.05 ns step cap: the 0.1 ns cap kept x1 within 0.035 mV, a 0.2 ns cap saved 20% of the Newton iterations with x1 up to 0.14 mV off, a 0.5 ns cap saved 33% and changed a code at cycle 10, gear integration saved 8% at most, trtol=1 cost 25 to 60% more, and device bypass saved 10% with x1 150 mV off. | Device evaluation is about three quarters of the time and the kit's logic cells hold 736 of the 936 transistors, each finger a device of its own. | The 0.1 ns cap and the default integration stay. |
-| model, peak SNDR | The model's peak SNDR is 65.1 to 65.6 dB over the four corners, against 68 dB. | The worst case is the 159.9 kHz tone with both thresholds 3 sigma outward. There the ideal three-level loop alone reaches 67.1 dB at OSR 40 (2^15 samples, Blackman-Harris window), and the threshold spread costs about 2 dB more. | Three attempts, each a sweep of the model with the capacitors and block figures of run I at tt (three tones, thresholds 3 sigma inward and outward, four seeds, 2^15 codes; offline runs, not kept): (1) a smaller comparator sigma: 8, 6, 4 and 0 mV give 65.2, 65.1, 65.6 and 65.9 dB, so the offsets are not what limits it; (2) the nominal thresholds from 0.40 to 0.70 of the reference: 62.5, 65.2, 67.2, 66.3, 65.1, 65.8 and 65.1 dB, best 67.2 dB at 0.50 (67.5 dB with every error term off), still under 68 dB, and the project's threshold rows (threshold_high, threshold_low) hold the thresholds at 360 mV, 0.6 of the reference; (3) the NTF zeros spread over the band by feeding x2 back into the first integrator (x1 += a1 (u - v) - g x2, white noise only): g = 0.003 gives 69.5 dB and g = 0.0037 68.8 dB, but the specification fixes the NTF at (1 - z^-1)^2. Not mended: within the locked thresholds and the specified NTF the row is out of reach at OSR 40 with three levels, and sndr_peak stays listed with its best figure. |
+| model, peak SNDR | The model's peak SNDR is 65.1 to 65.6 dB over the four corners, against 68 dB. | The worst case is the 159.9 kHz tone with both thresholds 3 sigma outward. There the ideal three-level loop alone reaches 67.1 dB at OSR 40 (2^15 samples, Blackman-Harris window), because its quantization error holds the tone's third harmonic at 479.7 kHz, near the band edge (-67 dBc at -3 dBFS), and the threshold spread costs about 2 dB more. | Three attempts, each a sweep of the model with the capacitors and block figures of run I at tt (three tones, thresholds 3 sigma inward and outward, four seeds, 2^15 codes; offline runs, not kept): (1) a smaller comparator sigma: 8, 6, 4 and 0 mV give 65.2, 65.1, 65.6 and 65.9 dB, so the offsets are not what limits it; (2) the nominal thresholds from 0.40 to 0.70 of the reference: 62.5, 65.2, 67.2, 66.3, 65.1, 65.8 and 65.1 dB, best 67.2 dB at 0.50 (67.5 dB with every error term off), still under 68 dB, and the project's threshold rows (threshold_high, threshold_low) hold the thresholds at 360 mV, 0.6 of the reference; (3) the NTF zeros spread over the band by feeding x2 back into the first integrator (x1 += a1 (u - v) - g x2, white noise only): g = 0.003 gives 69.5 dB and g = 0.0037 68.8 dB, but the specification fixes the NTF at (1 - z^-1)^2. Not mended: within the locked thresholds and the specified NTF the row is out of reach at OSR 40 with three levels, and sndr_peak stays listed with its best figure. |
 | model, swing agreement | The model's one-cycle prediction of x2 missed by 15 to 22 mV, over 10% of its peak, at ss_cold and ss_hot and in 3 of the 12 -3 dBFS mismatch samples at tt. | The adders' 1.6 pF of x2 plates pull x2 about 12% towards zero at the start of p1, and OTA2 had recovered only 85% of that by the end of p1 (hold loop crossing at 26 MHz at ss_hot). Its 150 um by 1 um input pair loaded the summing node with about twice Ci2, which held the hold loop's feedback factor near 0.37. | OTA2's pair is now 150 um by 0.55 um, and two top-source fingers moved to the tail (208 uA tail, 34 uA branches, the same current): the hold loop crosses at 43 MHz at ss_hot and the x2 prediction misses by 4.7% of its peak there (50-cycle scratch run). Tried and left out, each with the ota2 bench at ss_hot: a 0.5 um pair (59.9 dB over ±0.45 V, under the 60 dB row), sinks twice as long (CMFB output common mode 82 mV under VCMO), longer or wider NMOS cascodes (gain over ±0.45 V 0.3 to 0.7 dB lower), and Cs2 = Ci2 = 0.6 pF with a 0.6 um pair (hold loop 44 MHz, but p2 slower and OTA1's p1 load larger). |
 | model, swing replay | The model's first-integrator peak swing read 13.2% (run J) and 7.8% off the transistors' at ff_cold with the positive input, while each cycle's x1 prediction held within 0.6 mV. | The reference and offset were fitted to the p2 steps alone, and x1 also moves by about -0.09 mV in each p1 (switch charge and the hold phase), which added up to 17 mV over the 200-cycle replay. | The fit takes whole cycles, from one end of p1 to the next. The same run then agrees within 0.01%, and a unit test replays a record with 0.1 mV added in every p1. |
 | model, first-integrator step | The full-code step of the extracted first integrator ends p2 18.8 mV past its final value at ss_cold (1.35 mV at tt), and the recorded x1 steps differ by 3.3 to 5.3 mV from the model's at the ss corners. | OTA1 rings in the p2 loop at ss_cold, which one time constant plus slew does not describe. | The model bench prints the step error (step_error_full_code_uv). The replay fits the effective reference and input offset per run so that the 200-cycle record does not drift. |
