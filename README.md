@@ -26,13 +26,11 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run J, `bash .ci/run` on a clean clone of commit 558d70e with an empty HOME, on
-2026-12-24 (the commits after it change only the README, doc/, one note printed by
-`scripts/datasheet_plots.py`, and `signoff/pending`, whose reasons they update and to which they add the
-project's own item crossing_ota1_ff_hot_low).
-It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the
-modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the
-first integrator are drawn, and every row whose bench simulates them uses their extracted netlists
+The figures come from run L, `bash .ci/run` on a clean clone of commit 6e6843d with an empty HOME, on
+2026-12-25 (the commits after it change only the README, doc/ and `signoff/pending`). It ended SIGNOFF
+PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the modulator
+(`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the first
+integrator are drawn, and every row whose bench simulates them uses their extracted netlists
 (capacitance only); "extracted" below means that. Every other block is its schematic: a
 transistor-level netlist with junction areas and estimated wire loads. The model rows run the
 error-budget model with parameters from block simulations of the extracted first integrator at each
@@ -40,33 +38,34 @@ corner.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 68.7 dB | tt only | extracted | met |
-| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.22, 0.28 % | 0.28 % | extracted | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 15.6 % | 18.4 % (ff_cold) | extracted | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.4 % | 24.7 % (ff_cold) | extracted | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.4 % | extracted | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 18.3 % | extracted | met |
-| Total power (power) | ≤ 3.5 mW, tt | 3.38 mW | tt only | extracted | met |
-| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 25.4 uVrms | 27.1 uVrms (ff_cold) | extracted | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 62.7 dB | 61.9 dB (ss_hot) | extracted | met |
-| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 67.7 dB | 66.9 dB (ss_hot) | schematic | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 75.4, 78.1 deg | 71.6 deg (ff_cold), 76.7 deg (ff_cold) | extracted | met |
-| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 78.4, 83.3 deg | 76.6 deg (ff_cold), 81.8 deg (ss_cold) | schematic | met |
-| Start-up after a supply ramp (startup) | ≤ 2 us | 0.78 us | 0.98 us (ss_cold) | extracted | met |
-| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 65.2 dB | 62.8 dB (ss_hot) | schematic | met |
-| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | tt and ss_cold | schematic | met |
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 64.5 dB | tt only | extracted | met |
+| DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28, 0.28 % | 0.28 % | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.8, 20.4 % | 20.4 % (tt) | extracted | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.5 % | 24.7 % (ff_cold) | extracted | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.5 % | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 20.3 % | extracted | met |
+| Total power (power) | ≤ 3.5 mW, tt | 3.39 mW | tt only | extracted | met |
+| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 25.8 uVrms | 27.6 uVrms (ff_cold) | extracted | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 65.3 dB | 64.5 dB (ss_hot) | extracted | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 66.3 dB | 65.3 dB (ss_hot) | schematic | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 71.4, 74.8 deg | 67.6 deg (ff_cold), 73.3 deg (ff_cold) | extracted | met |
+| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 72.3, 78.2 deg | 68.6 deg (ff_cold), 75.8 deg (ss_cold) | schematic | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | 0.82 us | 0.98 us (ss_cold) | extracted | met |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 63.7 dB | 60.8 dB (ss_hot) | schematic | met |
+| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | 11.9 mV (tt); 10.1, 10.2 mV at ss_cold | schematic | met |
 | Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | schematic | met |
-| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | | 0.45 ns (ss_cold) | extracted | met |
-| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | | 0.79, 0.97 ns (ff_cold) | extracted | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 6.6 mV (ss_hot) | extracted | unmet, pending |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.29 ns | 0.45 ns (ss_cold) | extracted | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.04, 1.26 ns | 0.79, 0.97 ns (ff_cold) | extracted | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 6.1 mV (ss_hot), 2.1 mV (ff_cold) | extracted | unmet, pending |
 | Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.65 ns | 2.39 ns (ss_cold) | extracted | met |
 | Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | schematic | met |
 | Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.59 ns | 3.68 ns (ff_cold) | schematic | met |
 | Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
 | DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
-| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | | 61.9 dB (ss_hot) | extracted | met |
-| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.2 dB | 65.2 dB (tt) | model, extracted first integrator | unmet, pending |
-| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.40, 8.15 % | 13.2 % (ff_cold), failed cycle check at ss_cold and ss_hot | model against extracted | unmet, pending |
+| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 65.3 dB | 64.5 dB (ss_hot) | extracted | met |
+| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.3 dB | 65.3 dB (ff_cold) | model, extracted first integrator | unmet, pending |
+| In-band NTF of the capacitor ratios against (1 - z^-1)^2 (project row ntf_inband) | ±1 dB | -0.01 dB | -0.38 dB (ff_cold), +0.34 dB (ss_hot, ss_cold) | model, netlist capacitors | met |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.25, 0.17 % | 0.31 % (ss_hot) | model against extracted | met |
 | Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
 | Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
 | Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
@@ -77,26 +76,29 @@ integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an 
 symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code moves x1 by
 one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise row is an
 estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise
-analysis. The bench also prints the in-band flicker noise of OTA1 (15.2 uVrms at tt, 16.2 at ff_cold),
-which no row judges. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
-their reasons and best figures. OTA1 draws 1.23 mA in its branches (the plan had 0.8 mA), because each
-fold sink must carry more than the whole tail for a full-scale DAC step to leave its cascode on; that
-raised the power from 2.66 to 3.38 mW and cost OTA1 5 dB of DC gain (61.9 dB at ss_hot, against the
-repair's aim of 63 dB), which the loop does not notice: the model carries it as leakage.
+analysis. The bench also prints the in-band flicker noise of OTA1 (15.5 uVrms at tt, 16.5 at ff_cold,
+run L), which no row judges. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
+their reasons and best figures. OTA1 draws about 1.2 mA in its branches (the plan had 0.8 mA), because
+each fold sink must carry more than the whole tail for a full-scale DAC step to leave its cascode on;
+that raised the power from 2.66 to 3.39 mW. With its NMOS cascodes widened, OTA1 holds 64.5 dB at
+ss_hot, over the repair's aim of 63 dB at the four corners, and 61.6 dB at the fast, hot, low-supply
+crossing, under that aim but over the 60 dB row.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run J, extracted first integrator), written by
+The spectrum is the output of the sine bench at typical (run L, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). The in-band floor now rises with frequency, from -88 dBc at bin 5 to -74 dBc near the band
-edge, as the loop shapes it. Runs G, H and I, on OTA1's earlier sizes, read 60.7, 60.6 and 57.9 dB with
-a flat in-band floor near -67 dBc: a full-scale DAC step cut one of OTA1's fold cascodes off, which left
-an error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps"). One record of 1024
-codes holds only eight in-band noise bins, so a reading still moves by about 2 dB from record to record:
-the model with run I's typical-corner figures (OTA1's earlier sizes), run offline on 300 such records at
--6 dBFS, reads 67.0 dB on average and 60.8 dB at the lowest. Two one-corner runs of the sine bench outside CI read 68.3 dB (a 48-finger tail, an
-intermediate size) and 67.3 dB (the committed netlists, local build). The model's row (sndr_peak)
-averages noise seeds over records of 2^15 codes instead.
+(117.2 kHz). The in-band floor rises with frequency, from -87 dBc at bins 5 and 6 to -69 dBc near the
+band edge, as the loop shapes it. Run L reads 64.5 dB (run K, on the same netlists, 64.2 dB) against 68.7 dB in run J. Between the two, OTA1's
+NMOS cascodes were widened and OTA2's input pair shortened and its tail raised; a one-corner run of the
+OTA2 change on a local build read 64.5 dB, and earlier one-corner runs outside CI read 67.3 and
+68.3 dB. Which change moved the reading has not been isolated. One record of 1024 codes holds only eight
+in-band noise bins, so a reading moves by about 2 dB from record to record: the model with run I's
+typical-corner figures, run offline on 300 such records at -6 dBFS, read 67.0 dB on average and 60.8 dB
+at the lowest. Runs G, H and I, on OTA1's earlier sizes, read 60.7, 60.6 and 57.9 dB with a flat
+in-band floor near -67 dBc: a full-scale DAC step cut one of OTA1's fold cascodes off, which left an
+error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps"). The model's row
+(sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
 ## Error-budget model
@@ -104,36 +106,58 @@ averages noise seeds over records of 2^15 codes instead.
 `spradel/model.py` runs the loop as its difference equations: two delaying integrators, the
 feedforward sum and the three-level quantizer. Each error is added where it acts: kT/C of Cs1, Cs2 and
 the adder units, OTA thermal and flicker noise from the noise bench, finite gain as integrator leakage,
-linear settling and slew in p2, capacitor ratios, an offset on each threshold and jitter on the input
+linear settling and slew of each stage in p2, the kick of the plates that sample x1 and x2 in p1
+and each OTA's recovery from it, capacitor ratios, an offset on each threshold and jitter on the input
 sampling. The coefficients come from the cap_mim_m3_1 instances of the netlist that the run simulates,
 with the kit's area capacitance and edge term, so a wrong capacitor in a netlist moves the figures.
 
 The model bench (`benches/model.py`) runs at each corner on the extracted first integrator. It steps
-the first integrator in p2 by a full code and by a small code (`benches/model_step.sp`), runs the noise
-bench, and then sweeps the model: three tones (64.7, 159.9 and 374.8 kHz), both thresholds moved 3
+the first integrator in p2 by a full code and by a small code (`benches/model_step.sp`), and the second
+integrator by a 150 mV and a 10 mV x1 sample (`benches/model_step2.sp`), each loaded as the top level
+loads it in p2. From each pair of steps it takes the stage's effective gain, its slew rate and the
+time constant of the small step's tail. A third deck (`benches/model_hold.sp`) runs both integrators,
+both adders and the quantizer through two cycles with held phases, and takes each output's kick when
+p1 connects the sampling plates, as a fraction of the held output, with the slew rate and time
+constant of its recovery. The model applies the kick and the part left at the end of p1 to the x1 and
+x2 that the adder and the second integrator sample. It then runs the noise bench and sweeps the model: three tones (64.7, 159.9 and 374.8 kHz), both thresholds moved 3
 sigma inward and outward, 21 amplitudes from -6 to -1 dBFS, four noise seeds a point, 2^15 codes and a
 Blackman-Harris window. The peak SNDR is the worst over tones and threshold pairs of the best amplitude.
-The threshold sigma is the comparator mismatch row's (11.9 mV at tt, 11.6 mV at ss_cold, and 11.9 mV at
-ss_hot and ff_cold, where that row does not run). Clock jitter is taken as 5 ps rms, because no bench
+The threshold sigma is the larger of the two comparator mismatch rows at each corner that they run
+(11.9 mV at tt, 10.2 mV at ss_cold), and 11.9 mV at ss_hot and ff_cold, where they do not run. Clock jitter is taken as 5 ps rms, because no bench
 measures it; its share is negligible.
 
-| Corner | Peak SNDR | OTA1 effective gain | Settling time constant | Slew rate | Full-code step error at the end of p2 |
-|---|---|---|---|---|---|
-| tt | 65.2 dB | 49.0 dB | 1.50 ns | 125 V/us | 0.88 mV |
-| ss_cold | 65.4 dB | 49.6 dB | 1.82 ns | 97 V/us | 3.23 mV |
-| ss_hot | 65.2 dB | 49.5 dB | 2.10 ns | 102 V/us | 4.74 mV |
-| ff_cold | 65.3 dB | 48.3 dB | 0.96 ns | 148 V/us | 0.03 mV |
+| Corner | Peak SNDR | Stage | Effective gain | p2 time constant | p2 slew | p2 step error | p1 kick | p1 time constant | p1 slew | Left after p1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.34 dB | 1 | 49.5 dB | 1.30 ns | 112 V/us | 0.48 mV | 0.47 | 2.03 ns | 29 V/us | 0.50 mV |
+| | | 2 | 58.1 dB | 1.02 ns | 65 V/us | 0.03 mV | 0.56 | 2.16 ns | 42 V/us | 0.79 mV |
+| ss_cold | 65.42 dB | 1 | 50.1 dB | 1.61 ns | 87 V/us | 2.07 mV | 0.50 | 2.21 ns | 29 V/us | 0.77 mV |
+| | | 2 | 58.4 dB | 1.44 ns | 58 V/us | 0.10 mV | 0.58 | 1.91 ns | 29 V/us | 0.60 mV |
+| ss_hot | 65.36 dB | 1 | 50.1 dB | 1.97 ns | 93 V/us | 3.91 mV | 0.47 | 2.50 ns | 24 V/us | 1.13 mV |
+| | | 2 | 59.2 dB | 1.68 ns | 56 V/us | 0.76 mV | 0.55 | 2.48 ns | 26 V/us | 1.35 mV |
+| ff_cold | 65.34 dB | 1 | 48.8 dB | 0.59 ns | 131 V/us | 0.03 mV | 0.48 | 1.55 ns | 32 V/us | 0.11 mV |
+| | | 2 | 57.8 dB | 1.05 ns | 79 V/us | 0.01 mV | 0.58 | 1.66 ns | 84 V/us | 0.21 mV |
 
-Figures of run J. The step error is the extracted first integrator's full-code step in the model bench's
-static p2 deck against its final value; at the ss corners it is mostly linear settling left at the end
-of p2, which scales a1 and which the model's settling carries.
+Figures of run L. Stage 1 is the extracted first integrator, stage 2 the second integrator's
+schematic. The effective gain lumps the OTA's gain with the capacitor ratio. The p2 step error is the
+large step (a full code into the first integrator, a 150 mV x1 sample into the second) against its
+final value at the end of p2; at the ss corners it is mostly linear settling, which scales a1 and which
+the model's settling carries. The p1 kick is the fraction of the held output that the sampling plates
+take when p1 rises, and the part left after p1 is the recovery's error 10.1 ns later for an output of
+about 150 mV. The model carries the kick that each output takes from its own plates; the kick that x1's
+plates pass to x2 through the adders' top plates (up to 27 mV on a zero x2 for 149 mV of x1 at tt,
+recovered to about 3 mV by the end of p1, in the same deck on a local build) is not carried. The worst case is at ff_cold, with tt
+0.004 dB above it.
 
 The row misses 68 dB at every corner, and the circuit is not what limits it. The worst case is the
-159.9 kHz tone with both thresholds 3 sigma outward. Three attempts, each a sweep of the model with the
+159.9 kHz tone with both thresholds 3 sigma outward. At that tone the ideal loop itself, with exact
+thresholds and no error term, peaks at 67.1 dB (-4 dBFS, 2^15 codes, an offline run of `spradel/model.py`
+with one seed): the three-level quantizer's error carries the tone's third harmonic, which lands at
+479.7 kHz, near the band edge where the NTF shapes least, at -69 dBc at -4 dBFS and -67 dBc at -3 dBFS.
+The 64.7 and 374.8 kHz tones reach 70.4 and 71.2 dB there. Three attempts, each a sweep of the model with the
 capacitors and block figures of run I at tt, are recorded in doc/failures.md ("model, peak SNDR"): a
 smaller comparator sigma gains at most 0.8 dB (65.9 dB at zero offset); moving the nominal thresholds
 from 0.6 to 0.5 of the reference gives the best of 0.40 to 0.70, 67.2 dB (67.5 dB with every error term
-off), but the locked threshold rows hold them at 360 mV; and spreading the NTF zeros over the band by a
+off), but the project's threshold rows (threshold_high, threshold_low) hold them at 360 mV; and spreading the NTF zeros over the band by a
 small feedback from x2 into the first integrator reaches 69.5 dB, but the specification fixes the NTF
 at (1 - z^-1)^2. Within those, three levels at OSR 40 do not reach 68 dB. More quantizer levels, the
 dual-quantizer range extension or a higher OSR would change the architecture. The row stands in
@@ -145,19 +169,25 @@ that run's netlist and the effective reference and input offset fitted to the ru
 peak swing. It also predicts each cycle's x1, x2 and quantizer input from the recorded states (x1 and
 x2 within 10 % of their peaks, the quantizer input within 0.05 of the reference after one fitted scale),
 and checks each recorded code against the model's decision wherever the quantizer input lies more than
-3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. In
-run J the agreement holds at tt (0.40 and 8.15 %) and in 8 of the 12 mismatch samples; at ff_cold the
-peak swings of model and transistors differ by 13.2 % with the positive input (0.47 % with the negative). At
-ss_cold and ss_hot, and in 4 mismatch samples at tt, the prediction of x2 misses by 12 to 19 mV, over 10 %
-of its peak, because OTA2 is still settling at the end of p2 and the adders' x2 plates kick it by about
-14 mV in p1, which the model's second stage does not carry yet.
-The row stands in `signoff/pending`.
+3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
+effective reference and offset are fitted over whole cycles, from one end of p1 to the next, because
+switch charge and the hold phase move x1 by about 0.1 mV each cycle, which over the 200-cycle replay
+adds up as an input offset does; fitted to the p2 steps alone they left the replay 13.2 % off at
+ff_cold in run J. In run L the model agrees within 0.31 % at every corner and both signs (0.25 and
+0.17 % at tt, 0.31 % at ss_hot with the negative input), and every cycle check passes, the one-cycle
+prediction of x2 too, since OTA2 recovers the adders' kick within p1.
 
 `make model-sweep` runs the model over -80 to 0 dBFS with 2^16 codes at the typical figures, outside CI.
-A planted netlist slip for the model, one x2 unit missing on each side of the adder
-(`tests/faults/adder_x2_unit_missing.patch`), moves the peak SNDR at tt from 65.3 to 63.3 dB (c2 from
-4.0 to 3.0) in a run of the model bench. It has no [[fault]] entry yet, because a fault counts as caught
-only where the clean row passes.
+The model bench also prints the in-band gain of the NTF that the netlist's capacitor ratios give,
+against (1 - z^-1)^2, at the frequency where the two differ most (ntf_deviation_db). The project row
+ntf_inband holds it within ±1 dB. The adder's x2 and x1 weights are square 200 fF units while the u
+weight is built of 20 fF pieces, so c1 and c2 move with the kit's edge term by -3.9 to +4.3 % over the
+cap corners, and the NTF by -0.38 to +0.34 dB (run L). The planted netlist slip for the model, one x2
+unit missing on each side of the adder (`tests/faults/adder_x2_unit_missing.patch`), sets c2 to 3.0 and
+the NTF 2.1 dB high at ff_cold (a one-corner run of the model bench on a local build), and lowered the
+peak SNDR at tt from 65.3 to 63.3 dB in a run of the model bench before it stepped the second
+integrator. Its [[fault]] entry is judged on ntf_inband, because a
+fault counts as caught only where the clean row passes and sndr_peak is not met.
 
 ## Control logic
 
@@ -187,7 +217,7 @@ and then `make datasheet BUILD=build/signoff`. Each fails on a missing or unread
 given at their layout areas, and every other block is estimated from its netlist's devices and the kit
 cells' Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that
 the model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and
-marks the transistor sine at -6 dBFS. The committed datasheet and its plots come from run K's folder
+marks the transistor sine at -6 dBFS. The committed datasheet and its plots come from run L's folder
 (`/tmp/ci/main/build/signoff` on the machine that ran it).
 
 ## Set-up
@@ -217,11 +247,12 @@ the transient step capped at 0.1 ns, because coarser steps spoil the output code
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run J took about 6970 s (116 minutes, from its start at 19:16:53 to its log's last write at 21:13:06)
-for the whole of `.ci/run` on 8 cores: the drawn-block configuration took 160 s of OTA bench (OTA1's
-integrating phase only), the rows of `signoff/spradel.toml` 6614 s and its four planted faults 105 s.
-Two one-corner sine runs outside CI shared the machine with it for its first 75 minutes, so its time is
-longer than the 5455 s of run I, which ran alone (run G 6038 s, run H 5712 s). The rows start longest
+Run L took 5856 s (97.6 minutes, from its start at 04:02:19 to its log's last write at 05:39:55) for
+the whole of `.ci/run` on 8 cores, alone on the machine: the drawn-block configuration took 190 s, the rows of `signoff/spradel.toml` 4632 s and its five planted
+faults 975 s, most of it the model fault, which reruns the model bench at the four corners. Run K, on
+the commit before the model bench kicked both integrators in p1 (a 2 minute shorter bench), took 5571 s
+(rows 4976 s, faults 388 s) with one-corner model runs beside it for about 40 minutes, and run I 5455 s. The whole run stays under 100 minutes with a margin of
+only about 2 minutes, so a longer bench must come out of another. The rows start longest
 run first: the sine run and the 30 swing runs fill the eight workers, and the short benches, the model
 bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out is 150
 minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for the sine
@@ -249,9 +280,10 @@ the target names the failed ones at the end.
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
 fold nodes. Its shorter input pair, which lets it recover the adders' kick within p1, took 2.5 dB of
 that case (56.7 dB before). The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing
-since its cascodes were widened. Each figure comes from one run of the block's own bench at the
+since its cascodes were widened, but at ff_hot_low OTA1 (61.6 dB) and OTA2 over ±0.3 V (62.6 dB)
+miss the stack repair's 63 dB aim, which is listed too (ota_gain_aim_ff_hot_low). Each figure comes from one run of the block's own bench at the
 crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI. The OTA1 and OTA2 figures
-are from the circuit of run K (one-corner runs on a local build), the decision figures from the circuit
+are from the circuit of run L (one-corner runs on a local build), the decision figures from the circuit
 of run G, the others from the circuit of run F, whose comparator, adder, clock generator, switches and
 DAC logic are unchanged since.
 
@@ -265,16 +297,16 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 
 | Cell | Area | Drawn |
 |---|---|---|
-| ota1 | 18,920 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
+| ota1 | 19,503 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that run J's sign-off reports; run G's extraction found 2.26 pF of wiring
+Areas are the bounding boxes that run L's sign-off reports; run G's extraction found 2.26 pF of wiring
 capacitance in integ1 and 1.72 pF in ota1 (before OTA1's larger sinks, cascodes and sources), summed
 over their nets. `signoff/integ1.toml` signs off the
 two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
-netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (61.9
+netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (64.5
 dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture. It ends
-SIGNOFF PASS in run J. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
+SIGNOFF PASS in run L. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
 P-side minus-one DAC switch to VREFP instead of VREFN in the layout script, and LVS catches it. In
 `signoff/spradel.toml` both cells have their layouts, so every row that simulates them uses the
 extracted netlists, with no estimated wire loads.

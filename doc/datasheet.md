@@ -62,25 +62,25 @@ netlist, "schematic" means schematic netlists only, and "model" means the error-
 
 | Row | Limit | Typical (tt) | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Whole modulator converts a -6 dBFS sine, in-band SNDR (transistors, typical) (`sine_sndr`) | ≥ 60 dB, tt only | 68.73 dB | 68.73 dB | tt | extracted (integ1, ota1) | met |
+| Whole modulator converts a -6 dBFS sine, in-band SNDR (transistors, typical) (`sine_sndr`) | ≥ 60 dB, tt only | 64.50 dB | 64.50 dB | tt | extracted (integ1, ota1) | met |
 | Whole modulator converts a -3 dBFS DC input, mean code error over 200 cycles as % of full scale (transistors) (`dc_error`) | ≤ 2 % | 0.2830 % | 0.2830 % | tt dcin=-0.4243 | extracted (integ1, ota1) | met |
-| Model against transistors on first-integrator peak swing at -3 dBFS DC input of either sign (`swing_agreement`) | ≤ 10 % | 8.145 % | 100.0 % | ss_hot dcin=-0.4243 | model against extracted (integ1, ota1) | not met, pending |
-| First-integrator peak swing, -3 dBFS DC input of either sign, mismatch samples (transistors) (`swing_m3dbfs_mismatch`) | ≤ 35 % | 16.23 % (mean of 12 samples) | 18.25 % | tt dcin=0.4243 sample 4 | extracted (integ1, ota1) | met |
-| First-integrator peak swing, zero DC input, mismatch samples (transistors) (`swing_zero_mismatch`) | ≤ 35 % | 23.37 % (mean of 6 samples) | 24.40 % | tt dcin=0 sample 5 | extracted (integ1, ota1) | met |
-| First-integrator peak differential swing, -3 dBFS DC input of either sign, 200 cycles (transistors) (`swing_m3dbfs`) | ≤ 35 % | 15.60 % | 18.43 % | ff_cold dcin=0.4243 | extracted (integ1, ota1) | met |
-| First-integrator peak differential swing, zero DC input, 200 cycles (transistors) (`swing_zero`) | ≤ 35 % | 24.43 % | 24.68 % | ff_cold dcin=0 | extracted (integ1, ota1) | met |
-| Total power at typical, supply and reference pins (transistors) (`power`) | ≤ 3.5 mW, tt only | 3.382 mW | 3.382 mW | tt dcin=0.4243 | extracted (integ1, ota1) | met |
-| Peak SNDR in 500 kHz, extracted first integrator (model) (`sndr_peak`) | ≥ 68 dB | 65.16 dB | 65.16 dB | tt | model | not met, pending |
-| Peak SNDR in 500 kHz, stretch (model) (`sndr_peak_stretch`) | ≥ 70 dB (stretch) | 65.16 dB | 65.16 dB | tt | model | not met |
-| In-band input-referred thermal noise at 85 C, .noise plus kT/C (extracted first integrator) (`noise`) | ≤ 50 uV | 25.35 uV | 27.10 uV | ff_cold temp=85 | extracted (integ1, ota1) | met |
-| In-band input-referred thermal noise at 85 C, stretch (`noise_stretch`) | ≤ 40 uV (stretch) | 25.35 uV | 27.10 uV | ff_cold temp=85 | extracted (integ1, ota1) | met |
-| OTA1 DC gain over a ±0.3 V differential output (extracted) (`ota1_gain`) | ≥ 60 dB | 62.66 dB | 61.88 dB | ss_hot | extracted (ota1) | met |
-| OTA2 DC gain over a ±0.3 V differential output (`ota2_gain`) | ≥ 60 dB | 67.71 dB | 66.92 dB | ss_hot | schematic | met |
-| OTA1 phase margin in the integrating-phase feedback configuration (extracted) (`ota1_pm`) | ≥ 60 deg | 75.41 deg | 71.59 deg | ff_cold | extracted (ota1) | met |
-| OTA2 phase margin in the integrating-phase feedback configuration (`ota2_pm`) | ≥ 60 deg | 78.40 deg | 76.55 deg | ff_cold | schematic | met |
-| OTA1 phase margin in the hold-phase feedback configuration (extracted) (`ota1_pm_hold`) | ≥ 60 deg | 78.13 deg | 76.67 deg | ff_cold | extracted (ota1) | met |
-| OTA2 phase margin in the hold-phase feedback configuration (`ota2_pm_hold`) | ≥ 60 deg | 83.32 deg | 81.78 deg | ss_cold | schematic | met |
-| Bias and both OTA output common modes settled after a supply ramp from zero (`startup`) | ≤ 2 us | 0.7798 us | 0.9802 us | ss_cold | extracted (integ1, ota1) | met |
+| Model against transistors on first-integrator peak swing at -3 dBFS DC input of either sign (`swing_agreement`) | ≤ 10 % | 0.2530 % | 0.3070 % | ss_hot dcin=-0.4243 | model against extracted (integ1, ota1) | met |
+| First-integrator peak swing, -3 dBFS DC input of either sign, mismatch samples (transistors) (`swing_m3dbfs_mismatch`) | ≤ 35 % | 18.13 % (mean of 12 samples) | 20.26 % | tt dcin=0.4243 sample 3 | extracted (integ1, ota1) | met |
+| First-integrator peak swing, zero DC input, mismatch samples (transistors) (`swing_zero_mismatch`) | ≤ 35 % | 23.51 % (mean of 6 samples) | 24.53 % | tt dcin=0 sample 5 | extracted (integ1, ota1) | met |
+| First-integrator peak differential swing, -3 dBFS DC input of either sign, 200 cycles (transistors) (`swing_m3dbfs`) | ≤ 35 % | 20.39 % | 20.39 % | tt dcin=0.4243 | extracted (integ1, ota1) | met |
+| First-integrator peak differential swing, zero DC input, 200 cycles (transistors) (`swing_zero`) | ≤ 35 % | 24.53 % | 24.70 % | ff_cold dcin=0 | extracted (integ1, ota1) | met |
+| Total power at typical, supply and reference pins (transistors) (`power`) | ≤ 3.5 mW, tt only | 3.393 mW | 3.393 mW | tt dcin=0.4243 | extracted (integ1, ota1) | met |
+| Peak SNDR in 500 kHz, extracted first integrator (model) (`sndr_peak`) | ≥ 68 dB | 65.34 dB | 65.34 dB | ff_cold | model | not met, pending |
+| Peak SNDR in 500 kHz, stretch (model) (`sndr_peak_stretch`) | ≥ 70 dB (stretch) | 65.34 dB | 65.34 dB | ff_cold | model | not met |
+| In-band input-referred thermal noise at 85 C, .noise plus kT/C (extracted first integrator) (`noise`) | ≤ 50 uV | 25.82 uV | 27.55 uV | ff_cold temp=85 | extracted (integ1, ota1) | met |
+| In-band input-referred thermal noise at 85 C, stretch (`noise_stretch`) | ≤ 40 uV (stretch) | 25.82 uV | 27.55 uV | ff_cold temp=85 | extracted (integ1, ota1) | met |
+| OTA1 DC gain over a ±0.3 V differential output (extracted) (`ota1_gain`) | ≥ 60 dB | 65.28 dB | 64.46 dB | ss_hot | extracted (ota1) | met |
+| OTA2 DC gain over a ±0.3 V differential output (`ota2_gain`) | ≥ 60 dB | 66.30 dB | 65.31 dB | ss_hot | schematic | met |
+| OTA1 phase margin in the integrating-phase feedback configuration (extracted) (`ota1_pm`) | ≥ 60 deg | 71.37 deg | 67.56 deg | ff_cold | extracted (ota1) | met |
+| OTA2 phase margin in the integrating-phase feedback configuration (`ota2_pm`) | ≥ 60 deg | 72.31 deg | 68.62 deg | ff_cold | schematic | met |
+| OTA1 phase margin in the hold-phase feedback configuration (extracted) (`ota1_pm_hold`) | ≥ 60 deg | 74.80 deg | 73.31 deg | ff_cold | extracted (ota1) | met |
+| OTA2 phase margin in the hold-phase feedback configuration (`ota2_pm_hold`) | ≥ 60 deg | 78.23 deg | 75.81 deg | ss_cold | schematic | met |
+| Bias and both OTA output common modes settled after a supply ramp from zero (`startup`) | ≤ 2 us | 0.8173 us | 0.9802 us | ss_cold | extracted (integ1, ota1) | met |
 | Control logic self-checking bench failures (`logic_failures`) | ≤ 0, tt only | 0 | 0 | tt | schematic | met |
 | Control logic outputs unknown after reset (Icarus) (`logic_reset_unknowns`) | ≤ 0, tt only | 0 | 0 | tt | schematic | met |
 | Control logic routed with no violation (OpenROAD) (`flow_violations`) | ≤ 0, tt only | 0 | 0 | tt | schematic | met |
@@ -88,10 +88,10 @@ netlist, "schematic" means schematic netlists only, and "model" means the error-
 | Control logic worst hold slack at slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 ns, tt only | 0.1030 ns | 0.1030 ns | tt | schematic | met |
 | Upper comparator threshold, mismatch sigma referred to the modulator input, untrimmed (`threshold_high_sigma`) | ≤ 15 mV, tt and ss_cold only | 11.91 mV | 11.91 mV | tt, sigma of 30 samples | schematic | met |
 | Lower comparator threshold, mismatch sigma referred to the modulator input, untrimmed (`threshold_low_sigma`) | ≤ 15 mV, tt and ss_cold only | 11.63 mV | 11.63 mV | tt, sigma of 30 samples | schematic | met |
-| INT_RST falls within 1 ns of the rising p1e that releases it (`reset_release_delay`) | ≤ 1 ns | 0.2884 ns | 0.4529 ns | ss_cold dcin=0 | extracted (integ1, ota1) | met |
-| INT_RST falls after p2 is low, so no charge transfer is cut (`reset_release_after_p2`) | ≥ 0 ns | 1.038 ns | 0.7878 ns | ff_cold dcin=0 | extracted (integ1, ota1) | met |
-| INT_RST falls after p2e is low (`reset_release_after_p2e`) | ≥ 0 ns | 1.258 ns | 0.9688 ns | ff_cold dcin=0 | extracted (integ1, ota1) | met |
-| VCM, VCMO, summing nodes and comparator inputs within 1 mV of their running levels from the first cycle after the release (`release_step`) | ≤ 1 mV, ss_hot and ff_cold only | not run at tt | 6.639 mV | ss_hot | extracted (integ1, ota1) | not met, pending |
+| INT_RST falls within 1 ns of the rising p1e that releases it (`reset_release_delay`) | ≤ 1 ns | 0.2885 ns | 0.4532 ns | ss_cold dcin=0 | extracted (integ1, ota1) | met |
+| INT_RST falls after p2 is low, so no charge transfer is cut (`reset_release_after_p2`) | ≥ 0 ns | 1.038 ns | 0.7881 ns | ff_cold dcin=0 | extracted (integ1, ota1) | met |
+| INT_RST falls after p2e is low (`reset_release_after_p2e`) | ≥ 0 ns | 1.258 ns | 0.9690 ns | ff_cold dcin=0 | extracted (integ1, ota1) | met |
+| VCM, VCMO, summing nodes and comparator inputs within 1 mV of their running levels from the first cycle after the release (`release_step`) | ≤ 1 mV, ss_hot and ff_cold only | not run at tt | 6.055 mV | ss_hot | extracted (integ1, ota1) | not met, pending |
 | Input and DAC transmission gate, worst on-resistance from 0.10 to 0.70 V (`switch_ron_wide`) | ≤ 300 Ohm | 91.73 Ohm | 175.0 Ohm | ss_cold | schematic | met |
 | Non-overlap gap between the two phases (`clock_gap`) | ≥ 0.3 ns | 0.6996 ns | 0.5299 ns | ff_cold | schematic | met |
 | Register clock distance from either edge of p2 (`register_clock_margin`) | ≥ 3 ns | 4.593 ns | 3.682 ns | ff_cold | schematic | met |
@@ -99,10 +99,11 @@ netlist, "schematic" means schematic netlists only, and "model" means the error-
 | Wrong quantizer decisions at 1 mV and 100 mV of either sign (`decision_errors`) | ≤ 0 | 0 | 0 | tt | extracted (integ1) | met |
 | Upper comparator threshold referred to the modulator input, nominal 360 mV (`threshold_high`) | 345 to 375 mV | 357.8 mV | 354.8 mV | ss_hot | schematic | met |
 | Lower comparator threshold referred to the modulator input, nominal -360 mV (`threshold_low`) | -375 to -345 mV | -357.8 mV | -354.8 mV | ss_hot | schematic | met |
+| In-band NTF of the netlist's capacitor ratios against (1 - z^-1)^2, worst over the band (model) (`ntf_inband`) | -1 to 1 dB | -0.01300 dB | -0.3790 dB | ff_cold | model | met |
 | Instants with both reference selects on, over every input pair and reset (`dac_reference_short`) | ≤ 0 | 0 | 0 | tt | schematic | met |
 | DAC selects that disagree with their equations (`dac_select_errors`) | ≤ 0 | 0 | 0 | tt | schematic | met |
-| OTA2 DC gain over a ±0.45 V differential output, where x2 swings near full scale (`ota2_gain_wide`) | ≥ 60 dB | 65.19 dB | 62.83 dB | ss_hot | schematic | met |
-| OTA1 DC gain over a ±0.3 V differential output, drawn OTA1 extracted (`integ1`: `ota1_gain_drawn`) | ≥ 60 dB | 62.66 dB | 61.88 dB | ss_hot | extracted (ota1) | met |
+| OTA2 DC gain over a ±0.45 V differential output, where x2 swings near full scale (`ota2_gain_wide`) | ≥ 60 dB | 63.66 dB | 60.82 dB | ss_hot | schematic | met |
+| OTA1 DC gain over a ±0.3 V differential output, drawn OTA1 extracted (`integ1`: `ota1_gain_drawn`) | ≥ 60 dB | 65.28 dB | 64.46 dB | ss_hot | extracted (ota1) | met |
 
 The noise row is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
 One record of 1024 codes holds only eight in-band noise bins, so the transistor-level SNDR moves by a
@@ -120,7 +121,7 @@ The model bench prints the peak SNDR and each term of its budget at every corner
 
 | Figure | ff_cold | ss_cold | ss_hot | tt |
 |---|---|---|---|---|
-| sndr_peak_db | 65.34 | 65.39 | 65.19 | 65.16 |
+| sndr_peak_db | 65.34 | 65.42 | 65.36 | 65.34 |
 | a1 | 0.2500 | 0.2500 | 0.2500 | 0.2500 |
 | a2 | 1.000 | 1.000 | 1.000 | 1.000 |
 | c1 | 8.355 | 7.695 | 7.695 | 8.012 |
@@ -133,28 +134,42 @@ The model bench prints the peak SNDR and each term of its budget at every corner
 | cu_ff | 167.2 | 236.3 | 236.3 | 199.7 |
 | cx1_ff | 1397 | 1818 | 1818 | 1600 |
 | cx2_ff | 698.5 | 909.0 | 909.0 | 800.0 |
-| flicker_exponent | 0.8400 | 0.8500 | 0.8500 | 0.8400 |
-| flicker_uvrms | 14.08 | 12.83 | 14.58 | 14.51 |
+| flicker_exponent | 0.8400 | 0.8500 | 0.8500 | 0.8500 |
+| flicker_uvrms | 14.39 | 13.09 | 14.86 | 14.81 |
 | jitter_ps | 5.000 | 5.000 | 5.000 | 5.000 |
-| noise_integrating_uvrms | 17.37 | 15.10 | 19.27 | 18.88 |
+| noise_integrating_uvrms | 17.88 | 15.57 | 19.74 | 19.36 |
 | noise_sampling_uvrms | 9.486 | 8.404 | 10.42 | 10.11 |
-| noise_second_uvrms | 8.015 | 6.966 | 8.829 | 8.653 |
-| ota1_effective_gain_db | 48.28 | 49.58 | 49.49 | 49.01 |
-| ota1_settling_tau_ns | 0.9630 | 1.821 | 2.103 | 1.499 |
-| ota1_slew_v_per_us | 148.3 | 96.80 | 102.4 | 125.0 |
-| step_error_full_code_uv | 26.29 | 3230 | 4738 | 880.9 |
-| step_error_small_uv | 0.1480 | 34.10 | 69.02 | 11.78 |
+| noise_second_uvrms | 8.197 | 7.130 | 8.995 | 8.825 |
+| ntf_deviation_db | -0.3790 | 0.3400 | 0.3400 | -0.01300 |
+| ota1_effective_gain_db | 48.76 | 50.06 | 50.07 | 49.50 |
+| ota1_kick_p1 | 0.4792 | 0.5043 | 0.4700 | 0.4747 |
+| ota1_recovery_error_uv | 113.4 | 768.7 | 1133 | 496.8 |
+| ota1_recovery_slew_v_per_us | 32.10 | 29.10 | 24.20 | 28.80 |
+| ota1_recovery_tau_ns | 1.546 | 2.207 | 2.498 | 2.029 |
+| ota1_settling_tau_ns | 0.5899 | 1.608 | 1.971 | 1.304 |
+| ota1_slew_v_per_us | 131.4 | 87.20 | 93.40 | 112.2 |
+| ota2_effective_gain_db | 57.84 | 58.44 | 59.21 | 58.05 |
+| ota2_kick_p1 | 0.5782 | 0.5817 | 0.5528 | 0.5627 |
+| ota2_recovery_error_uv | 206.0 | 602.5 | 1354 | 786.0 |
+| ota2_recovery_slew_v_per_us | 84.40 | 29.20 | 26.30 | 41.50 |
+| ota2_recovery_tau_ns | 1.657 | 1.907 | 2.484 | 2.158 |
+| ota2_settling_tau_ns | 1.047 | 1.440 | 1.682 | 1.017 |
+| ota2_slew_v_per_us | 78.80 | 57.70 | 56.30 | 64.60 |
+| step_error_full_code_uv | 31.56 | 2068 | 3911 | 476.9 |
+| step_error_second_uv | 9.070 | 102.9 | 756.8 | 25.91 |
+| step_error_small_uv | 0.3780 | 21.36 | 57.17 | 6.357 |
 | temp_c | -40.00 | -40.00 | 85.00 | 27.00 |
 | threshold | 0.6000 | 0.6000 | 0.6000 | 0.6000 |
-| threshold_sigma_mv | 11.90 | 11.60 | 11.90 | 11.90 |
+| threshold_sigma_mv | 11.90 | 10.20 | 11.90 | 11.90 |
+
+![Peak SNDR against input amplitude, model](plot_sndr_amplitude.png)
 
 ## Open items
 
 | Row | Figure | Reason |
 |---|---|---|
-| swing_agreement | 100.0 % (ss_hot dcin=-0.4243) | met at tt (0.40 and 8.15%, run J) and in 8 of 12 mismatch samples; 13.2% at ff_cold with the positive input; at ss_cold, ss_hot and in 4 mismatch samples at tt the model's one-cycle prediction of x2 misses by 12 to 19 mV, over 10% of its peak, because OTA2 is still settling at the end of p2 and takes a 14 mV kick from the adders' x2 plates in p1, which the model does not carry (its second stage settles like OTA1); no attempt recorded yet |
-| sndr_peak | 65.16 dB (tt) | 65.2 dB at tt (65.4 ss_cold, 65.2 ss_hot, 65.3 ff_cold, run J), model with the extracted first integrator: the worst case is the 159.9 kHz tone with both thresholds 3 sigma outward; three attempts in the model at tt: a smaller comparator sigma (65.9 dB at zero offset), the nominal thresholds from 0.40 to 0.70 of the reference (best 67.2 dB at 0.50, but the locked threshold rows fix 0.60), and NTF zeros spread over the band by x2 feedback into the first integrator (69.5 dB, but the specification fixes the NTF at (1 - z^-1)^2); out of reach with three levels at OSR 40 within those |
-| release_step | 6.639 mV (ss_hot) | 6.6 mV at ss_hot in run J (sum1 2.3 mV, VCM 1.4 mV, VCMO 0.5 mV), with the drawn first integrator extracted, on the summing node of OTA2: in operation each summing node settles to VCM plus its switch charge and the output common-mode error of the stage before it, not to the VCM that holds it in reset; three attempts: shorted Cs2 bottom plates (70 mV), plates on VCMO (kept), summing nodes shorted together with their common mode left to the Cs top plates (1.98 mV at ff_cold, but from a cold start OTA1's summing nodes sat at 0.74 to 1.02 V through the reset at ss_cold and moved 272 mV inside the swing window) |
+| sndr_peak | 65.34 dB (ff_cold) | 65.34 dB at ff_cold (65.34 tt, 65.36 ss_hot, 65.42 ss_cold, run L), model with the extracted first integrator: the worst case is the 159.9 kHz tone with both thresholds 3 sigma outward, where the ideal three-level loop alone peaks at 67.1 dB because its quantization error carries the tone's third harmonic at 479.7 kHz, near the band edge; three attempts in the model at tt: a smaller comparator sigma (65.9 dB at zero offset), the nominal thresholds from 0.40 to 0.70 of the reference (best 67.2 dB at 0.50, but the project's threshold rows fix 0.60), and NTF zeros spread over the band by x2 feedback into the first integrator (69.5 dB, but the specification fixes the NTF at (1 - z^-1)^2); out of reach with three levels at OSR 40 within those |
+| release_step | 6.055 mV (ss_hot) | 6.1 mV at ss_hot and 2.1 mV at ff_cold in run L (at ss_hot sum2 6.1 mV, sum1 2.1 mV, VCM 1.3 mV, VCMO 0.5 mV), with the drawn first integrator extracted, worst on the summing node of OTA2: in operation each summing node settles to VCM plus its switch charge and the output common-mode error of the stage before it, not to the VCM that holds it in reset; three attempts: shorted Cs2 bottom plates (70 mV), plates on VCMO (kept), summing nodes shorted together with their common mode left to the Cs top plates (1.98 mV at ff_cold, but from a cold start OTA1's summing nodes sat at 0.74 to 1.02 V through the reset at ss_cold and moved 272 mV inside the swing window) |
 
 Stretch rows gate nothing. Not met in this run: sndr_peak_stretch (not met).
 
@@ -162,10 +177,10 @@ These items of the pending list are not rows of the table:
 
 | Item | Reason |
 |---|---|
-| fault_model | the planted netlist slip tests/faults/adder_x2_unit_missing.patch moves sndr_peak at tt from 65.3 to 63.3 dB, but its [[fault]] entry waits for sndr_peak to be met, which its three attempts show out of reach, because a fault counts as caught only where the clean row passes |
 | decision_margin | 2.39 ns from p1e falling to the DAC select at ss_cold, with the drawn first integrator extracted, against a 2.0 ns aim (the 2.5 ns row is met): the selects wait for p2, which rises 1.79 ns after p1e falls, and the comparators decide 0.64 ns before it; real adder switches (2.60 ns), switches sized to their plates (2.46 ns) and a faster latch (2.47 ns) were tried |
 | step_cap_check | 60 cycles at tt, -3 dBFS: x1 at the 0.1 and 0.05 ns step caps agree within 0.02 mV after the release and drift apart by about 4 uV a cycle, and the codes part at cycle 51 when x1 differs by 0.20 mV |
-| crossing_ota2_wide_ff_hot_low | OTA2 gain over +-0.45 V is 56.7 dB at ff, 1.71 V, 85 C (row ota2_gain_wide holds at the four sign-off corners, 62.8 dB worst): the bias current rises 45% there and lifts the fold nodes to 0.23 V; run once outside CI |
+| crossing_ota2_wide_ff_hot_low | OTA2 gain over +-0.45 V is 54.2 dB at ff, 1.71 V, 85 C (row ota2_gain_wide holds at the four sign-off corners, 60.8 dB worst at ss_hot, and at the passive crossings, 60.0 and 64.1 dB): the bias current rises 45% there and lifts the fold nodes; the shorter input pair that lets OTA2 recover the adders' kick in p1 took 2.5 dB of it (56.7 dB before); wider or longer NMOS cascodes and longer sinks were tried at ss_hot and lost gain or the common mode; run once outside CI |
+| ota_gain_aim_ff_hot_low | the stack repair aims at 63 dB of OTA gain over +-0.3 V at every corner and crossing: at ff, 1.71 V, 85 C OTA1 reads 61.6 dB (extracted) and OTA2 62.6 dB, over the 60 dB rows, with 64.5 dB and 65.3 dB worst at the four sign-off corners (run L); OTA1's NMOS cascodes were widened from 58.8 dB there, and OTA2's wider and longer cascodes lost gain at ss_hot; run once outside CI |
 
 ## Area
 
@@ -180,9 +195,9 @@ and each kit cell at its Liberty area. The estimate leaves out wells, guard ring
 | bias | 1 | 1,912 | estimated, devices |
 | clkgen | 1 | 422 | estimated, devices and kit cells (Liberty) |
 | integ1 | 1 | 46,409 | drawn |
-| ota1 | 1 | 18,920 | drawn |
+| ota1 | 1 | 19,503 | drawn |
 | integ2 | 1 | 1,191 | estimated, devices |
-| ota2 | 1 | 3,351 | estimated, devices |
+| ota2 | 1 | 3,213 | estimated, devices |
 | adder | 2 | 7,318 | estimated, devices |
 | quantizer | 1 | 4,809 | estimated, devices and kit cells (Liberty) |
 | dac | 1 | 105 | estimated, kit cells (Liberty) |
@@ -190,9 +205,9 @@ and each kit cell at its Liberty area. The estimate leaves out wells, guard ring
 | sky130_fd_sc_hd__inv_2 | 1 | 4 | kit cell (Liberty) |
 | sky130_fd_sc_hd__inv_4 | 1 | 6 | kit cell (Liberty) |
 | top-level resistors and capacitors | 1 | 4,633 | estimated, devices |
-| total | | 89,252 | |
+| total | | 89,697 | |
 
-Each drawn layout is larger than the device estimate of its own netlist (integ1 1.92 and ota1 1.64 times). At those ratios the blocks that are not drawn would take 39,154 to 45,826 um², and the whole modulator 104,483 to 111,155 um².
+Each drawn layout is larger than the device estimate of its own netlist (integ1 1.92 and ota1 1.39 times). At those ratios the blocks that are not drawn would take 33,065 to 45,562 um², and the whole modulator 98,977 to 111,474 um².
 
 ![First integrator layout](layout_integ1.png)
 

@@ -71,3 +71,6 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | whole modulator, sine | Run I's sine run read 57.9 dB against the 60 dB row, on the same netlists on which runs G and H had read 60.7 and 60.6 dB. | Magic's extraction writes the first integrator's parasitic capacitors in a different order from one clean build to the next, with a few values differing in the seventh digit (ff_cold swing runs of runs H and I compared), so the simulator's sums differ in their last digits and the loop's chaotic code pattern carries that into a different record. One record of 1024 codes holds only eight in-band noise bins, so its reading moves by a few dB. | The spread was real, but the circuit also sat 6 dB under the model: see the next row. |
 | OTA1, large steps | The transistor sine at -6 dBFS read 58 to 61 dB where the model of the same corner gives 66.4 dB (300 records of 1024 codes at tt: mean 67.0, lowest 60.8 dB), with a flat in-band floor near -67 dBc per bin instead of the model's f^2 rise. A 290-cycle swing run at tt driven with a -6 dBFS sine at fs/50 (not a project bench) showed x1 steps off the linear charge transfer by 0.76 mV rms and up to 4.8 mV, fitted by 0.014 V^-2 times the cube of u - v. | OTA1's output branches carried 135 uA against a 550 uA tail. A DAC step of u - v up to 1.5 of the reference steers the whole tail into one fold node, whose sink then carries less than the pair gives it: that NMOS cascode cuts off, the fold node runs from 0.19 to 0.68 V, and x1 is still 10.7 mV off at the end of p2 for u - v = 0.9 V (static p2 step of the schematic OTA1 with integ1 at tt), against 0.6 mV at 0.6 V. Small steps settle within 2 uV, so the OTA benches and the DC-input swing runs did not see it. | Top sources of 28 fingers (321 uA, above half the tail), a tail of 52 fingers (596 uA), sinks of 2 x 24 fingers and NMOS cascodes of 24 fingers: a full steer leaves each cascode 24 uA, the fold node stays under 0.31 V and the same step ends 0.49 mV off (0.21 mV at 0.6 V; the old sizes 10.7 and 0.57 mV), nearly in proportion to the step. With 24 top fingers and the 48-finger tail, a repeat of the sine-driven swing run cut the residual from 0.76 to 0.11 mV rms and the cubic term 18 times. The half tail and the top source fill the sinks, so the CMFB's control half carries what the fixed half does: with 24 or 28 top fingers on the 48-finger tail the control half carried 0.77 or 0.92 of the fixed half and the SC CMFB put the output common mode 20 to 23 mV under VCMO at ss_hot and ff_cold. OTA1 draws 1.23 mA instead of 0.82 mA, and its DC gain over +-0.3 V fell from 66.9 to 61.9 dB at ss_hot (drawn OTA1, extracted), under the 63 dB aim of the repair. Run J's sine read 68.7 dB, and two one-corner sine runs outside CI 68.3 dB (48-finger tail) and 67.3 dB (committed sizes). |
 | OTA1, corner crossing | OTA1's gain over ±0.3 V read 58.8 dB at ff, 1.71 V, 85 C, once the fold sinks carried more than the whole tail. | The branches carry 448 uA there. At the low output the NMOS cascode had 0.24 V across it, with the fold nodes at 0.21 V, and the PMOS cascodes ran at 2.3 times the replica's current density, leaving the top sources 0.37 V. | The NMOS cascodes are 40 fingers of 18.75 um and the PMOS cascodes 24 fingers, which lifts the fold nodes by 35 mV and gives the top sources 60 mV more: 61.6 dB at the crossing and 64.5 dB at ss_hot (ota1 bench, extracted). Tried with a schematic copy of the bench and left out: longer NMOS cascodes, wider NMOS or PMOS cascodes alone (59.7 to 60.8 dB), VBNC 20 mV up or down, and NMOS cascodes 2 um long and 50 um wide (61.7 dB, but a 34 um taller row). |
+| model bench, hold deck | A first cut of the p1 kick deck read OTA1's kick as 0.22 of x1 with a 3.1 ns recovery at tt, against 0.47 and 2.0 ns from the same deck with finer control sweeps. | The held CMFB control node leaves the common-mode loop open, so 0.3 mV of control moves the output common mode by 0.3 V. Sweeps in 20 mV and 1 mV steps, cut to save three minutes of DC sweeps, left OTA1's output common mode at 0.26 V. | Three sweeps narrow the control down to 10 uV steps (about 230 points an OTA), and the bench fails when either output common mode is more than 20 mV from VCMO before its kick. |
+| model bench, threshold sigma | The model took 11.6 mV as the threshold sigma at ss_cold, where the mismatch rows read 10.1 and 10.2 mV. | The ss_cold entry had been copied from the low threshold's figure at tt. | The entry is the larger of the two ss_cold rows, 10.2 mV. |
+| whole modulator, sine | The -6 dBFS sine at tt read 64.5 dB in run L (64.2 dB in run K and 64.5 dB on a local build, the same netlists) against 68.7 dB in run J, still over the 60 dB row. | Not isolated. Between the two runs OTA1's NMOS cascodes were widened, and OTA2's input pair was shortened to 0.55 um and its tail raised to 208 uA; a 1024-code record also moves by about 2 dB. | Not mended, since the row holds. The model bench at tt read 65.2 dB before the changes and 65.3 dB after them (local build, second stage still on OTA1's figures), so the model does not see the loss. |
