@@ -160,7 +160,8 @@ test or run that shows it. The figures come from the schematic.
      - INT_RST comes from a flip-flop chain on the rising p1e, where p2 and p2e are low. No code is dropped
        any more, and the output is valid from the first register edge after the release.
      - swing bench at every corner: rows reset_release_delay, reset_release_after_p2 and
-       reset_release_after_p2e. The 60-cycle step-cap comparison is listed as unmet (step_cap_check).
+       reset_release_after_p2e. Over 60 cycles at tt the 0.1 ns step cap gives the codes of a 0.05 ns
+       reference at reltol = 1e-4, with x1 within 0.066 mV (doc/failures.md, "whole modulator, step cap").
    * - 16
      - The adder attenuation with the preamplifier input is 27, not 15, so a 1 mV comparator offset is 27 mV
        at the input, and the 30 fF threshold capacitor is not built of units.

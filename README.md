@@ -177,7 +177,11 @@ ff_cold in run J. In run L the model agrees within 0.31 % at every corner and bo
 0.17 % at tt, 0.31 % at ss_hot with the negative input), and every cycle check passes, the one-cycle
 prediction of x2 too, since OTA2 recovers the adders' kick within p1.
 
-`make model-sweep` runs the model over -80 to 0 dBFS with 2^16 codes at the typical figures, outside CI.
+`make model-sweep` runs the model over -80 to 0 dBFS in 1 dB steps with 2^16 codes, four seeds a point
+and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on the
+figures of run L's model bench at tt, without threshold offsets, it peaks at 65.8 dB at -5 dBFS, reads
+62.1 dB at -10 dBFS and 58.2 dB at -1 dBFS, and crosses 0 dB at -70 dBFS, a dynamic range of about
+70 dB. At 0 dBFS the loop overloads (37.2 dB, x2 peaking at 3.9 of the reference).
 The model bench also prints the in-band gain of the NTF that the netlist's capacitor ratios give,
 against (1 - z^-1)^2, at the frequency where the two differ most (ntf_deviation_db). The project row
 ntf_inband holds it within ±1 dB. The adder's x2 and x1 weights are square 200 fF units while the u
@@ -243,7 +247,9 @@ configuration in `signoff/`.
 ## Run time
 
 A whole-modulator transient costs about 2.5 to 3 s of CPU per clock cycle at typical on one core, with
-the transient step capped at 0.1 ns, because coarser steps spoil the output code. The decks hold RST_N
+the transient step capped at 0.1 ns, because coarser steps spoil the output code. Over 60 cycles at tt
+this setting gives the codes of a 0.05 ns run at a ten times tighter relative tolerance, with x1 within
+0.066 mV (doc/failures.md, "whole modulator, step cap"). The decks hold RST_N
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 

@@ -178,7 +178,6 @@ These items of the pending list are not rows of the table:
 | Item | Reason |
 |---|---|
 | decision_margin | 2.39 ns from p1e falling to the DAC select at ss_cold, with the drawn first integrator extracted, against a 2.0 ns aim (the 2.5 ns row is met): the selects wait for p2, which rises 1.79 ns after p1e falls, and the comparators decide 0.64 ns before it; real adder switches (2.60 ns), switches sized to their plates (2.46 ns) and a faster latch (2.47 ns) were tried |
-| step_cap_check | 60 cycles at tt, -3 dBFS: x1 at the 0.1 and 0.05 ns step caps agree within 0.02 mV after the release and drift apart by about 4 uV a cycle, and the codes part at cycle 51 when x1 differs by 0.20 mV |
 | crossing_ota2_wide_ff_hot_low | OTA2 gain over +-0.45 V is 54.2 dB at ff, 1.71 V, 85 C (row ota2_gain_wide holds at the four sign-off corners, 60.8 dB worst at ss_hot, and at the passive crossings, 60.0 and 64.1 dB): the bias current rises 45% there and lifts the fold nodes; the shorter input pair that lets OTA2 recover the adders' kick in p1 took 2.5 dB of it (56.7 dB before); wider or longer NMOS cascodes and longer sinks were tried at ss_hot and lost gain or the common mode; run once outside CI |
 | ota_gain_aim_ff_hot_low | the stack repair aims at 63 dB of OTA gain over +-0.3 V at every corner and crossing: at ff, 1.71 V, 85 C OTA1 reads 61.6 dB (extracted) and OTA2 62.6 dB, over the 60 dB rows, with 64.5 dB and 65.3 dB worst at the four sign-off corners (run L); OTA1's NMOS cascodes were widened from 58.8 dB there, and OTA2's wider and longer cascodes lost gain at ss_hot; run once outside CI |
 

@@ -31,7 +31,7 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | whole modulator, reset | In reset VCM sat at 0.36 V and VCMO at 0.50 V, and VCM overshot to 0.60 V as the loop was released (swing bench, tt). | The CMFB control nodes are capacitor-only nodes, so the operating point starts both OTAs with their outputs near 0.07 V. As the output common modes settle, each Ci1 pushes about 4 pC through the held summing nodes into VCM. | The divider runs at 38 uA (taps near 4 kOhm), and the whole-modulator decks hold RST_N for 0.7 us, so the levels have settled when INT_RST falls. |
 | second integrator | With the Cs2 bottom plates shorted together in p2, the OTA2 summing node walked 70 mV above VCM after the release (startup bench, tt). | The shorted pair floats in common mode together with the summing node, so nothing sets their common mode in p2. | The bottom plates return to VCMO in p2. The summing node then carries only OTA1's output common-mode error. |
 | startup bench | The levels after the release differed from those in reset by 3 to 11 mV, so a check against the reset levels read a step that never settles. | Switch charge and the output common-mode error of the stage before settle each summing node at a slightly different level in operation. | The release is judged against the levels that the running loop settles to. The summing node of OTA2 still moves by 5 to 12 mV (row release_step, pending). |
-| whole modulator, step cap | 60 cycles at -3 dBFS with 0.1 and 0.05 ns step caps parted at cycle 51. | x1 agreed within 0.02 mV after the release, against 0.26 mV with the release inside p2, but the two runs drift apart by about 4 uV a cycle in the lossless integrator, and the DC pattern is chaotic. | The release now falls at the start of p1. The residual drift is listed (step_cap_check, pending). |
+| whole modulator, step cap | 60 cycles at -3 dBFS with 0.1 and 0.05 ns step caps parted at cycle 51. | x1 agreed within 0.02 mV after the release, against 0.26 mV with the release inside p2, but the two runs drift apart by about 4 uV a cycle in the lossless integrator, and the DC pattern is chaotic. | The release now falls at the start of p1. The drift belongs to the default relative tolerance (reltol = 1e-3), which lets the 0.05 ns run wander as far as the 0.1 ns one. Against a reference at 0.05 ns with reltol = 1e-4, the sign-off setting (0.1 ns, default reltol) gives identical codes over 60 cycles after the release at tt, dcin = 0.4243 V, with x1 within 0.066 mV, and a 0.1 ns run at reltol = 1e-4 within 0.021 mV (run L's swing deck cut to 2.35 us, outside CI; the reference took 8.8 minutes, the sign-off setting 3.8). The decks keep the default tolerance, which the tighter one would slow by 1.9 times. |
 | OTA benches | A broken operating point ran 493 s at tt before the bench failed. | Every later sweep point fell back to gmin and source stepping and a transient. | The bench checks the held nodes after the first operating point and stops at once (1.2 s). |
 | OTA benches | The hold-phase operating point read the output common mode 49 mV off while the settling transient gave 0.592 V (OTA1, ff_passives_high). | The output common mode moves about 4000 times faster than the control voltage, so a held control value does not reproduce the transient's common mode. | The bench common-mode loop is closed in the operating point and AC runs, and the SC CMFB's own output common mode is judged from the transient. |
 | bias replica | The OTA output common mode sat 14 mV off at tt after the sinks were widened. | The wide PMOS sources give about 12% less current per unit than the 5 um reference, and the replica did not carry the tail's share. | The replica sink was narrowed from 17.2 to 15 um. The offset is -4.6 to +2.8 mV over seven corners. |
