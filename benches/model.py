@@ -154,24 +154,6 @@ def hold_deck(bench, cells, header, netlist, vdd):
         adders="\n".join(adders), quantizer=quantizer, wires=wires)
 
 
-def hold_response(run, deck):
-    path = run / "model_hold.sp"
-    path.write_text(deck)
-    print("model: running the p1 kick of both integrators", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "model_hold.log").write_text(log)
-    if result.returncode != 0 or "model_step_error" in log or "singular matrix" in log.lower():
-        fail("hold simulation failed, see model_hold.log")
-    try:
-        table = np.loadtxt(run / "model_hold.txt", skiprows=1)
-    except (OSError, ValueError) as error:
-        fail(f"model_hold.txt: {error}")
-    if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
-        fail("model_hold.txt is not a usable table")
-    return table[:, 0], table[:, 1:3].T, table[:, 3:5].T
-
-
 def stage_from_kick(time_, x, common, kick_time):
     """Kick as a fraction of the held output, slew and time constant of its recovery in p1.
 
@@ -202,20 +184,14 @@ def stage_from_kick(time_, x, common, kick_time):
     slew = float(np.max(slope))
 
     # Fit the recovery's exponential tail
-    error = np.abs(x[inside] - final)
-    after = time_[inside] > time_[inside][np.argmin(deviation)]
-    usable = after & (error < 0.3 * kick) & (error > 0.002 * kick)
-    if np.count_nonzero(usable) < 5:
-        fail("the recovery has too few points on its tail")
-    fit = np.polyfit(time_[inside][usable], np.log(error[usable]), 1)
-    tau = -1 / fit[0]
-    if not 0 < tau < SETTLE_TIME:
-        fail(f"recovery time constant {tau:.3g} s is not in the phase")
+    after = inside & (time_ > time_[inside][np.argmin(deviation)])
+    tau = tail_time_constant(time_[after], np.abs(x[after] - final), kick, "the recovery")
     left = abs(at(kick_time + HOLD_EDGE + SETTLE_TIME) - final)
     return kick / abs(final), slew, tau, left, final
 
 
-def step_response(run, name, deck, what):
+def run_deck(run, name, deck, what, columns=2):
+    """Time and columns of the table that a deck writes to name.txt."""
     path = run / f"{name}.sp"
     path.write_text(deck)
     print(f"model: running {what}", flush=True)
@@ -223,14 +199,26 @@ def step_response(run, name, deck, what):
     log = result.stdout + result.stderr
     (run / f"{name}.log").write_text(log)
     if result.returncode != 0 or "model_step_error" in log or "singular matrix" in log.lower():
-        fail(f"step simulation failed, see {name}.log")
+        fail(f"simulation failed, see {name}.log")
     try:
         table = np.loadtxt(run / f"{name}.txt", skiprows=1)
     except (OSError, ValueError) as error:
         fail(f"{name}.txt: {error}")
-    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+    if table.ndim != 2 or table.shape[1] != columns or table.shape[0] < 100 or not np.all(np.isfinite(table)):
         fail(f"{name}.txt is not a usable table")
-    return table[:, 0], table[:, 1]
+    return table[:, 0], table[:, 1:].T
+
+
+def tail_time_constant(time_, error, size, what):
+    """Time constant of an exponential tail, fitted where the error lies between 0.2% and 30% of size."""
+    usable = (error < 0.3 * size) & (error > 0.002 * size)
+    if np.count_nonzero(usable) < 5:
+        fail(f"{what} has too few points on its tail")
+    fit = np.polyfit(time_[usable], np.log(error[usable]), 1)
+    tau = -1 / fit[0]
+    if not 0 < tau < SETTLE_TIME:
+        fail(f"{what} time constant {tau:.3g} s is not in the phase")
+    return tau
 
 
 @dataclass(frozen=True)
@@ -279,14 +267,7 @@ def stage_from_step(time_, x, a, timing, sign=1):
     base, end = at(timing.small_time - timing.lead), float(x[-1])
     small = end - base
     window = (time_ > timing.small_time + 0.3e-9) & (time_ < timing.small_time + SETTLE_TIME)
-    error = np.abs(x[window] - end)
-    usable = (error < 0.3 * abs(small)) & (error > 0.002 * abs(small))
-    if np.count_nonzero(usable) < 5:
-        fail("small step has too few points on its tail")
-    fit = np.polyfit(time_[window][usable], np.log(error[usable]), 1)
-    tau = -1 / fit[0]
-    if not 0 < tau < SETTLE_TIME:
-        fail(f"settling time constant {tau:.3g} s is not in the phase")
+    tau = tail_time_constant(time_[window], np.abs(x[window] - end), abs(small), "the small step")
     small_error = abs(at(timing.small_time + timing.edge + SETTLE_TIME) - end)
     return gain, slew, tau, large_error, small_error, large, small
 
@@ -340,8 +321,8 @@ def main():
     print(f"ntf_deviation_db = {loop.ntf_deviation_db(k):.3f}")
 
     # Step the first integrator in p2
-    time_, x1 = step_response(run, "model_step", step_deck(bench, cells, header, netlist, vdd),
-                              "the DAC step of the first integrator in p2")
+    time_, (x1,) = run_deck(run, "model_step", step_deck(bench, cells, header, netlist, vdd),
+                            "the DAC step of the first integrator in p2")
     gain, slew, tau, large_error, small_error, large, small = stage_from_step(time_, x1, k.a1, FIRST, sign=-1)
     print("model: the effective gain lumps OTA1's gain with the extracted capacitor ratio")
     print(f"ota1_effective_gain_db = {20 * math.log10(gain):.2f}")
@@ -354,8 +335,8 @@ def main():
     print(f"model: steps of {1e3 * large:.2f} mV and {1e3 * small:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
 
     # Step the second integrator in p2
-    time_, x2 = step_response(run, "model_step2", second_step_deck(bench, cells, header, netlist, vdd),
-                              "the x1 sample step of the second integrator in p2")
+    time_, (x2,) = run_deck(run, "model_step2", second_step_deck(bench, cells, header, netlist, vdd),
+                            "the x1 sample step of the second integrator in p2")
     gain2, slew2, tau2, large_error2, small_error2, large2, small2 = stage_from_step(time_, x2, k.a2, SECOND)
     print(f"ota2_effective_gain_db = {20 * math.log10(gain2):.2f}")
     print(f"ota2_settling_tau_ns = {1e9 * tau2:.4f}")
@@ -364,7 +345,8 @@ def main():
     print(f"model: steps of {1e3 * large2:.2f} mV and {1e3 * small2:.3f} mV, {1e9 * SETTLE_TIME:.2f} ns to settle")
 
     # Kick both integrators in p1
-    time_, (x1, x2), (common1, common2) = hold_response(run, hold_deck(bench, cells, header, netlist, vdd))
+    time_, (x1, x2, common1, common2) = run_deck(run, "model_hold", hold_deck(bench, cells, header, netlist, vdd),
+                                                 "the p1 kick of both integrators", columns=5)
     kick1, slew1_p1, tau1_p1, left1, held1 = stage_from_kick(time_, x1, common1, FIRST_KICK)
     kick2, slew2_p1, tau2_p1, left2, held2 = stage_from_kick(time_, x2, common2, SECOND_KICK)
     for stage, kick, slew_p1, tau_p1, left, held in (("ota1", kick1, slew1_p1, tau1_p1, left1, held1),
