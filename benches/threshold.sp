@@ -86,8 +86,8 @@ let half = supply/2
 let span = 0.048
 let steps = 6
 let nominal = vector(2)
-let nominal[0] = 0.36
-let nominal[1] = -0.36
+let nominal[0] = 0.30
+let nominal[1] = -0.30
 let position = vector(2)
 let attenuation = vector(2)
 let unlatched = 0
@@ -153,8 +153,8 @@ let high_mv = 1000*position[0]
 let low_mv = 1000*position[1]
 let attenuation_high = attenuation[0]
 let attenuation_low = attenuation[1]
-let offset_high_mv = (high_mv - 360)/attenuation_high
-let offset_low_mv = (low_mv + 360)/attenuation_low
+let offset_high_mv = (high_mv - 300)/attenuation_high
+let offset_low_mv = (low_mv + 300)/attenuation_low
 echo "unlatched_steps = $&unlatched"
 echo "attenuation_high = $&attenuation_high"
 echo "attenuation_low = $&attenuation_low"

@@ -4,7 +4,7 @@
 
 * track the inputs in p1
 * Size each switch to its plate, which keeps the phase loads low: 2 um for the 0.2 pF u plates,
-* 8 um for the x1 and x2 plates, 1 um for the 60 fF threshold plates.
+* 8 um for the x1 and x2 plates, 1 um for the 50 fF threshold plates.
 XMSUPN UP P1 BUP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 ns with the 100 Ohm source at ss_cold
 XMSUPP UP P1B BUP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSUNN UN P1 BUN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,42 +38,37 @@ XMTN2P BTN P2B TA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XRYP YP VCM P2E P2EB VDD VSS tgate_narrow
 XRYN YN VCM P2E P2EB VDD VSS tgate_narrow
 
-* u weight 1, ten 20 fF pieces
-* Build the u and threshold capacitors of one piece, so that the threshold ratio is 3/10 by count
+* u weight 1, eight 25 fF pieces
+* Build the u and threshold capacitors of one piece, so that the threshold ratio is 2/8 by count
 * at every corner and the kit's edge term (dw) cancels.
-XCUP1 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP2 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP3 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP4 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP5 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP6 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP7 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP8 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP9 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUP10 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN1 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN2 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN3 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN4 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN5 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN6 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN7 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN8 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN9 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCUN10 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XCUP1 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP2 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP3 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP4 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP5 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP6 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP7 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUP8 YP BUP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN1 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN2 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN3 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN4 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN5 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN6 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN7 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCUN8 YN BUN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 
-* threshold 0.6 of the reference: three pieces swing 1.2 V differentially
-XCTP1 YP BTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCTP2 YP BTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCTP3 YP BTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCTN1 YN BTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCTN2 YN BTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCTN3 YN BTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* threshold 0.5 of the reference: two pieces swing 1.2 V differentially
+XCTP1 YP BTP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCTP2 YP BTP sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCTN1 YN BTN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XCTN2 YN BTN sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 
 * x1 weight 8, x2 weight 4, in 200 fF units
-* One square unit equals the ten u pieces at the nominal edge term. c1 and c2 then move against u
-* by -3.9% to +4.3% over the cap corners while c1/c2 stays exactly 2. That error only scales the
-* direct path, and building them of u pieces would take 240 more instances.
+* One square unit equals the eight u pieces at the nominal edge term (200.0 against 199.95 fF). c1
+* and c2 then move against u by about -3.3% to +3.6% over the cap corners while c1/c2 stays exactly
+* 2. That error only scales the direct path, and building them of u pieces would take 192 more
+* instances.
 XC1P1 YP BX1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC1P2 YP BX1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XC1P3 YP BX1P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -31,7 +31,7 @@ XI2 VDD VSS X1P X1N VCM VCMO SUM2P SUM2N X2P X2N
 + P1 P1B P1E P1EB P2 P2B P2E P2EB RST RSTB integ2
 XOTA2 VDD VSS SUM2N SUM2P X2P X2N VCMO P1 P1B P2 P2B VBP VBPC VBNC VBN ota2
 
-* adders, thresholds at +0.6 and -0.6 of the reference
+* adders, thresholds at +0.5 and -0.5 of the reference
 XADDH VDD VSS VINP VINN X1P X1N X2P X2N VCM VCMO VREFN VREFP YHP YHN P1 P1B P2 P2B P2E P2EB adder
 XADDL VDD VSS VINP VINN X1P X1N X2P X2N VCM VCMO VREFP VREFN YLP YLN P1 P1B P2 P2B P2E P2EB adder
 
