@@ -119,18 +119,18 @@ def test_coefficients_from_netlist():
     k = model.coefficients(cells, KIT)
     print(f"a1 {k.a1:.4f} a2 {k.a2:.4f} c1 {k.c1:.3f} c2 {k.c2:.3f} threshold {k.threshold:.4f}")
     assert math.isclose(k.a1, 0.25) and math.isclose(k.a2, 1.0)
-    assert math.isclose(k.threshold, 0.6)
+    assert math.isclose(k.threshold, 0.5)
     assert abs(k.c1 - 8) < 0.2 and math.isclose(k.c1 / k.c2, 2.0)
 
 
-def test_half_threshold_capacitors_move_threshold(tmp_path):
+def test_one_threshold_piece_halves_threshold(tmp_path):
     text = (ROOT / "netlist" / "adder.spice").read_text()
-    lines = [line for line in text.splitlines() if not line.startswith(("XCTP3", "XCTN3"))]
+    lines = [line for line in text.splitlines() if not line.startswith(("XCTP2", "XCTN2"))]
     (tmp_path / "adder.spice").write_text("\n".join(lines))
     cells = model.subcircuits(ROOT / "netlist" / "integ1.spice", ROOT / "netlist" / "integ2.spice",
                               tmp_path / "adder.spice")
     k = model.coefficients(cells, KIT)
-    assert math.isclose(k.threshold, 0.4)
+    assert math.isclose(k.threshold, 0.25)
 
 
 def test_missing_capacitor_fails(tmp_path):
