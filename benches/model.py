@@ -33,9 +33,6 @@ SETTLE_TIME = 12.5e-9 - 2.4e-9
 # jitter is taken at this value.
 JITTER = 5e-12
 
-AMPLITUDES = np.arange(-6.0, -0.99, 0.25)
-SEEDS = (1, 2, 3, 4)
-
 # Amplitudes of the datasheet curve, run at the worst case only
 CURVE_AMPLITUDES = np.arange(-60.0, -6.5, 3.0)
 SWEEP_FILE = "sndr_amplitude.txt"
@@ -292,6 +289,15 @@ def noise_figures(run):
     return {name: float(figures[name]) * 1e-6 for name in wanted}, float(flicker.group(1)) if flicker else 1.0
 
 
+def report_case(case):
+    amplitude, peak = case.sweep.peak
+    index = int(np.argmax(case.sweep.sndr_db))
+    seeds = " ".join(f"{value:.2f}" for value in case.sweep.seed_sndr_db[:, index])
+    print(f"model: {case.frequency / 1e3:.1f} kHz, thresholds {case.pair} by 3 sigma: peak "
+          f"{peak:.2f} dB at {amplitude:.2f} dBFS, seeds {seeds} dB, x2 peak "
+          f"{case.sweep.x2_peak[index]:.3f} of the reference", flush=True)
+
+
 def main():
     began = time.time()
     try:
@@ -378,22 +384,10 @@ def main():
         "flicker": figures["flicker_uvrms"], "flicker_exponent": exponent}, SETTLE_TIME, JITTER)
 
     # Sweep amplitude at each frequency and offset pair
-    spread = 3 * sigma / model.REFERENCE
-    worst = None
-    for tone_bin in model.TONE_BINS:
-        for label, high, low in (("narrowed", -spread, spread), ("widened", spread, -spread)):
-            sweep = model.sweep(AMPLITUDES, tone_bin, k, model.with_offsets(errors, high, low), SEEDS)
-            amplitude, peak = sweep.peak
-            index = int(np.argmax(sweep.sndr_db))
-            seeds = " ".join(f"{value:.2f}" for value in sweep.seed_sndr_db[:, index])
-            frequency = tone_bin * model.SAMPLE_RATE / model.RECORD
-            print(f"model: {frequency / 1e3:.1f} kHz, thresholds {label} by 3 sigma: peak "
-                  f"{peak:.2f} dB at {amplitude:.2f} dBFS, seeds {seeds} dB, x2 peak "
-                  f"{sweep.x2_peak[index]:.3f} of the reference", flush=True)
-            if worst is None or peak < worst[0]:
-                worst = (peak, frequency, label, amplitude, tone_bin, high, low, sweep)
-    print(f"model: worst peak at {worst[1] / 1e3:.1f} kHz, thresholds {worst[2]}, {worst[3]:.2f} dBFS")
-    print(f"sndr_peak_db = {worst[0]:.3f}")
+    worst = model.worst_case(k, errors, sigma, report=report_case)
+    print(f"model: worst peak at {worst.frequency / 1e3:.1f} kHz, thresholds {worst.pair}, "
+          f"{worst.sweep.peak[0]:.2f} dBFS")
+    print(f"sndr_peak_db = {worst.peak:.3f}")
 
     # Extend the worst case down to small inputs for the datasheet curve
     peak, frequency, label, amplitude, tone_bin, high, low, sweep = worst

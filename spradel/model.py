@@ -440,3 +440,48 @@ def sweep(amplitudes_dbfs, tone_bin, coefficients=IDEAL, errors=IDEAL_ERRORS, se
 
 def with_offsets(errors, high, low):
     return replace(errors, offset_high=high, offset_low=low)
+
+
+# Peak SNDR rule
+
+PEAK_AMPLITUDES = np.arange(-6.0, -0.99, 0.25)
+PEAK_SEEDS = (1, 2, 3, 4)
+
+# Each pair moves both thresholds by 3 sigma, toward zero or away from it
+OFFSET_PAIRS = (("narrowed", -1, 1), ("widened", 1, -1))
+
+
+@dataclass
+class Case:
+    tone_bin: int
+    pair: str
+    offset_high: float
+    offset_low: float
+    sweep: Sweep
+
+    @property
+    def frequency(self):
+        return self.tone_bin * SAMPLE_RATE / RECORD
+
+    @property
+    def peak(self):
+        return self.sweep.peak[1]
+
+
+def worst_case(coefficients, errors, sigma, amplitudes=PEAK_AMPLITUDES, seeds=PEAK_SEEDS, report=None):
+    """Lowest peak SNDR over the three tones and both 3 sigma offset pairs of a threshold sigma (V).
+
+    report, when given, is called with each case as it finishes.
+    """
+    spread = 3 * sigma / REFERENCE
+    worst = None
+    for tone_bin in TONE_BINS:
+        for pair, high, low in OFFSET_PAIRS:
+            offsets = with_offsets(errors, high * spread, low * spread)
+            case = Case(tone_bin, pair, high * spread, low * spread,
+                        sweep(amplitudes, tone_bin, coefficients, offsets, seeds))
+            if report is not None:
+                report(case)
+            if worst is None or case.peak < worst.peak:
+                worst = case
+    return worst
