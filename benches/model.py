@@ -98,6 +98,7 @@ FIRST_KICK = 30.9e-9
 SECOND_KICK = 80.9e-9
 HOLD_LENGTH = 24e-9
 COMMON_LIMIT = 0.02
+CROSS_ZERO_LIMIT = 0.01
 
 
 def pwl(start, changes, vdd, invert=False):
@@ -185,6 +186,33 @@ def stage_from_kick(time_, x, common, kick_time):
     tau = tail_time_constant(time_[after], np.abs(x[after] - final), kick, "the recovery")
     left = abs(at(kick_time + HOLD_EDGE + SETTLE_TIME) - final)
     return kick / abs(final), slew, tau, left, final
+
+
+def cross_kick(time_, x1, x2, kick_time):
+    """Kick that x1's sampling plates pass to a zero x2 through the adders' top plates in p1.
+
+    Returns the kick at its peak and the part left at the end of p1, both as fractions of the held x1,
+    and the time constant that takes the one to the other over the phase. The kick peaks after p1
+    rises, because x1's own recovery moves the floating top plates on.
+    """
+    def at(trace, instant):
+        return float(np.interp(instant, time_, trace))
+
+    # Check that x2 holds too little for its own kick to count
+    held1, held2 = at(x1, kick_time - 0.05e-9), at(x2, kick_time - 0.05e-9)
+    final = at(x2, kick_time + HOLD_LENGTH - 0.1e-9)
+    if abs(held2) > CROSS_ZERO_LIMIT * abs(held1):
+        fail(f"x2 holds {1e3 * held2:.2f} mV before p1, too much against {1e3 * held1:.1f} mV of x1")
+
+    # Take the peak and what is left at the end of p1
+    inside = (time_ > kick_time) & (time_ < kick_time + SETTLE_TIME)
+    deviation = x2[inside] - final
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    left = at(x2, kick_time + HOLD_EDGE + SETTLE_TIME) - final
+    if not 0 < left / peak < 1:
+        fail(f"x2 ends p1 {1e3 * left:.3f} mV off against a {1e3 * peak:.2f} mV kick, not a decay")
+    tau = SETTLE_TIME / math.log(peak / left)
+    return peak / held1, left / held1, tau, held1, held2
 
 
 def run_deck(run, name, deck, what, columns=2):
@@ -362,6 +390,12 @@ def main():
         print(f"{stage}_recovery_slew_v_per_us = {1e-6 * slew_p1:.1f}")
         print(f"{stage}_recovery_error_uv = {1e6 * left:.2f}")
         print(f"model: {stage} held {1e3 * held:.1f} mV in p1, {1e9 * SETTLE_TIME:.2f} ns to recover")
+    cross, cross_left, cross_tau, cross_x1, cross_x2 = cross_kick(time_, x1, x2, FIRST_KICK)
+    print(f"ota2_cross_kick_p1 = {cross:.4f}")
+    print(f"ota2_cross_left_uv = {1e6 * cross_left * abs(cross_x1):.2f}")
+    print(f"ota2_cross_tau_ns = {1e9 * cross_tau:.4f}")
+    print(f"model: x1 held {1e3 * cross_x1:.1f} mV and x2 {1e3 * cross_x2:.3f} mV in p1, x2 keeps "
+          f"{cross_left:.4f} of x1 at the end of p1")
 
     # Simulate the noise
     figures, exponent = noise_figures(run)
@@ -379,7 +413,8 @@ def main():
     errors = model.errors_from_figures(k, temp, {
         "gain": gain, "tau": tau, "slew": slew, "second_gain": gain2, "second_tau": tau2,
         "second_slew": slew2, "kick": kick1, "tau_p1": tau1_p1, "slew_p1": slew1_p1, "second_kick": kick2,
-        "second_tau_p1": tau2_p1, "second_slew_p1": slew2_p1, "noise_sampling": figures["noise_sampling_uvrms"],
+        "second_tau_p1": tau2_p1, "second_slew_p1": slew2_p1, "cross_kick": cross, "cross_tau_p1": cross_tau,
+        "noise_sampling": figures["noise_sampling_uvrms"],
         "noise_integrating": figures["noise_integrating_uvrms"], "noise_second": figures["noise_second_uvrms"],
         "flicker": figures["flicker_uvrms"], "flicker_exponent": exponent}, SETTLE_TIME, JITTER)
 
@@ -390,12 +425,12 @@ def main():
     print(f"sndr_peak_db = {worst.peak:.3f}")
 
     # Extend the worst case down to small inputs for the datasheet curve
-    peak, frequency, label, amplitude, tone_bin, high, low, sweep = worst
-    print(f"model: SNDR against amplitude at {frequency / 1e3:.1f} kHz, thresholds {label}, "
-          f"{CURVE_AMPLITUDES[0]:g} to {AMPLITUDES[-1]:g} dBFS", flush=True)
-    low_end = model.sweep(CURVE_AMPLITUDES, tone_bin, k, model.with_offsets(errors, high, low), SEEDS)
-    amplitudes = np.concatenate((low_end.amplitudes_dbfs, sweep.amplitudes_dbfs))
-    sndr = np.concatenate((low_end.sndr_db, sweep.sndr_db))
+    print(f"model: SNDR against amplitude at {worst.frequency / 1e3:.1f} kHz, thresholds {worst.pair}, "
+          f"{CURVE_AMPLITUDES[0]:g} to {model.PEAK_AMPLITUDES[-1]:g} dBFS", flush=True)
+    low_end = model.sweep(CURVE_AMPLITUDES, worst.tone_bin, k,
+                          model.with_offsets(errors, worst.offset_high, worst.offset_low), model.PEAK_SEEDS)
+    amplitudes = np.concatenate((low_end.amplitudes_dbfs, worst.sweep.amplitudes_dbfs))
+    sndr = np.concatenate((low_end.sndr_db, worst.sweep.sndr_db))
     lines = ["amplitude_dbfs sndr_db", *(f"{a:.2f} {s:.3f}" for a, s in zip(amplitudes, sndr))]
     (run / SWEEP_FILE).write_text("\n".join(lines) + "\n")
     print(f"model: wrote {SWEEP_FILE}, {amplitudes.size} points")

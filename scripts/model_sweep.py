@@ -13,6 +13,9 @@ from spradel import model  # noqa: E402
 
 CAPACITORS = ("cs1", "ci1", "cs2", "ci2", "cu", "ct", "cx1", "cx2")
 
+# Settling time of the model bench: half a period less the worst decision delay
+SETTLE_TIME = 12.5e-9 - 2.4e-9
+
 
 def read_figures(path):
     """Figures that a model bench run printed, by name."""
@@ -22,13 +25,33 @@ def read_figures(path):
         "ota1_effective_gain_db", "ota1_settling_tau_ns", "ota1_slew_v_per_us", "ota2_effective_gain_db",
         "ota2_settling_tau_ns", "ota2_slew_v_per_us", "ota1_kick_p1", "ota1_recovery_tau_ns",
         "ota1_recovery_slew_v_per_us", "ota2_kick_p1", "ota2_recovery_tau_ns", "ota2_recovery_slew_v_per_us",
-        "noise_sampling_uvrms",
+        "ota2_cross_kick_p1", "ota2_cross_tau_ns", "noise_sampling_uvrms",
         "noise_integrating_uvrms", "noise_second_uvrms", "flicker_uvrms", "flicker_exponent", "jitter_ps",
         "temp_c"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return figures
+
+
+def rebuild(figures):
+    """Coefficients and error terms of a model bench run from its figures."""
+    k = model.from_capacitors({name: figures[f"{name}_ff"] * 1e-15 for name in CAPACITORS})
+    errors = model.errors_from_figures(k, figures["temp_c"], {
+        "gain": 10 ** (figures["ota1_effective_gain_db"] / 20), "tau": figures["ota1_settling_tau_ns"] * 1e-9,
+        "slew": figures["ota1_slew_v_per_us"] * 1e6,
+        "second_gain": 10 ** (figures["ota2_effective_gain_db"] / 20),
+        "second_tau": figures["ota2_settling_tau_ns"] * 1e-9, "second_slew": figures["ota2_slew_v_per_us"] * 1e6,
+        "kick": figures["ota1_kick_p1"], "tau_p1": figures["ota1_recovery_tau_ns"] * 1e-9,
+        "slew_p1": figures["ota1_recovery_slew_v_per_us"] * 1e6, "second_kick": figures["ota2_kick_p1"],
+        "second_tau_p1": figures["ota2_recovery_tau_ns"] * 1e-9,
+        "second_slew_p1": figures["ota2_recovery_slew_v_per_us"] * 1e6,
+        "cross_kick": figures["ota2_cross_kick_p1"], "cross_tau_p1": figures["ota2_cross_tau_ns"] * 1e-9,
+        "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
+        "noise_integrating": figures["noise_integrating_uvrms"] * 1e-6,
+        "noise_second": figures["noise_second_uvrms"] * 1e-6, "flicker": figures["flicker_uvrms"] * 1e-6,
+        "flicker_exponent": figures["flicker_exponent"]}, SETTLE_TIME, figures["jitter_ps"] * 1e-12)
+    return k, errors
 
 
 def main():
@@ -46,20 +69,7 @@ def main():
         return 1
 
     # Rebuild the coefficients and error terms of the run
-    k = model.from_capacitors({name: figures[f"{name}_ff"] * 1e-15 for name in CAPACITORS})
-    errors = model.errors_from_figures(k, figures["temp_c"], {
-        "gain": 10 ** (figures["ota1_effective_gain_db"] / 20), "tau": figures["ota1_settling_tau_ns"] * 1e-9,
-        "slew": figures["ota1_slew_v_per_us"] * 1e6,
-        "second_gain": 10 ** (figures["ota2_effective_gain_db"] / 20),
-        "second_tau": figures["ota2_settling_tau_ns"] * 1e-9, "second_slew": figures["ota2_slew_v_per_us"] * 1e6,
-        "kick": figures["ota1_kick_p1"], "tau_p1": figures["ota1_recovery_tau_ns"] * 1e-9,
-        "slew_p1": figures["ota1_recovery_slew_v_per_us"] * 1e6, "second_kick": figures["ota2_kick_p1"],
-        "second_tau_p1": figures["ota2_recovery_tau_ns"] * 1e-9,
-        "second_slew_p1": figures["ota2_recovery_slew_v_per_us"] * 1e6,
-        "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
-        "noise_integrating": figures["noise_integrating_uvrms"] * 1e-6,
-        "noise_second": figures["noise_second_uvrms"] * 1e-6, "flicker": figures["flicker_uvrms"] * 1e-6,
-        "flicker_exponent": figures["flicker_exponent"]}, 12.5e-9 - 2.4e-9, figures["jitter_ps"] * 1e-12)
+    k, errors = rebuild(figures)
     print(f"model_sweep: a1 {k.a1:.4f}, a2 {k.a2:.4f}, c1 {k.c1:.4f}, c2 {k.c2:.4f}, threshold {k.threshold:.4f}")
 
     # Sweep from -80 dBFS to full scale

@@ -161,7 +161,10 @@ class Stage:
 
     gain is the OTA DC gain (V/V), tau the small-signal settling time constant and slew the
     differential slew rate (V/s) in each phase, with the real feedback factor and load of that phase.
-    parasitic is the summing-node capacitance over the integrating capacitor.
+    parasitic is the summing-node capacitance over the integrating capacitor. kick_p1 is the step that
+    the output's own sampling plates give it when p1 rises, as a fraction of the output. cross_kick_p1
+    is the step that the first output's plates pass to this output through the adders' top plates,
+    as a fraction of the first output, and cross_tau_p1 the time constant of its recovery.
     """
     gain: float = math.inf
     tau_p2: float = 0.0
@@ -170,6 +173,8 @@ class Stage:
     slew_p1: float = math.inf
     parasitic: float = 0.0
     kick_p1: float = 0.0
+    cross_kick_p1: float = 0.0
+    cross_tau_p1: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -203,8 +208,8 @@ def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
 
     figures holds each p2 loop's effective gain (V/V), time constant (s) and slew (V/s), each p1
     kick (a fraction of the held output) with its recovery's time constant and slew, the second
-    stage's under second_, and the noise bench's in-band input-referred figures (V rms) with the
-    flicker exponent.
+    stage's under second_, the kick that x1 passes to x2 (a fraction of x1) with its recovery's time
+    constant, and the noise bench's in-band input-referred figures (V rms) with the flicker exponent.
     """
     k = coefficients
     ref = REFERENCE
@@ -216,7 +221,8 @@ def errors_from_figures(coefficients, temp_c, figures, settle_time, jitter):
                   kick_p1=figures["kick"], tau_p1=figures["tau_p1"], slew_p1=figures["slew_p1"])
     second = Stage(gain=figures["second_gain"], tau_p2=figures["second_tau"], slew_p2=figures["second_slew"],
                    kick_p1=figures["second_kick"], tau_p1=figures["second_tau_p1"],
-                   slew_p1=figures["second_slew_p1"])
+                   slew_p1=figures["second_slew_p1"], cross_kick_p1=figures["cross_kick"],
+                   cross_tau_p1=figures["cross_tau_p1"])
     return Errors(
         first=first, second=second, settle_time=settle_time,
         sampling_variance=figures["noise_sampling"] ** 2 * OSR / ref ** 2,
@@ -283,6 +289,18 @@ def recovered(x, stage, duration):
         return x
     kick = -stage.kick_p1 * x * REFERENCE
     return x + (kick - settle(kick, duration, stage.tau_p1, stage.slew_p1)) / REFERENCE
+
+
+def crossed(x1, stage, duration):
+    """Part of x1's kick through the adders' top plates that x2 still holds at the end of p1.
+
+    The kick settles with the second stage's hold loop, so its slew limits it as it limits the own
+    kick.
+    """
+    if stage.cross_kick_p1 == 0:
+        return np.zeros_like(x1)
+    kick = stage.cross_kick_p1 * x1 * REFERENCE
+    return (kick - settle(kick, duration, stage.cross_tau_p1, stage.slew_p1)) / REFERENCE
 
 
 # Loop
@@ -362,7 +380,7 @@ def simulate(u, coefficients=IDEAL, errors=IDEAL_ERRORS, seeds=None, record=Fals
     for n in range(length):
         # Sample x1 and x2 into the second integrator and the adder, with each hold loop's recovery
         seen = recovered(x1, e.first, e.settle_time) if settling else x1
-        seen2 = recovered(x2, e.second, e.settle_time) if settling else x2
+        seen2 = recovered(x2, e.second, e.settle_time) + crossed(x1, e.second, e.settle_time) if settling else x2
         y = u[:, n] + k.c1 * seen + k.c2 * seen2
         if adder_noise is not None:
             y = y + adder_noise[:, n]

@@ -161,3 +161,24 @@ def test_recovered_output_keeps_what_p1_leaves():
     expected = x * (1 - 0.5 * math.exp(-5))
     assert np.allclose(seen, expected)
     assert np.allclose(model.recovered(x, model.Stage(), 10e-9), x)
+
+
+def test_cross_kick_left_on_x2():
+    tenth = 10e-9 / math.log(10)
+    stage = model.Stage(cross_kick_p1=0.2, cross_tau_p1=tenth)
+    left = model.crossed(np.array([0.25, -0.25]), stage, 10e-9)
+    print(f"left on x2: {left}")
+    assert np.allclose(left, [0.005, -0.005])
+    assert np.all(model.crossed(np.array([0.25]), model.Stage(), 10e-9) == 0)
+
+
+def test_adder_sees_cross_kick_on_x2():
+    tenth = 10e-9 / math.log(10)
+    errors = model.Errors(second=model.Stage(cross_kick_p1=0.2, cross_tau_p1=tenth), settle_time=10e-9)
+    u = model.sine_inputs([-3.0], TONE, length=512, settle=0)
+    k = model.IDEAL
+    run = model.simulate(u, errors=errors, record=True)
+    expected = u + k.c1 * run.x1 + k.c2 * (run.x2 + 0.02 * run.x1)
+    print(f"largest cross term in y {np.max(np.abs(k.c2 * 0.02 * run.x1)):.4f}")
+    assert np.allclose(run.y, expected)
+    assert not np.allclose(run.y, u + k.c1 * run.x1 + k.c2 * run.x2)

@@ -103,3 +103,38 @@ def test_unrecovered_output_fails():
     x = np.where(time_ > BENCH.FIRST_KICK, x * 0.8, x)
     with pytest.raises(SystemExit):
         BENCH.stage_from_kick(time_, x, common, BENCH.FIRST_KICK)
+
+
+def crossed(held1, fraction, tau, held2=0.0):
+    """x1 held through p1, and x2 kicked by a fraction of x1 when p1 rises and recovered."""
+    time_ = np.arange(0, BENCH.FIRST_KICK + BENCH.HOLD_LENGTH + 1e-9, 10e-12)
+    elapsed = time_ - BENCH.FIRST_KICK
+    x1 = np.full_like(time_, held1)
+    x2 = held2 + np.where(elapsed > 0, fraction * held1 * np.exp(-np.clip(elapsed, 0, None) / tau), 0.0)
+    return time_, x1, x2
+
+
+@pytest.mark.parametrize("held", [-0.15, 0.2])
+def test_known_cross_kick_is_read(held):
+    time_, x1, x2 = crossed(held, 0.15, 2.5e-9)
+    fraction, left, tau, *_ = BENCH.cross_kick(time_, x1, x2, BENCH.FIRST_KICK)
+    expected = 0.15 * np.exp(-(BENCH.HOLD_EDGE + BENCH.SETTLE_TIME) / 2.5e-9)
+    print(f"kick {fraction:.4f}, left {left:.5f} of x1, tau {tau * 1e9:.3f} ns")
+    assert fraction == pytest.approx(0.15, rel=0.01)
+    assert left == pytest.approx(expected, rel=0.01)
+    stage = model.Stage(cross_kick_p1=fraction, cross_tau_p1=tau)
+    assert model.crossed(np.array([held]), stage, BENCH.SETTLE_TIME)[0] == pytest.approx(left * held, rel=1e-6)
+
+
+def test_cross_kick_on_held_x2_fails():
+    time_, x1, x2 = crossed(-0.15, 0.15, 2.5e-9, held2=0.01)
+    with pytest.raises(SystemExit):
+        BENCH.cross_kick(time_, x1, x2, BENCH.FIRST_KICK)
+
+
+def test_cross_kick_ringing_past_zero_fails():
+    time_, x1, x2 = crossed(-0.15, 0.15, 6e-9)
+    elapsed = np.clip(time_ - BENCH.FIRST_KICK, 0, None)
+    x2 = x2 * np.cos(2 * np.pi * elapsed / 16e-9)
+    with pytest.raises(SystemExit):
+        BENCH.cross_kick(time_, x1, x2, BENCH.FIRST_KICK)
