@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine signoff crossings model-sweep clean
+.PHONY: all sine signoff crossings model-sweep threshold-sweep clean
 
 all: ctrl
 
@@ -48,9 +48,17 @@ crossings: ctrl
 	echo "crossings: every case passed"
 
 # Sweep the model's SNDR against amplitude at typical, with the block figures of a model bench run
+MODEL_RUN := build/signoff/model_sweep
+
 model-sweep: ctrl layout extract
-	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out build/signoff/model_sweep
-	python3 scripts/model_sweep.py build/signoff/model_sweep/spec/model/tt/command.log
+	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/model_sweep.py $(MODEL_RUN)/spec/model/tt/command.log
+
+# Sweep the model's worst peak SNDR against the nominal threshold at typical, with a 3 mV threshold sigma
+threshold-sweep: ctrl layout extract
+	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/threshold_sweep.py \
+	  $(MODEL_RUN)/spec/model/tt/command.log --sigma-mv 3
 
 clean:
 	rm -rf build
