@@ -209,7 +209,7 @@ def cross_kick(time_, x1, x2, kick_time):
     deviation = x2[inside] - final
     peak = float(deviation[np.argmax(np.abs(deviation))])
     left = at(x2, kick_time + HOLD_EDGE + SETTLE_TIME) - final
-    if not 0 < left / peak < 1:
+    if peak == 0 or not 0 < left / peak < 1:
         fail(f"x2 ends p1 {1e3 * left:.3f} mV off against a {1e3 * peak:.2f} mV kick, not a decay")
     tau = SETTLE_TIME / math.log(peak / left)
     return peak / held1, left / held1, tau, held1, held2

@@ -23,9 +23,10 @@ VLOW low_source 0 0
 RHIGH high_source high 50
 RLOW low_source low 50
 
-* phases: a plus code at 10 ns in the first p2, p1 at 30.9 ns kicks x1, the second p2 passes x1 to
-* x2 with a zero code, and p1 at 80.9 ns kicks x2. Each phase is held for about 24 ns, so that the
-* recovery ends; the loop gives a phase about 11.5 ns.
+* phases: a plus code at 10 ns in the first p2, p1 at 30.9 ns kicks x1 (and x2, still zero, takes
+* x1's kick through the adders' top plates), the second p2 passes x1 to x2 with a zero code, and p1
+* at 80.9 ns kicks x2. Each phase is held for about 24 ns, so that the recovery ends; the loop gives
+* a phase about 11.5 ns.
 {phases}
 
 {bias}

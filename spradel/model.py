@@ -164,7 +164,8 @@ class Stage:
     parasitic is the summing-node capacitance over the integrating capacitor. kick_p1 is the step that
     the output's own sampling plates give it when p1 rises, as a fraction of the output. cross_kick_p1
     is the step that the first output's plates pass to this output through the adders' top plates,
-    as a fraction of the first output, and cross_tau_p1 the time constant of its recovery.
+    as a fraction of the first output, and cross_tau_p1 the time constant that takes it from its peak
+    to what is left at the end of p1.
     """
     gain: float = math.inf
     tau_p2: float = 0.0
@@ -294,8 +295,7 @@ def recovered(x, stage, duration):
 def crossed(x1, stage, duration):
     """Part of x1's kick through the adders' top plates that x2 still holds at the end of p1.
 
-    The kick settles with the second stage's hold loop, so its slew limits it as it limits the own
-    kick.
+    The kick recovers through the second stage's hold loop, at that loop's slew.
     """
     if stage.cross_kick_p1 == 0:
         return np.zeros_like(x1)
@@ -380,7 +380,9 @@ def simulate(u, coefficients=IDEAL, errors=IDEAL_ERRORS, seeds=None, record=Fals
     for n in range(length):
         # Sample x1 and x2 into the second integrator and the adder, with each hold loop's recovery
         seen = recovered(x1, e.first, e.settle_time) if settling else x1
-        seen2 = recovered(x2, e.second, e.settle_time) + crossed(x1, e.second, e.settle_time) if settling else x2
+        seen2 = x2
+        if settling:
+            seen2 = recovered(x2, e.second, e.settle_time) + crossed(x1, e.second, e.settle_time)
         y = u[:, n] + k.c1 * seen + k.c2 * seen2
         if adder_noise is not None:
             y = y + adder_noise[:, n]
