@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine signoff crossings model-sweep threshold-sweep clean
+.PHONY: all sine signoff crossings model-run model-sweep threshold-sweep clean
 
 all: ctrl
 
@@ -47,18 +47,24 @@ crossings: ctrl
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi; \
 	echo "crossings: every case passed"
 
-# Sweep the model's SNDR against amplitude at typical, with the block figures of a model bench run
+# Run the model bench at typical for the sweeps
+# signoff sim exits 1 on a missed row, which the SNDR row is today, so its status is not taken. The
+# bench has finished when its log holds sndr_peak_db, and the sweeps fail on any figure it lacks.
 MODEL_RUN := build/signoff/model_sweep
+MODEL_LOG := $(MODEL_RUN)/spec/model/tt/command.log
 
-model-sweep: ctrl layout extract
-	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out $(MODEL_RUN)
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/model_sweep.py $(MODEL_RUN)/spec/model/tt/command.log
+model-run: ctrl layout extract
+	rm -rf $(MODEL_RUN)
+	-signoff sim signoff/spradel.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	@grep -q '^sndr_peak_db = ' $(MODEL_LOG) || { echo "the model bench did not finish, see $(MODEL_LOG)"; exit 1; }
+
+# Sweep the model's SNDR against amplitude at typical, with the block figures of a model bench run
+model-sweep: model-run
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/model_sweep.py $(MODEL_LOG)
 
 # Sweep the model's worst peak SNDR against the nominal threshold at typical, with a 3 mV threshold sigma
-threshold-sweep: ctrl layout extract
-	signoff sim signoff/spradel.toml model --corner tt --samples 0 --out $(MODEL_RUN)
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/threshold_sweep.py \
-	  $(MODEL_RUN)/spec/model/tt/command.log --sigma-mv 3
+threshold-sweep: model-run
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 python3 scripts/threshold_sweep.py $(MODEL_LOG) --sigma-mv 3
 
 clean:
 	rm -rf build
