@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# Peak SNDR budget, term by term
+import argparse
+import os
+import sys
+from dataclasses import replace
+from multiprocessing import Pool
+from pathlib import Path
+
+# Keep numpy to one thread a process, as the processes share the machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model_sweep import read_figures, rebuild  # noqa: E402
+from spradel import model  # noqa: E402
+
+
+def terms(errors):
+    """Error terms of a run, each alone on the ideal loop, by name."""
+    ideal = model.IDEAL_ERRORS
+    noise = ("sampling_variance", "integrating_variance", "second_variance", "adder_variance")
+    return {
+        "thermal": replace(ideal, **{name: getattr(errors, name) for name in noise}),
+        "flicker": replace(ideal, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent),
+        "gain, settling and kicks": replace(ideal, first=errors.first, second=errors.second,
+                                            settle_time=errors.settle_time),
+        "jitter": replace(ideal, jitter=errors.jitter),
+    }
+
+
+def evaluate(task):
+    label, k, errors, sigma = task
+    return label, model.worst_case(k, errors, sigma)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Peak SNDR of the model with each error term alone")
+    parser.add_argument("figures", help="command.log of a model bench run")
+    parser.add_argument("--sigma-mv", type=float, help="threshold sigma at the modulator input "
+                        "(default: the run's threshold_sigma_mv)")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+    if not 1 <= args.jobs <= 3:
+        parser.error("--jobs must be 1 to 3")
+    try:
+        figures = read_figures(args.figures)
+    except (OSError, ValueError) as error:
+        print(f"sndr_budget: error: {error}", file=sys.stderr)
+        return 1
+    k, errors = rebuild(figures)
+    sigma = 1e-3 * (args.sigma_mv if args.sigma_mv is not None else figures["threshold_sigma_mv"])
+    print(f"sndr_budget: threshold {k.threshold:.4f}, sigma {1e3 * sigma:.2f} mV, worst over "
+          f"{len(model.TONE_BINS)} tones and both 3 sigma pairs", flush=True)
+
+    # Run the ideal loop, each term alone and all together
+    tasks = [("ideal", k, model.IDEAL_ERRORS, 0.0), ("offsets", k, model.IDEAL_ERRORS, sigma)]
+    tasks += [(label, k, term, 0.0) for label, term in terms(errors).items()]
+    tasks += [("all", k, errors, sigma)]
+    results = {}
+    with Pool(args.jobs) as pool:
+        for label, case in pool.imap(evaluate, tasks):
+            results[label] = case
+            print(f"sndr_budget: {label} done", flush=True)
+
+    # Print each term's cost against the ideal loop
+    ideal = results["ideal"].peak
+    print(f"sndr_budget: {'term':<26} {'peak dB':>8} {'cost dB':>8}  worst case")
+    for label, *_ in tasks:
+        case = results[label]
+        print(f"sndr_budget: {label:<26} {case.peak:8.2f} {ideal - case.peak:8.2f}  "
+              f"{case.frequency / 1e3:.1f} kHz, {case.pair}, {case.sweep.peak[0]:.2f} dBFS")
+    parts = sum(ideal - results[label].peak for label, *_ in tasks[1:-1])
+    print(f"sndr_budget: sum of the single terms {parts:.2f} dB, all together {ideal - results['all'].peak:.2f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
