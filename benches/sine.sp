@@ -33,15 +33,23 @@ CDOUT0 dout0 0 20f
 
 .control
 set num_threads=1
-save clk dout1 dout0 xdut.int_rst
+* Save the states, adder outputs, input and phases for the model replay, and nothing else
+save vinp_src vinn_src clk dout1 dout0 xdut.int_rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n
++ xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.p1e xdut.p2 xdut.p2e
 * Cap the step at 0.1 ns: at 0.25 ns ngspice steps over flip-flop transitions now and then and
 * the output code goes wrong.
 option klu
 tran 0.1n 28.02u
 
-* write the output code for the post script
+* write the code and the differential states for the post script
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let adder_high = v(xdut.yhp) - v(xdut.yhn)
+let adder_low = v(xdut.ylp) - v(xdut.yln)
+let input = v(vinp_src) - v(vinn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata dout.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst)
+wrdata dout.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst) x1 x2 adder_high adder_low input
++ v(xdut.p1e) v(xdut.p2) v(xdut.p2e)
 .endc
 .end

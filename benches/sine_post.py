@@ -6,12 +6,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spradel import spectrum, stream  # noqa: E402
+from spradel import agreement, model, spectrum, stream, swing  # noqa: E402
 
 PARAMETERS = ("t0", "period", "n_settle", "n_record", "vdd")
 DEFAULTS = {"n_settle": 64, "n_record": 1024}
+WORST = 3
 
 
 def read_parameters(path):
@@ -63,6 +66,80 @@ def settle_parameters(args, waveform):
     return values
 
 
+def record_start(waveform, values):
+    """Rising CLK edge of the cycle whose code is read at t0."""
+    period = values["period"]
+    edges = stream.clock_edges(waveform, values["vdd"], rising=True)
+    if edges.size == 0:
+        raise stream.StreamError("no rising clk edge")
+    start = float(edges[np.argmin(np.abs(edges - (values["t0"] - 1.25 * period)))])
+    if abs(start - (values["t0"] - 1.25 * period)) > period / 4:
+        raise stream.StreamError(f"t0 {1e9 * values['t0']:.3f} ns is not in mid-p1 of a cycle")
+    return start
+
+
+def replay(waveform, values, codes, args):
+    """Each cycle of the run predicted by the model from its own recorded states.
+
+    The figures judge nothing. They are printed beside the SNDR so that a loss that the model does
+    not carry shows as a number.
+    """
+    vdd, period = values["vdd"], values["period"]
+    settle, count = int(values["n_settle"]), codes.size
+
+    # Record the states of the same cycles as the codes
+    record = agreement.record(waveform, vdd, count, record_start(waveform, values), period)
+    if not np.array_equal(record.codes, codes):
+        raise stream.StreamError("the replay's codes differ from the spectrum's")
+    for name, value in swing.release_timing(waveform, vdd).items():
+        print(f"sine_post: {name} {value:.3f}")
+
+    # Read the coefficients of the run's own netlist
+    coefficients, kit = model.netlist_coefficients(args.deck, args.cells, args.deck)
+    k = coefficients
+    print(f"sine_post: model from the run's capacitors, MIM {1e15 * kit.area:.3f} fF/um2, "
+          f"edge {kit.edge:.3f} um: a1 {k.a1:.4f}, a2 {k.a2:.4f}, c1 {k.c1:.4f}, c2 {k.c2:.4f}, "
+          f"threshold {k.threshold:.4f}")
+
+    # Predict every cycle and judge the recorded ones
+    prediction = agreement.predict(record, coefficients)
+    if not prediction.fitted_scale > 0:
+        # Judge y at the scale's magnitude, so that an inverted adder shows as a large error.
+        print(f"sine_post: comparator inputs do not follow the model's y (scale {prediction.fitted_scale:.4g})")
+        if prediction.fitted_scale == 0:
+            raise ValueError("both comparator inputs stay at zero")
+        prediction = agreement.predict(record, coefficients, scale=abs(prediction.fitted_scale))
+    reference, offset = agreement.effective_reference(record, coefficients)
+    judged = np.arange(settle, count)
+    misses = prediction.misses[prediction.misses >= settle]
+    print(f"sine_post: effective reference {1e3 * reference:.1f} mV, input offset {1e3 * offset:.2f} mV, "
+          f"adder scale {prediction.scale:.4f}, code margin {1e3 * prediction.margin:.1f} mV")
+    print(f"sine_x1_prediction_mv = {1e3 * np.max(prediction.x1_error[judged]):.3f}")
+    print(f"sine_x2_prediction_mv = {1e3 * np.max(prediction.x2_error[judged]):.3f}")
+    print(f"sine_y_prediction_mv = {1e3 * np.max(prediction.y_error[judged]):.3f}")
+    print(f"sine_code_misses = {misses.size}")
+    print(f"sine_post: {np.count_nonzero(prediction.clear[judged])} of {judged.size} codes lie clear "
+          f"of the thresholds")
+
+    # Take the integrators' residuals out of the codes
+    for name, second in (("sine_replay_x1_sndr_db", False), ("sine_replay_sndr_db", True)):
+        corrected = agreement.without_residuals(record, k, second)[settle:]
+        print(f"{name} = {spectrum.analyse(corrected, args.tone_bin, args.osr).sndr_db:.2f}")
+
+    # List the worst cycles
+    for name, error, recorded, predicted in (
+            ("x1", prediction.x1_error, record.x1_next, prediction.x1_next),
+            ("x2", prediction.x2_error, record.x2_next, prediction.x2_next),
+            ("y", prediction.y_error, prediction.measured_y, prediction.y)):
+        for cycle in judged[np.argsort(error[judged])[::-1][:WORST]]:
+            print(f"sine_post: worst {name} cycle {cycle}: recorded {1e3 * recorded[cycle]:.2f} mV, "
+                  f"predicted {1e3 * predicted[cycle]:.2f} mV, code {record.codes[cycle]:+d}")
+    for cycle in misses[:WORST]:
+        print(f"sine_post: code miss cycle {cycle}: y {1e3 * prediction.y[cycle]:.1f} mV against "
+              f"thresholds of ±{1e3 * prediction.threshold:.1f} mV, model {prediction.decided[cycle]:+d}, "
+              f"recorded {record.codes[cycle]:+d}")
+
+
 def write_plot(result, path, title):
     try:
         import matplotlib
@@ -103,6 +180,8 @@ def main():
     parser.add_argument("--tone-bin", type=int, default=3)
     parser.add_argument("--osr", type=int, default=spectrum.OSR)
     parser.add_argument("--plot", default=str(run_dir / "spectrum.png"))
+    parser.add_argument("--deck", default=str(run_dir / "run.sp"))
+    parser.add_argument("--cells", default=str(run_dir / "cells.spice"))
     args = parser.parse_args()
 
     try:
@@ -126,6 +205,13 @@ def main():
         return 1
 
     print(f"sndr_db = {result.sndr_db:.2f}")
+
+    # Replay the run through the model
+    try:
+        replay(waveform, values, codes, args)
+    except (OSError, ValueError) as error:
+        print(f"sine_post: error: model replay: {error}", file=sys.stderr)
+        return 1
 
     # Plot the spectrum
     # The plot is optional, so any fault in it is reported and leaves the figure standing.

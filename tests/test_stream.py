@@ -328,9 +328,12 @@ def test_sine_post_reads_ideal_loop(tmp_path):
     codes = loop.simulate(u).v
     write_dout(tmp_path / "dout.txt", codes.tolist())
     result = run_sine_post(tmp_path, f"{PERIOD / 2:.6e} {PERIOD:.6e} {settle} {record} {VDD}\n")
-    print(result.stdout)
-    assert result.returncode == 0
+    print(result.stdout, result.stderr)
     assert sndr_figure(result) == pytest.approx(spectrum.sndr_db(codes[settle:], 3), abs=0.01)
+
+    # Fail the replay, which needs the clock and the states
+    assert result.returncode != 0
+    assert "model replay" in result.stderr and "no clk signal" in result.stderr
 
 
 @pytest.fixture(scope="module")
@@ -353,7 +356,7 @@ def test_sine_post_places_record_from_deck_signals(tmp_path, sine_codes):
     synthetic.write_single_scale(tmp_path / "dout.txt", waveform)
     result = run_sine_post(tmp_path)
     print(result.stdout, result.stderr)
-    assert result.returncode == 0
+    assert result.returncode != 0 and "model replay" in result.stderr
     start = synthetic.rising_edge(synthetic.RELEASE_CYCLE) + 1.25 * PERIOD
     assert f"t0 {start:.6g} from mid-p1 of the cycle after int_rst falls" in result.stdout
     assert code_counts(record) in result.stdout
