@@ -82,6 +82,7 @@ layout-png: layout
 
 # Write the datasheet, its plots and the area from a sign-off run
 # The OTA1 loop curve comes from OTA_RUN, which may be a one-corner run of the ota1 bench.
+# The datasheet names its run by RUN, COMMIT and DATE (for example RUN=L COMMIT=6e6843d DATE=2026-12-25).
 BUILD ?= build/signoff
 OTA_RUN ?= $(BUILD)/spradel/spec/ota1/tt
 PYTHON ?= python3
@@ -92,7 +93,7 @@ plots:
 	$(PYTHON) scripts/datasheet_plots.py --build $(BUILD) --ota-run $(OTA_RUN)
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py --build $(BUILD)
+	$(PYTHON) scripts/datasheet.py --build $(BUILD) --run "$(RUN)" --commit "$(COMMIT)" --date "$(DATE)"
 
 area:
 	$(PYTHON) scripts/area.py --build $(BUILD)
