@@ -47,6 +47,8 @@ let x2 = v(xdut.x2p) - v(xdut.x2n)
 let adder_high = v(xdut.yhp) - v(xdut.yhn)
 let adder_low = v(xdut.ylp) - v(xdut.yln)
 let input = v(vinp_src) - v(vinn_src)
+* Write seven digits, which resolve 1 ps and 10 nV and cut the 1121-cycle file by a sixth.
+set numdgt=7
 set wr_singlescale
 set wr_vecnames
 wrdata dout.txt v(clk) v(dout1) v(dout0) v(xdut.int_rst) x1 x2 adder_high adder_low input

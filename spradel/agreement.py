@@ -1,4 +1,4 @@
-"""Model against transistors on a DC-input run"""
+"""Model against transistors on a recorded run"""
 
 from dataclasses import dataclass, field
 
