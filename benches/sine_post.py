@@ -126,6 +126,10 @@ def replay(waveform, values, codes, args):
         corrected = agreement.without_residuals(record, k, second)[settle:]
         print(f"{name} = {spectrum.analyse(corrected, args.tone_bin, args.osr).sndr_db:.2f}")
 
+    # Convert the recorded input on the noiseless model from rest
+    ideal = model.simulate(record.u / model.REFERENCE, k).v[0, settle:]
+    print(f"sine_model_sndr_db = {spectrum.analyse(ideal, args.tone_bin, args.osr).sndr_db:.2f}")
+
     # List the worst cycles
     for name, error, recorded, predicted in (
             ("x1", prediction.x1_error, record.x1_next, prediction.x1_next),

@@ -119,6 +119,7 @@ def test_ideal_run_replays_exactly(ideal_dir):
     assert values["sine_code_misses"] == 0
     assert values["sine_replay_x1_sndr_db"] == pytest.approx(sndr, abs=0.01)
     assert values["sine_replay_sndr_db"] == pytest.approx(sndr, abs=0.01)
+    assert values["sine_model_sndr_db"] == pytest.approx(sndr, abs=0.01)
     assert "release_after_p1e_ns 0.700" in result.stdout
 
 
