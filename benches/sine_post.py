@@ -131,7 +131,7 @@ def replay(waveform, values, codes, args):
     print(f"sine_model_sndr_db = {spectrum.analyse(ideal, args.tone_bin, args.osr).sndr_db:.2f}")
 
     # List the worst cycles
-    print(f"sine_post: cycle 0 is the one in whose p1 INT_RST falls, and the record starts at cycle {settle}")
+    print(f"sine_post: cycle 0 is the one whose code is read at t0, and the record starts at cycle {settle}")
     for name, error, recorded, predicted in (
             ("x1", prediction.x1_error, record.x1_next, prediction.x1_next),
             ("x2", prediction.x2_error, record.x2_next, prediction.x2_next),
