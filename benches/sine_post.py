@@ -2,6 +2,7 @@
 """Sine bench spectrum and model replay"""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -15,6 +16,10 @@ from spradel import agreement, model, spectrum, stream, swing  # noqa: E402
 PARAMETERS = ("t0", "period", "n_settle", "n_record", "vdd")
 DEFAULTS = {"n_settle": 64, "n_record": 1024}
 WORST = 3
+
+# Dither of the model's repeats, in units of the reference (60 uV rms a sample, 9.5 uV in band)
+DITHER = 1e-4
+SEEDS = tuple(range(1, 33))
 
 
 def read_parameters(path):
@@ -127,8 +132,22 @@ def replay(waveform, values, codes, args):
         print(f"{name} = {spectrum.analyse(corrected, args.tone_bin, args.osr).sndr_db:.2f}")
 
     # Convert the recorded input on the noiseless model from rest
-    ideal = model.simulate(record.u / model.REFERENCE, k).v[0, settle:]
+    u = record.u / model.REFERENCE
+    ideal = model.simulate(u, k).v[0, settle:]
     print(f"sine_model_sndr_db = {spectrum.analyse(ideal, args.tone_bin, args.osr).sndr_db:.2f}")
+
+    # Repeat it with a dither far below the thermal noise
+    # One record is chaotic: a few microvolts at the input move its SNDR by several dB, so the
+    # transistor figure is one draw of the spread that the dithered repeats give.
+    errors = dataclasses.replace(model.IDEAL_ERRORS, sampling_variance=DITHER ** 2)
+    repeats = model.simulate(np.tile(u, (len(SEEDS), 1)), k, errors, seeds=SEEDS).v[:, settle:]
+    results = [spectrum.analyse(row, args.tone_bin, args.osr) for row in repeats.astype(float)]
+    signal = np.array([result.signal_power for result in results])
+    noise = np.array([result.noise_power for result in results])
+    each = 10 * np.log10(signal / noise)
+    print(f"sine_model_sndr_mean_db = {10 * np.log10(np.mean(signal) / np.mean(noise)):.2f}")
+    print(f"sine_model_sndr_spread_db = {np.std(each):.2f}")
+    print(f"sine_post: {len(SEEDS)} dithered model repeats read {np.min(each):.2f} to {np.max(each):.2f} dB")
 
     # List the worst cycles
     print(f"sine_post: cycle 0 is the one whose code is read at t0, and the record starts at cycle {settle}")

@@ -120,6 +120,8 @@ def test_ideal_run_replays_exactly(ideal_dir):
     assert values["sine_replay_x1_sndr_db"] == pytest.approx(sndr, abs=0.01)
     assert values["sine_replay_sndr_db"] == pytest.approx(sndr, abs=0.01)
     assert values["sine_model_sndr_db"] == pytest.approx(sndr, abs=0.01)
+    assert 0 < values["sine_model_sndr_spread_db"] < 6
+    assert abs(values["sine_model_sndr_mean_db"] - sndr) < 3 * values["sine_model_sndr_spread_db"] + 1
     assert "release_after_p1e_ns 0.700" in result.stdout
 
 
