@@ -73,4 +73,6 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | OTA1, corner crossing | OTA1's gain over ±0.3 V read 58.8 dB at ff, 1.71 V, 85 C, once the fold sinks carried more than the whole tail. | The branches carry 448 uA there. At the low output the NMOS cascode had 0.24 V across it, with the fold nodes at 0.21 V, and the PMOS cascodes ran at 2.3 times the replica's current density, leaving the top sources 0.37 V. | The NMOS cascodes are 40 fingers of 18.75 um and the PMOS cascodes 24 fingers, which lifts the fold nodes by 35 mV and gives the top sources 60 mV more: 61.6 dB at the crossing and 64.5 dB at ss_hot (ota1 bench, extracted). Tried with a schematic copy of the bench and left out: longer NMOS cascodes, wider NMOS or PMOS cascodes alone (59.7 to 60.8 dB), VBNC 20 mV up or down, and NMOS cascodes 2 um long and 50 um wide (61.7 dB, but a 34 um taller row). |
 | model bench, hold deck | A first cut of the p1 kick deck read OTA1's kick as 0.22 of x1 with a 3.1 ns recovery at tt, against 0.47 and 2.0 ns from the same deck with finer control sweeps. | The held CMFB control node leaves the common-mode loop open, so 0.3 mV of control moves the output common mode by 0.3 V. Sweeps in 20 mV and 1 mV steps, cut to save three minutes of DC sweeps, left OTA1's output common mode at 0.26 V. | Three sweeps narrow the control down to 10 uV steps (about 230 points an OTA), and the bench fails when either output common mode is more than 20 mV from VCMO before its kick. |
 | model bench, threshold sigma | The model took 11.6 mV as the threshold sigma at ss_cold, where the mismatch rows read 10.1 and 10.2 mV. | The ss_cold entry had been copied from the low threshold's figure at tt. | The entry is the larger of the two ss_cold rows, 10.2 mV. |
-| whole modulator, sine | The -6 dBFS sine at tt read 64.5 dB in run L (64.2 dB in run K and 64.5 dB on a local build, the same netlists) against 68.7 dB in run J, still over the 60 dB row. | Not isolated. Between the two runs OTA1's NMOS cascodes were widened, and OTA2's input pair was shortened to 0.55 um and its tail raised to 208 uA; a 1024-code record also moves by about 2 dB. | Not mended, since the row holds. The model bench at tt read 65.2 dB before the changes and 65.3 dB after them (local build, second stage still on OTA1's figures), so the model does not see the loss. |
+| whole modulator, sine | The -6 dBFS sine at tt read 64.5 dB in run L (64.2 dB in run K and 64.5 dB on a local build, the same netlists) against 68.7 dB in run J, still over the 60 dB row. | Not a loss of the circuit. The sine post script now replays each run through the model cycle by cycle. On a 1121-cycle run at tt with the adder's thresholds at 0.5 (local build, the earlier comparator), every one of the 775 codes that lie clear of the thresholds equals the model quantizer's decision, x1 and x2 follow the model within 2.5 and 2.1 mV, and taking those residuals out of the codes moves the SNDR by 0.2 dB (66.4 against 66.6 dB). The noiseless model driven by the run's own input reads 64.7 dB, and 32 repeats of it with 60 uV of dither read 68.5 dB on average with a spread of 2.7 dB (64.6 to 75.5 dB). One 1024-code record cannot resolve a few dB. | Nothing to mend. The replay's figures (sine_x1_prediction_mv, sine_code_misses, sine_model_sndr_mean_db and the others) are printed beside sndr_db in every sine run, so a loss that the model does not carry would show. |
+| model sweeps | `make model-sweep` stopped after its model bench run and never swept. | `signoff sim` exits 1 when a row is missed, and sndr_peak is missed. | A shared `model-run` target clears its folder, runs the bench, ignores that exit status and fails only when the log holds no sndr_peak_db; the sweep scripts fail on any missing figure. |
+| sine bench, post script | The first replayed full-length sine run ended without its SNDR figure (No module named 'control'). | The run was started from a shell without the project's virtual environment, and the post script now imports the model, which needs python-control. | The post was run again on the same folder inside the environment; CI's `.ci/run` installs the packages before any bench. |
