@@ -7,7 +7,7 @@ RSUP vdd_source vdd 1
 VCLK clock_source 0 pulse(0 {vdd} 5n 150p 150p 12.35n 25n)
 RCLK clock_source clock 50
 
-XDUT vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
+XDUT vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch store regclk clkgen
 
 * phase loads: switch gates of both integrators, both adders and the CMFB, the DAC gates, the
 * reset chain and wiring, with a fifth to spare
@@ -21,15 +21,18 @@ CP2E p2e 0 150f
 CP2EB p2eb 0 150f
 
 * latch clock into two comparators, register clock into the output register
-XLATCHLOAD1 latch 0 0 vdd vdd latch_load1 sky130_fd_sc_hd__inv_2
-XLATCHLOAD2 latch 0 0 vdd vdd latch_load2 sky130_fd_sc_hd__inv_2
+XLATCHLOAD1 latch 0 0 vdd vdd latch_load1 sky130_fd_sc_hd__inv_4
+XLATCHLOAD2 latch 0 0 vdd vdd latch_load2 sky130_fd_sc_hd__inv_4
 CREG regclk 0 20f
+
+* storage switch gates of two comparators and the wire
+CSTORE store 0 30f
 
 .control
 set num_threads=1
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
-save v(clock) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(latch) v(regclk) i(vsup)
+save v(clock) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(latch) v(store) v(regclk) i(vsup)
 echo "progress: clock generator transient, 62 ns"
 tran 5p 62n
 let half = supply/2
@@ -56,9 +59,12 @@ meas tran p1b_fall when v(p1b)=$&half fall=1 td=54.5n
 meas tran p1e_rise when v(p1e)=$&half rise=1 td=54.5n
 meas tran p1eb_fall when v(p1eb)=$&half fall=1 td=54.5n
 
-* time the latch and register clocks
+* time the latch, storage and register clocks
 meas tran latch_rise when v(latch)=$&half rise=1 td=42n
 meas tran latch_fall when v(latch)=$&half fall=1 td=54.5n
+meas tran store_rise when v(store)=$&half rise=1 td=42n
+meas tran store_fall when v(store)=$&half fall=1 td=54.5n
+meas tran store_low when v(store)=$&low fall=1 td=54.5n
 meas tran regclk_rise when v(regclk)=$&half rise=1 td=42n
 
 * measure edges, 10 to 90 percent
@@ -99,7 +105,13 @@ let regclk_after = (regclk_rise - p2_rise)*1e9
 let regclk_before = (p2_fall - regclk_rise)*1e9
 let regclk_margin = smaller(regclk_after, regclk_before)
 let latch_lag = (latch_rise - p1e_fall)*1e9
-let latch_hold = (latch_fall - p1e_rise)*1e9
+let latch_reset = (latch_fall - p2e_off)*1e9
+
+* the latch resets while the storage switches hold its inputs, and they open before p1 moves the
+* adders' bottom plates
+let reset_lead = (store_fall - latch_fall)*1e9
+let store_lead = (p1_on - store_low)*1e9
+let store_start = (store_rise - p2_on)*1e9
 
 * sum up
 let skew = larger(larger(abs(p1_fall - p1b_rise), abs(p1e_fall - p1eb_rise)), larger(abs(p2_rise - p2b_fall), abs(p2e_rise - p2eb_fall)))*1e9
@@ -112,7 +124,10 @@ echo "regclk_after_ns = $&regclk_after"
 echo "regclk_before_ns = $&regclk_before"
 echo "regclk_margin_ns = $&regclk_margin"
 echo "latch_lag_ns = $&latch_lag"
-echo "latch_hold_ns = $&latch_hold"
+echo "latch_reset_ns = $&latch_reset"
+echo "reset_lead_ns = $&reset_lead"
+echo "store_lead_ns = $&store_lead"
+echo "store_start_ns = $&store_start"
 echo "complement_skew_ns = $&skew"
 echo "edge_max_ns = $&edge"
 echo "clk_power_uw = $&clk_power"

@@ -1,5 +1,5 @@
 * Spradel clock generator
-.subckt clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LATCH REGCLK
+.subckt clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LATCH STORE REGCLK
 
 * clock input
 XCLKINV CLK VSS VSS VDD VDD clock_bar sky130_fd_sc_hd__clkinv_2
@@ -39,8 +39,17 @@ XL2INV late2 VSS VSS VDD VDD late2_bar sky130_fd_sc_hd__clkinv_4
 XP2 late2_bar VSS VSS VDD VDD P2 sky130_fd_sc_hd__clkinv_8
 XP2B late2 VSS VSS VDD VDD P2B sky130_fd_sc_hd__clkinv_8
 
-* comparator latch clock
-XLATCH P1E VSS VSS VDD VDD LATCH sky130_fd_sc_hd__clkinv_4 $ one stage after P1E falls
+* phase memory: high from p1 rising until p2 rises
+XSET P2 phase2_seen VSS VSS VDD VDD phase1_seen sky130_fd_sc_hd__nor2_1
+XRESET P1 phase1_seen VSS VSS VDD VDD phase2_seen sky130_fd_sc_hd__nor2_1
+
+* comparator latch and offset storage clocks
+* The latch evaluates from p1e falling until p2e falls, so that it holds the decision for the DAC
+* through p2 and is reset while the storage switches still hold its inputs. Storage runs from p2
+* rising until p1e rises. Its falling edge is taken from early1, two stages ahead of P1E, so that
+* the switches open before p1 moves the adder's bottom plates at every corner.
+XLATCH phase2_seen P2EB P1E VSS VSS VDD VDD LATCH sky130_fd_sc_hd__a21oi_2
+XSTORE early1 phase1_seen VSS VSS VDD VDD STORE sky130_fd_sc_hd__nor2_2
 
 * register clock delay line
 * Delay P2 by an RC of about 8 ns into a buffer, so that REGCLK rises near the middle of p2. The
@@ -66,6 +75,9 @@ Cw_late2 late2 VSS 4f
 Cw_late1_bar late1_bar VSS 2f
 Cw_late2_bar late2_bar VSS 2f
 Cw_LATCH LATCH VSS 10f
+Cw_STORE STORE VSS 10f
+Cw_phase1_seen phase1_seen VSS 2f
+Cw_phase2_seen phase2_seen VSS 2f
 Cw_REGCLK REGCLK VSS 10f
 Cw_register_delay register_delay VSS 3f
 .ends clkgen
