@@ -40,8 +40,8 @@ RX2N x2n_source x2n 300
 
 XADDH vdd 0 up un x1p x1n x2p x2n cm cmo refn refp yhp yhn p1 p1b p2 p2b p2e p2eb adder
 XADDL vdd 0 up un x1p x1n x2p x2n cm cmo refp refn ylp yln p1 p1b p2 p2b p2e p2eb adder
-XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
-XQUANT vdd_quantizer 0 yhp yhn ylp yln latch hi lo pos zero vbp quantizer
+XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch store regclk clkgen
+XQUANT vdd_quantizer 0 yhp yhn ylp yln latch store hi lo pos zero vbp quantizer
 XDAC vdd 0 hi lo p2 rst selp selpb seln selnb selz selzb dac
 
 * phase loads of the second integrator, the OTA switches and the wires: the loads first set for both
@@ -69,8 +69,8 @@ RX1ON cmo x1on 10
 XI1 vdd 0 cm cm refp refn cm sump sumn x1op x1on
 + p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb selz selzb rst rstb integ1
 
-* start both latches resolved to the zero code, as a finished cycle leaves them in p2
-.nodeset v(xquant.xhigh.regen_a)=1.7 v(xquant.xhigh.regen_b)=0 v(xquant.xlow.regen_a)=1.7 v(xquant.xlow.regen_b)=0
+* start both output latches on the zero code, as a finished cycle leaves them in p2
+.nodeset v(xquant.xhigh.out)=0 v(xquant.xhigh.hold_bar)=1.7 v(xquant.xlow.out)=0 v(xquant.xlow.hold_bar)=1.7
 
 .control
 set num_threads=1
@@ -88,8 +88,8 @@ let half = supply/2
 let span = 0.048
 let steps = 6
 let nominal = vector(2)
-let nominal[0] = 0.36
-let nominal[1] = -0.36
+let nominal[0] = 0.30
+let nominal[1] = -0.30
 let position = vector(2)
 let attenuation = vector(2)
 let trip = vector(2)

@@ -143,7 +143,7 @@ def hold_deck(bench, cells, header, netlist, vdd):
         for label, first, second in (("H", "vrefn", "vrefp"), ("L", "vrefp", "vrefn"))]
     quantizer = bench.instance(cells, "XQ", "quantizer", {
         "vdd": "vdd", "vss": "0", "yhp": "yhp", "yhn": "yhn", "ylp": "ylp", "yln": "yln", "latch": "low",
-        "hi": "hi", "lo": "lo", "pos": "pos", "zero": "zero", "vbp": "vbp"})
+        "store": "high", "hi": "hi", "lo": "lo", "pos": "pos", "zero": "zero", "vbp": "vbp"})
     bias = bench.instance(cells, "XBIAS", "bias", {"vdd": "vdd", "vss": "0", **biases})
     wires = bench.top_wires({f"cw_{node}": node for node in
                              ("x1p", "x1n", "x2p", "x2n", "sum1p", "sum1n", "sum2p", "sum2n")})

@@ -31,7 +31,8 @@ STOP = 3.3e-6
 CLOCK_DELAY = 5e-9
 PERIOD = 25e-9
 PHASE = PERIOD / 2
-LEVELS = ("vcm", "vcmo", "sum1", "sum2", "comparator_high", "comparator_low")
+LEVELS = ("vcm", "vcmo", "sum1", "sum2", "comparator_high", "comparator_low", "stored_first_high",
+          "stored_first_low", "stored_latch_high", "stored_latch_low")
 
 MODULATOR = """* Whole modulator from a supply ramp
 .include {header}
@@ -58,6 +59,8 @@ CDOUT0 dout0 0 20f
 .control
 save vsup xdut.vbp xdut.vbn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcmo xdut.vcm
 + xdut.sum1p xdut.sum1n xdut.sum2p xdut.sum2n xdut.yhp xdut.yhn xdut.ylp xdut.yln xdut.int_rst
++ xdut.xq.xhigh.second_gate_p xdut.xq.xhigh.second_gate_n xdut.xq.xhigh.latch_p xdut.xq.xhigh.latch_n
++ xdut.xq.xlow.second_gate_p xdut.xq.xlow.second_gate_n xdut.xq.xlow.latch_p xdut.xq.xlow.latch_n
 * Cap the step at 0.1 ns, as in every whole-modulator deck, so that the flip-flops of the reset chain
 * are not stepped over.
 tran 0.1n {stop} uic
@@ -67,10 +70,17 @@ let sum1 = (v(xdut.sum1p) + v(xdut.sum1n)) / 2
 let sum2 = (v(xdut.sum2p) + v(xdut.sum2n)) / 2
 let comparator_high = (v(xdut.yhp) + v(xdut.yhn)) / 2
 let comparator_low = (v(xdut.ylp) + v(xdut.yln)) / 2
+* Take the stored levels as the common mode of each pair of coupling-capacitor plates on the latch
+* side. Their difference carries the comparator's input in p1.
+let stored_first_high = (v(xdut.xq.xhigh.second_gate_p) + v(xdut.xq.xhigh.second_gate_n)) / 2
+let stored_first_low = (v(xdut.xq.xlow.second_gate_p) + v(xdut.xq.xlow.second_gate_n)) / 2
+let stored_latch_high = (v(xdut.xq.xhigh.latch_p) + v(xdut.xq.xhigh.latch_n)) / 2
+let stored_latch_low = (v(xdut.xq.xlow.latch_p) + v(xdut.xq.xlow.latch_n)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt v(vsup) v(xdut.vbp) v(xdut.vbn) cm1 cm2 v(xdut.vcm) v(xdut.vcmo) sum1 sum2
-+ comparator_high comparator_low v(xdut.int_rst)
++ comparator_high comparator_low stored_first_high stored_first_low stored_latch_high stored_latch_low
++ v(xdut.int_rst)
 .endc
 .end
 """

@@ -8,7 +8,7 @@ VQUANT quantizer_source 0 {vdd}
 RQUANT quantizer_source vdd_quantizer 1
 
 * clock and bias
-VCLK clock_source 0 pulse(0 {vdd} 2n 150p 150p 12.35n 25n)
+VCLK clock_source 0 pulse({vdd} 0 0.5n 150p 150p 12.35n 25n)
 RCLK clock_source clock 50
 IREF vbp 0 10u
 XREF vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -42,8 +42,8 @@ RX2N x2n_source x2n 300
 
 XADDH vdd 0 up un x1p x1n x2p x2n cm cmo refn refp yhp yhn p1 p1b p2 p2b p2e p2eb adder
 XADDL vdd 0 up un x1p x1n x2p x2n cm cmo refp refn ylp yln p1 p1b p2 p2b p2e p2eb adder
-XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
-XQUANT vdd_quantizer 0 yhp yhn ylp yln latch hi lo pos zero vbp quantizer
+XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch store regclk clkgen
+XQUANT vdd_quantizer 0 yhp yhn ylp yln latch store hi lo pos zero vbp quantizer
 XDAC vdd 0 hi lo p2 rst selp selpb seln selnb selz selzb dac
 
 * phase loads of the integrators
@@ -67,11 +67,6 @@ CSELNB selnb 0 200f
 CSELZ selz 0 130f
 CSELZB selzb 0 200f
 
-* Start both latches resolved to the zero code, the state that a finished cycle leaves in p2. A
-* latch left balanced at the operating point resolves only after the top plates float and kicks
-* them.
-.nodeset v(xquant.xhigh.regen_a)=1.7 v(xquant.xhigh.regen_b)=0 v(xquant.xlow.regen_a)=1.7 v(xquant.xlow.regen_b)=0
-
 .control
 set num_threads=1
 option reltol=1e-4 vntol=1e-7
@@ -79,8 +74,10 @@ save v(hi) v(lo) v(latch) v(yhp) v(yhn) v(ylp) v(yln)
 let half = supply/2
 
 * Search each threshold by bisection over +-48 mV around its nominal position, six steps of one
-* clock cycle each, with the input shared by both adders as in the modulator. Each step starts in
-* p2 with every top plate on VCM and reads the decision late in the latch phase.
+* clock cycle each, with the input shared by both adders as in the modulator. Each step starts at
+* the end of a p1, with the latches in reset and the coupling capacitors at their operating point,
+* so that a whole p2 of offset storage, the release of the storage switches and the adder's own
+* switch charge come before the decision, which is read late in the latch phase.
 * Search the two thresholds one after the other: with both comparators near their thresholds in the
 * same cycle, their kickback on the shared bias and supply moved a threshold by 45 mV.
 let span = 0.048
@@ -105,7 +102,7 @@ while side < 2
     alter vup dc = $&plus
     alter vun dc = $&minus
     echo "progress: threshold $&side step $&step, input $&input V"
-    tran 50p 19n 0 0.2n
+    tran 50p 30n 0 0.2n
 
     * read the comparator input just before the latch and the decision late in the latch phase
     if side = 0
@@ -116,9 +113,9 @@ while side < 2
       let output = v(lo)
     end
 
-    meas tran y_latch find difference at=14.4n
-    meas tran decision find output at=18.5n
-    meas tran latch_level find v(latch) at=18.5n
+    meas tran y_latch find difference at=25.4n
+    meas tran decision find output at=29.5n
+    meas tran latch_level find v(latch) at=29.5n
     if latch_level < half
       let unlatched = unlatched + 1
     end

@@ -1,12 +1,12 @@
 * Spradel quantizer
-.subckt quantizer VDD VSS YHP YHN YLP YLN LATCH HI LO POS ZERO VBP
+.subckt quantizer VDD VSS YHP YHN YLP YLN LATCH STORE HI LO POS ZERO VBP
 
 * threshold comparators
 * Swap the LO comparator's inputs and invert its output, so that both comparators in reset give
 * HI = 0 and LO = 1, the zero code: a late decision then moves the DAC from zero to a reference and
 * never from one reference to the other.
-XHIGH VDD VSS YHP YHN LATCH HI VBP comparator
-XLOW VDD VSS YLN YLP LATCH low_bar VBP comparator
+XHIGH VDD VSS YHP YHN LATCH STORE HI VBP comparator
+XLOW VDD VSS YLN YLP LATCH STORE low_bar VBP comparator
 XLOINV low_bar VSS VSS VDD VDD LO sky130_fd_sc_hd__inv_4 $ same drive as the comparator output
 
 * output code

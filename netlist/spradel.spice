@@ -19,7 +19,7 @@ XCCO2 VCMO VSS sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * bias and clocks
 XBIAS VDD VSS VBP VBPC VBNC VBN bias
-XCLK VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LATCH REGCLK clkgen
+XCLK VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LATCH STORE REGCLK clkgen
 
 * first integrator
 XI1 VDD VSS VINP VINN VREFP VREFN VCM SUM1P SUM1N X1P X1N
@@ -36,7 +36,7 @@ XADDH VDD VSS VINP VINN X1P X1N X2P X2N VCM VCMO VREFN VREFP YHP YHN P1 P1B P2 P
 XADDL VDD VSS VINP VINN X1P X1N X2P X2N VCM VCMO VREFP VREFN YLP YLN P1 P1B P2 P2B P2E P2EB adder
 
 * quantizer and DAC selects
-XQ VDD VSS YHP YHN YLP YLN LATCH HI LO POS ZERO VBP quantizer
+XQ VDD VSS YHP YHN YLP YLN LATCH STORE HI LO POS ZERO VBP quantizer
 XDAC VDD VSS HI LO P2 RST SELP SELPB SELN SELNB SELZ SELZB dac
 
 * output register and reset sequencing
@@ -65,4 +65,5 @@ Cw_pos POS VSS 3f
 Cw_zero ZERO VSS 3f
 Cw_regclk REGCLK VSS 5f
 Cw_latch LATCH VSS 10f
+Cw_store STORE VSS 10f
 .ends spradel
