@@ -110,7 +110,7 @@ let latch_reset = (latch_fall - p2e_off)*1e9
 * the latch resets while the storage switches hold its inputs, and they open before p1 moves the
 * adders' bottom plates
 let reset_lead = (store_fall - latch_fall)*1e9
-let store_lead = (p1_on - store_low)*1e9
+let store_lead = (smaller(p1_rise, p1b_fall) - store_low)*1e9
 let store_start = (store_rise - p2_on)*1e9
 
 * sum up

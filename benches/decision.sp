@@ -783,6 +783,15 @@ let overdrive_small = smaller(overdrive_small, abs(high_latch_11 - trip_high)*1e
 meas tran quantizer_current avg i(vquant) from=110n to=310n
 let quantizer_ua = -quantizer_current*1e6
 let kick = kick*1e3
+
+* Take the kick of the comparator that decides 1 mV from its threshold on its own. At a large input
+* the adder's own p1 switch charge dominates the kick, and the code check needs it only near a
+* threshold.
+let near = larger(abs(high_kicked_0 - high_latch_0), abs(high_kicked_2 - high_latch_2))
+let near = larger(near, larger(abs(high_kicked_4 - high_latch_4), abs(low_kicked_6 - low_latch_6)))
+let near = larger(near, larger(abs(low_kicked_8 - low_latch_8), abs(high_kicked_9 - high_latch_9)))
+let near = larger(near, larger(abs(low_kicked_10 - low_latch_10), abs(high_kicked_11 - high_latch_11)))
+let kick_near = near*1e3
 let reset_kick = reset_kick*1e3
 let cm_error = cm_error*1e3
 let threshold_high_mv = threshold_high*1e3
@@ -798,6 +807,7 @@ echo "decision_slack_ns = $&slack"
 echo "large_input_mv = $&large_input"
 echo "overdrive_1mv_mv = $&overdrive_small"
 echo "kickback_mv = $&kick"
+echo "kickback_threshold_mv = $&kick_near"
 echo "reset_kick_mv = $&reset_kick"
 echo "input_cm_error_mv = $&cm_error"
 echo "quantizer_ua = $&quantizer_ua"
