@@ -40,8 +40,8 @@ RX2N x2n_source x2n 300
 
 XADDH vdd 0 up un x1p x1n x2p x2n cm cmo refn refp yhp yhn p1 p1b p2 p2b p2e p2eb adder
 XADDL vdd 0 up un x1p x1n x2p x2n cm cmo refp refn ylp yln p1 p1b p2 p2b p2e p2eb adder
-XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch regclk clkgen
-XQUANT vdd_quantizer 0 yhp yhn ylp yln latch hi lo pos zero vbp quantizer
+XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch store regclk clkgen
+XQUANT vdd_quantizer 0 yhp yhn ylp yln latch store hi lo pos zero vbp quantizer
 XDAC vdd 0 hi lo p2 rst selp selpb seln selnb selz selzb dac
 
 * phase loads of the second integrator, the OTA switches and the wires: the loads first set for both
@@ -69,8 +69,8 @@ RX1ON cmo x1on 10
 XI1 vdd 0 cm cm refp refn cm sump sumn x1op x1on
 + p1 p1b p1e p1eb p2 p2b p2e p2eb selp selpb seln selnb selz selzb rst rstb integ1
 
-* start both latches resolved to the zero code, as a finished cycle leaves them in p2
-.nodeset v(xquant.xhigh.regen_a)=1.7 v(xquant.xhigh.regen_b)=0 v(xquant.xlow.regen_a)=1.7 v(xquant.xlow.regen_b)=0
+* start both output latches on the zero code, as a finished cycle leaves them in p2
+.nodeset v(xquant.xhigh.out)=0 v(xquant.xhigh.hold_bar)=1.7 v(xquant.xlow.out)=0 v(xquant.xlow.hold_bar)=1.7
 
 .control
 set num_threads=1
@@ -88,8 +88,8 @@ let half = supply/2
 let span = 0.048
 let steps = 6
 let nominal = vector(2)
-let nominal[0] = 0.36
-let nominal[1] = -0.36
+let nominal[0] = 0.30
+let nominal[1] = -0.30
 let position = vector(2)
 let attenuation = vector(2)
 let trip = vector(2)
@@ -783,6 +783,15 @@ let overdrive_small = smaller(overdrive_small, abs(high_latch_11 - trip_high)*1e
 meas tran quantizer_current avg i(vquant) from=110n to=310n
 let quantizer_ua = -quantizer_current*1e6
 let kick = kick*1e3
+
+* Take the kick of the comparator that decides 1 mV from its threshold on its own. At a large input
+* the adder's own p1 switch charge dominates the kick, and the code check needs it only near a
+* threshold.
+let near = larger(abs(high_kicked_0 - high_latch_0), abs(high_kicked_2 - high_latch_2))
+let near = larger(near, larger(abs(high_kicked_4 - high_latch_4), abs(low_kicked_6 - low_latch_6)))
+let near = larger(near, larger(abs(low_kicked_8 - low_latch_8), abs(high_kicked_9 - high_latch_9)))
+let near = larger(near, larger(abs(low_kicked_10 - low_latch_10), abs(high_kicked_11 - high_latch_11)))
+let kick_near = near*1e3
 let reset_kick = reset_kick*1e3
 let cm_error = cm_error*1e3
 let threshold_high_mv = threshold_high*1e3
@@ -798,6 +807,7 @@ echo "decision_slack_ns = $&slack"
 echo "large_input_mv = $&large_input"
 echo "overdrive_1mv_mv = $&overdrive_small"
 echo "kickback_mv = $&kick"
+echo "kickback_threshold_mv = $&kick_near"
 echo "reset_kick_mv = $&reset_kick"
 echo "input_cm_error_mv = $&cm_error"
 echo "quantizer_ua = $&quantizer_ua"
