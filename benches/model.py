@@ -21,9 +21,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SMALL_STEP = 0.01
 
 # Comparator threshold sigma at the modulator input, the larger of the threshold_high_sigma and
-# threshold_low_sigma rows at each corner that they run (11.91 and 11.63 mV at tt, 10.07 and 10.20 mV
-# at ss_cold); a corner that those rows do not run takes the larger of the two corners.
-THRESHOLD_SIGMA = {"tt": 11.9e-3, "ss_cold": 10.2e-3}
+# threshold_low_sigma rows at each corner that they run (2.88 and 2.48 mV at tt, 2.55 and 2.11 mV at
+# ss_cold, with the offsets stored); a corner that those rows do not run takes the larger of the two
+# corners.
+THRESHOLD_SIGMA = {"tt": 2.88e-3, "ss_cold": 2.55e-3}
 
 # Time from the DAC select to the end of p2: half a period less the worst decision_delay row
 # figure (2.39 ns at ss_cold), because the selects switch after p2 rises.
