@@ -5,8 +5,8 @@
 * The large devices are stated as the fingers that the layout draws (w per finger, m fingers),
 * so that the schematic falls in the same model bins as the layout and the bias replica.
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=52 mult=52 ad=0.83375 as=0.83375 pd=6.04 ps=6.04   $ 596 uA, 52 fingers of the replica's top source
-XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ gm 3 mS at 298 uA, long for output resistance
-XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 m=48 mult=48 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 48 fingers at half length: same gate area for flicker, twice the W/L for gm
+XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 m=48 mult=48 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
 * The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
