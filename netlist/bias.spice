@@ -23,7 +23,7 @@ XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XMP3 REPLICATOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.6675 as=1.6675 pd=12.08 ps=12.08   $ one finger of the OTA tail and top sources
 XMP3C VBN VBPC REPLICATOP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ PMOS cascode density, OTA1 has 240 um for 12 fingers
 XMN3C VBN VBNC REPLICAN VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 ad=6.032 as=6.032 pd=42.18 ps=42.18   $ NMOS cascode density, OTA1 has 249.6 um for 12 fingers
-XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=1.5 ad=4.698 as=4.698 pd=32.98 ps=32.98   $ sink density and length, OTA1 has 450 um for 24 fingers
+XMN3 REPLICAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=1 ad=4.698 as=4.698 pd=32.98 ps=32.98   $ sink density, OTA1 has 600 um for 36 fingers
 
 * NMOS cascode gate, sink drain near 0.19 V at tt
 XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -9,11 +9,8 @@ XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 m=48 mult=48 
 XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 m=48 mult=48 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
-* The cascodes run near weak inversion, so that they stay saturated down to a 0.375 V output at
-* 85 C with the fold nodes near 0.22 V. The sinks are 1.5 um long, which raises their overdrive
-* and gate area at the same current and cuts OTA1's in-band flicker by about a quarter. Longer
-* sinks (2 um, or 2 um at 16 fingers) cut the noise further but lose OTA1's phase margin at ff_cold
-* or OTA2's gain over +-0.45 V at ss_hot, since VBN also biases OTA2's sinks.
+* The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
+* 0.375 V output at 85 C with the fold nodes near 0.22 V.
 * Each output branch carries more than half the tail, so each sink carries more than the whole tail
 * at rest. A full-scale DAC step (u - v up to 1.5 of the reference) steers the whole tail into one
 * fold node; with less sink current there that cascode cuts off, the fold node runs up to 0.68 V
@@ -21,10 +18,10 @@ XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.5 m=48 mult=48 
 * Half the tail (298 uA) and the top source (321 uA) fill the 2 x 24 sink fingers (620 uA), so the
 * control half carries what the fixed half does and the SC CMFB sets the output CM on VCMO; a full
 * steer leaves the cascode 24 uA. Unequal halves put the CM 20 mV off VCMO at ss_hot and ff_cold.
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1.5 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 2 x 310 uA at the replica's 0.69 uA/um
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1.5 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1.5 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1.5 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 2 x 310 uA at the replica's 0.69 uA/um
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=24 mult=24 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * cascodes
 XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=18.75 l=1 m=40 mult=40 ad=2.71875 as=2.71875 pd=19.04 ps=19.04   $ 321 uA at 0.43 uA/um, wide so the fold nodes sit higher and the low output keeps its gain at ff 85 C

@@ -12,13 +12,12 @@ XMIP FOLDN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.55 m=8 mult=8 a
 XMIN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.55 m=8 mult=8 ad=2.71875 as=2.71875 pd=19.04 ps=19.04
 
 * folding sinks, half fixed and half under CMFB control
-* The cascodes run near weak inversion, so that they stay saturated down to a 0.375 V output at
-* 85 C with the fold nodes near 0.2 V. The sinks take OTA1's length for the shared replica, and
-* that 1.5 um is about as long as the gain over +-0.45 V at ss_hot allows.
-XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29   $ 2 x 68 uA at the replica's 0.69 uA/um
-XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
-XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
-XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+* The NMOS sinks and cascodes run near weak inversion, so that both stay saturated down to a
+* 0.375 V output at 85 C with the fold nodes near 0.2 V.
+XMSFP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29   $ 2 x 68 uA at the replica's 0.69 uA/um
+XMSCP FOLDP CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMSFN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMSCN FOLDN CONTROL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * cascodes
 XMCNP OUTP VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=20.8 l=1 m=4 mult=4 ad=3.016 as=3.016 pd=21.09 ps=21.09   $ 34 uA at 0.41 uA/um
