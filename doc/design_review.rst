@@ -247,3 +247,89 @@ test or run that shows it. The figures come from the schematic.
      - The swing post script checks every recorded code against the model's quantizer where the quantizer
        input lies more than 3 sigma plus kickback from a threshold.
      - swing bench post script, row swing_agreement; pytest test_agreement (test_wrong_code_fails).
+
+Review of the corners, layout and model landing
+-----------------------------------------------
+
+After the third landing the model read 65.3 dB worst against the 68 dB row. The review re-ran the model
+with the landed stage figures, read the swing waveforms at ss_cold and checked the comparator and adder
+netlists (cases 29 to 36), and a second reading of the revised plan added cases 33 to 37. Each case
+below names its repair and the bench, test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The peak SNDR row was called out of reach from three model sweeps that each changed one thing.
+       Together, thresholds at ±0.5 and a 3 mV threshold sigma read 67.5 to 68.0 dB.
+     - sndr_peak called out of reach too early
+     - Thresholds at ±0.5 of the reference and comparator offsets stored every cycle, both built on
+       transistors. The threshold sweep from 0.45 to 0.60 is recorded, and the budget is taken term by
+       term on the model.
+     - model bench, row sndr_peak at every corner; ``make threshold-sweep`` and
+       ``scripts/sndr_budget.py`` (README, error-budget model).
+   * - 30
+     - Each threshold's sigma at the input was 11.9 mV, because the preamplifier's gate capacitance held
+       the adder's attenuation at 23 to 27.
+     - blocks sndr_peak
+     - Two resistor-loaded preamplifier stages with their offsets stored on coupling capacitors in every
+       p2, an nfet latch after them. The attenuation falls to 15.1 to 16.5.
+     - threshold bench, rows threshold_high_sigma and threshold_low_sigma at tt and ss_cold (30 samples,
+       at most 3 mV).
+   * - 31
+     - The model did not carry the kick that x1's adder plates pass to x2 in p1, and the transistor sine
+       read 64.5 dB against a model mean near 67 dB.
+     - model fidelity
+     - The hold deck measures the cross kick (0.15 of x1 at its peak, 0.013 of x1 left at the end of p1
+       at tt) and the model adds what is left to the x2 that the adder samples. The sine post script
+       replays its run through the model cycle by cycle.
+     - model bench (ota2_cross_kick_p1, ota2_cross_left_uv); sine bench post script (sine_code_misses,
+       sine_model_sndr_mean_db); pytest test_model (test_cross_kick_left_on_x2,
+       test_adder_sees_cross_kick_on_x2), test_sine.
+   * - 32
+     - The generated datasheet named a path of the machine that ran it and said that the run recorded no
+       commit.
+     - records
+     - The generator takes the run's name, commit and date and fails without them.
+     - pytest test_datasheet (test_names_run_commit_and_date_and_no_path, test_missing_origin_fails,
+       test_garbled_origin_fails).
+   * - 33
+     - The equalizer shorted the preamplifier outputs through all of p2, the storage window.
+     - defeats the offset storage
+     - Each stage's equalizer acts from the decision until the latch resets, which is 0.2 ns after STORE
+       rises, and about 11 ns of storage follow.
+     - threshold mismatch rows.
+   * - 34
+     - The latch reset at p1e rising would kick the released latch inputs for all of p1.
+     - defeats the offset storage
+     - The latch resets as storage begins, with the storage switches on. An output latch holds the
+       decision for the DAC until p2e falls. The clock generator makes STORE (p2 rising until just before
+       p1e rises) and LATCH (p1e falling until p2e falls) from a two-gate phase memory.
+     - clkgen bench (reset_lead_ns, store_lead_ns at every corner); decision bench with both previous
+       decisions; threshold mismatch rows.
+   * - 35
+     - A threshold of 0.5 needs Ct = Cu/4, which ten 20 fF u pieces cannot give.
+     - breaks ntf_inband and unity signal transfer
+     - u is eight 25 fF pieces and the threshold two of them. One 200 fF square of x1 and x2 equals the
+       eight pieces at the nominal edge term.
+     - row ntf_inband; rows threshold_high and threshold_low (285 to 315 mV); pytest test_model
+       (test_one_threshold_piece_halves_threshold).
+   * - 36
+     - The SNDR budget did not close on the plan's own figures, and OTA1's p2 noise is its largest
+       thermal part.
+     - sndr_peak at the edge of the loop
+     - OTA1's input pair runs at half its length with twice the fingers (same gate area), which cuts its
+       p2 noise from 21.2 to 19.3 uV and its flicker from 15.5 to 11.3 uV (noise bench, tt at 85 C,
+       extracted). Longer or degenerated sinks were tried and kept out (doc/failures.md).
+     - noise bench; model bench; signoff/pending with the budget term by term where sndr_peak is unmet.
+   * - 37
+     - The decimation filter's figures would be blind to its own droop and folding.
+     - decimation filter
+     - Not built yet.
+     - Not built yet.

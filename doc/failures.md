@@ -76,3 +76,10 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | whole modulator, sine | The -6 dBFS sine at tt read 64.5 dB in run L (64.2 dB in run K and 64.5 dB on a local build, the same netlists) against 68.7 dB in run J, still over the 60 dB row. | Not a loss of the circuit. The sine post script now replays each run through the model cycle by cycle. On a 1121-cycle run at tt with the adder's thresholds at 0.5 (local build, the earlier comparator), every one of the 775 codes that lie clear of the thresholds equals the model quantizer's decision, x1 and x2 follow the model within 2.5 and 2.1 mV, and taking those residuals out of the codes moves the SNDR by 0.2 dB (66.4 against 66.6 dB). The noiseless model driven by the run's own input reads 64.7 dB, and 32 repeats of it with 60 uV of dither read 68.5 dB on average with a spread of 2.7 dB (64.6 to 75.5 dB). One 1024-code record cannot resolve a few dB. | Nothing to mend. The replay's figures (sine_x1_prediction_mv, sine_code_misses, sine_model_sndr_mean_db and the others) are printed beside sndr_db in every sine run, so a loss that the model does not carry would show. |
 | model sweeps | `make model-sweep` stopped after its model bench run and never swept. | `signoff sim` exits 1 when a row is missed, and sndr_peak is missed. | A shared `model-run` target clears its folder, runs the bench, ignores that exit status and fails only when the log holds no sndr_peak_db; the sweep scripts fail on any missing figure. |
 | sine bench, post script | The first replayed full-length sine run ended without its SNDR figure (No module named 'control'). | The run was started from a shell without the project's virtual environment, and the post script now imports the model, which needs python-control. | The post was run again on the same folder inside the environment; CI's `.ci/run` installs the packages before any bench. |
+| decision bench | After the adder moved to thresholds at 0.5, the bench's search stopped at its edge (313.5 mV). | It still searched around ±0.36 V. | The search is centred on ±0.30 V. |
+| comparator, first stage | The first stage of the stored-offset comparator gained 3.15 instead of about 9. | The lvt pair at 0.35 um has about 37 kOhm of output resistance beside its 17.5 kOhm load. | The pair is 1 um long (gain 4.6 a stage). |
+| comparator, latch reset | With the latch reset at p2e falling, its inputs still held 14 mV and the second stage -0.6 mV 0.5 ns before STORE fell. | The reset edge kicked the latch inputs late in the storage window. | The latch resets as storage begins, while the storage switches are on, and an output latch holds the decision for the DAC until LATCH falls. |
+| comparator, p1 kick | The first cut with a small input pair took a 5.8 mV differential kick when p1 fell. | The adder's bottom plates float when p1 falls, and the p1 switch charge moves both top plates by about 45 mV; the small pair's on side carries more capacitance than its off side. | 200 fF capacitors on both comparator inputs (1.0 mV at a 40 mV input), for 6% more attenuation. |
+| comparator, latch inputs | The stored-offset comparator's upper threshold read 5.2 mV sigma on 8 samples. | The latch input devices' overlap capacitance fed the drains' split back onto the floating latch inputs and shrank their difference from 19 to 5 mV as regeneration began. | Neutralization capacitors from each latch input to the opposite drain: 2.9 mV on 30 samples. |
+| decision bench, kick | The largest kick at the comparator input reads 3.7 to 4.0 mV, over the 2.2 mV kickback term of the model agreement. | The adder's own p1 switch charge when p1 falls, after the decision; with both comparators replaced by 450 fF capacitors it reads 4.3 to 5.0 mV. The old 1.4 pF preamplifier had hidden it behind a larger top-plate capacitance. | Not mended. The kick near a threshold, which can move a decision, is 0.03 to 0.16 mV (kickback_threshold_mv) and stays inside the term. |
+| OTA1, p2 noise | Longer folding sinks (1.5, 2, 3 and 4 um, 24 fingers; 16 fingers at 1 and 2 um), a 0.35 um input pair and resistor degeneration of the sinks were tried to cut OTA1's p2 noise below 19.3 uV (noise bench, tt at 85 C, extracted). | The sinks and the replica share VBN with OTA2, whose gain over ±0.45 V has 0.8 dB of margin at ss_hot, so each sink change moves OTA2 too, and the fold nodes leave little headroom. At 1.5 um only flicker fell (11.3 to 8.6 uV), settling slowed and start-up took 1.37 us; at 2 um OTA1's margin at ff_cold fell to 59.96 degrees; at 4 um and at 16 fingers of 2 um OTA2's ±0.45 V gain fell to 58.8 and 59.3 dB; degeneration (schematic only) cut the noise by 17% but left the sinks 30 mV above saturation. | The sinks stay at 1 um. The shorter, wider input pair stays (21.2 to 19.3 uV, flicker 15.5 to 11.3 uV). A separate sink bias for OTA1 would lift the limit. |
