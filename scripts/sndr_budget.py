@@ -18,17 +18,37 @@ from model_sweep import read_figures, rebuild  # noqa: E402
 from spradel import model  # noqa: E402
 
 
+NOISE = ("sampling_variance", "integrating_variance", "second_variance", "adder_variance")
+
+
 def terms(errors):
     """Error terms of a run, each alone on the ideal loop, by name."""
     ideal = model.IDEAL_ERRORS
-    noise = ("sampling_variance", "integrating_variance", "second_variance", "adder_variance")
     return {
-        "thermal": replace(ideal, **{name: getattr(errors, name) for name in noise}),
+        "thermal": replace(ideal, **{name: getattr(errors, name) for name in NOISE}),
         "flicker": replace(ideal, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent),
         "gain, settling and kicks": replace(ideal, first=errors.first, second=errors.second,
                                             settle_time=errors.settle_time),
         "jitter": replace(ideal, jitter=errors.jitter),
     }
+
+
+def steps(errors):
+    """Error terms added one after the other, from the ideal loop to the run, with the sigma flag.
+
+    Jitter comes first: it is far below the other terms, but it breaks the ideal loop's idle
+    patterns, which alone move the noiseless figure by a few tenths of a dB.
+    """
+    ideal = model.IDEAL_ERRORS
+    jitter = replace(ideal, jitter=errors.jitter)
+    thermal = replace(jitter, **{name: getattr(errors, name) for name in NOISE})
+    flicker = replace(thermal, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent)
+    return [("+ jitter", jitter, False), ("+ offsets", jitter, True), ("+ thermal", thermal, True),
+            ("+ flicker", flicker, True), ("+ gain, settling and kicks", errors, True)]
+
+
+def describe(case):
+    return f"{case.frequency / 1e3:.1f} kHz, {case.pair}, {case.sweep.peak[0]:.2f} dBFS"
 
 
 def evaluate(task):
@@ -55,10 +75,12 @@ def main():
     print(f"sndr_budget: threshold {k.threshold:.4f}, sigma {1e3 * sigma:.2f} mV, worst over "
           f"{len(model.TONE_BINS)} tones and both 3 sigma pairs", flush=True)
 
-    # Run the ideal loop, each term alone and all together
-    tasks = [("ideal", k, model.IDEAL_ERRORS, 0.0), ("offsets", k, model.IDEAL_ERRORS, sigma)]
-    tasks += [(label, k, term, 0.0) for label, term in terms(errors).items()]
-    tasks += [("all", k, errors, sigma)]
+    # Run the ideal loop, each term alone, all together, and the terms added in turn
+    singles = [("offsets", model.IDEAL_ERRORS, sigma)]
+    singles += [(label, term, 0.0) for label, term in terms(errors).items()]
+    added = [(label, term, sigma if with_sigma else 0.0) for label, term, with_sigma in steps(errors)]
+    tasks = [(label, k, term, spread) for label, term, spread in
+             [("ideal", model.IDEAL_ERRORS, 0.0), *singles, ("all", errors, sigma), *added]]
     results = {}
     with Pool(args.jobs) as pool:
         for label, case in pool.imap(evaluate, tasks):
@@ -67,13 +89,20 @@ def main():
 
     # Print each term's cost against the ideal loop
     ideal = results["ideal"].peak
-    print(f"sndr_budget: {'term':<26} {'peak dB':>8} {'cost dB':>8}  worst case")
-    for label, *_ in tasks:
-        case = results[label]
-        print(f"sndr_budget: {label:<26} {case.peak:8.2f} {ideal - case.peak:8.2f}  "
-              f"{case.frequency / 1e3:.1f} kHz, {case.pair}, {case.sweep.peak[0]:.2f} dBFS")
-    parts = sum(ideal - results[label].peak for label, *_ in tasks[1:-1])
+    print(f"sndr_budget: {'term alone':<26} {'peak dB':>8} {'cost dB':>8}  worst case")
+    for label in ("ideal", *(label for label, *_ in singles), "all"):
+        print(f"sndr_budget: {label:<26} {results[label].peak:8.2f} {ideal - results[label].peak:8.2f}  "
+              f"{describe(results[label])}")
+    parts = sum(ideal - results[label].peak for label, *_ in singles)
     print(f"sndr_budget: sum of the single terms {parts:.2f} dB, all together {ideal - results['all'].peak:.2f} dB")
+
+    # Print the terms added one after the other
+    print(f"sndr_budget: {'added in turn':<26} {'peak dB':>8} {'step dB':>8}  worst case")
+    previous = ideal
+    for label, *_ in added:
+        print(f"sndr_budget: {label:<26} {results[label].peak:8.2f} {results[label].peak - previous:8.2f}  "
+              f"{describe(results[label])}")
+        previous = results[label].peak
     return 0
 
 
