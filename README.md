@@ -13,11 +13,11 @@ SystemVerilog mapped to sky130_fd_sc_hd cells.
  VINN   │                                              ▼
         │   ┌──────────┐ x1 ┌──────────┐ x2    ┌──────────────┐ y  ┌───────────┐ HI, LO  ┌──────────┐
         └──►│ integ1   ├─┬─►│ integ2   ├──────►│ adder x2     ├───►│ quantizer ├───┬────►│ control  ├──► DOUT1, DOUT0
-            │ OTA1     │ │  │ OTA2     │  w 4  │ ±0.6 VREF    │    │ 2 comps   │   │     │ logic    │
+            │ OTA1     │ │  │ OTA2     │  w 4  │ ±0.5 VREF    │    │ 2 comps   │   │     │ logic    │
             └──────────┘ │  └──────────┘       └──────────────┘    └───────────┘   │     └──────────┘
                  ▲       └──────────── w 8 ────────────▲                            │
                  └──────────── SELP, SELN, SELZ ◄────── dac ◄────────────────────────┘
-   clkgen: CLK ──► P1, P1E, P2, P2E (and complements), LATCH, REGCLK        bias: VBP, VBPC, VBNC, VBN
+   clkgen: CLK ──► P1, P1E, P2, P2E (and complements), LATCH, STORE, REGCLK  bias: VBP, VBPC, VBNC, VBN
 ```
 
 The input reaches the quantizer through the passive adder with unity signal transfer, so both
@@ -217,12 +217,13 @@ buffers, so the routed netlist is not exactly the simulated one.
 
 `doc/datasheet.md` is generated from a sign-off run by `scripts/datasheet.py`, with its plots from
 `scripts/datasheet_plots.py` and the area from `scripts/area.py`. Run `make plots BUILD=build/signoff`
-and then `make datasheet BUILD=build/signoff`. Each fails on a missing or unread input. Drawn cells are
-given at their layout areas, and every other block is estimated from its netlist's devices and the kit
-cells' Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that
-the model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and
-marks the transistor sine at -6 dBFS. The committed datasheet and its plots come from run L's folder
-(`/tmp/ci/main/build/signoff` on the machine that ran it).
+and then `make datasheet BUILD=build/signoff RUN=M COMMIT=7746882 DATE=2026-12-25`, naming the run, its
+commit and its date, which the datasheet states in place of any folder. Each fails on a missing or
+unread input, and the generator fails without the run's name, commit or date. Drawn cells are given at
+their layout areas, and every other block is estimated from its netlist's devices and the kit cells'
+Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that the
+model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and marks
+the transistor sine at -6 dBFS. The committed datasheet and its plots come from run M.
 
 ## Set-up
 
@@ -276,22 +277,23 @@ the target names the failed ones at the end.
 
 | Bench | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|
-| ota1 gain, margins p2 / p1 (extracted) | 61.6 dB, 72.4 / 77.2 deg | 64.6 dB, 72.5 / 77.5 deg | 64.7 dB, 70.9 / 73.5 deg |
+| ota1 gain, margins p2 / p1 (extracted) | 60.1 dB, 68.1 / 73.8 deg | 63.3 dB, 68.3 / 74.5 deg | 63.1 dB, 67.4 / 69.8 deg |
 | ota2 gain ±0.3 V / ±0.45 V | 62.6 / 54.2 dB | 65.8 / 60.0 dB | 65.7 / 64.1 dB |
-| decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.29 ns, 0 | 1.31 ns, 0 |
-| thresholds | ±362.3 mV | ±362.3 mV | ±360.8 mV |
+| decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.30 ns, 0 | 1.32 ns, 0 |
+| thresholds | ±309.8 mV | ±303.8 mV | ±302.3 mV |
 | clock gap, register margin | 0.62, 4.25 ns | 1.00, 4.60 ns | 0.53, 4.33 ns |
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
 fold nodes. Its shorter input pair, which lets it recover the adders' kick within p1, took 2.5 dB of
-that case (56.7 dB before). The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing
-since its cascodes were widened, but at ff_hot_low OTA1 (61.6 dB) and OTA2 over ±0.3 V (62.6 dB)
-miss the stack repair's 63 dB aim, which is listed too (ota_gain_aim_ff_hot_low). Each figure comes from one run of the block's own bench at the
-crossing (`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI. The OTA1 and OTA2 figures
-are from the circuit of run L (one-corner runs on a local build), the decision figures from the circuit
-of run G, the others from the circuit of run F, whose comparator, adder, clock generator, switches and
-DAC logic are unchanged since.
+that case (56.7 dB before). The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing,
+with 0.1 dB to spare at ff_hot_low since its input pair was shortened (61.6 dB before), and at
+ff_hot_low OTA1 and OTA2 over ±0.3 V (62.6 dB) miss the stack repair's 63 dB aim, which is listed too
+(ota_gain_aim_ff_hot_low). Each figure comes from one run of the block's own bench at the crossing
+(`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI. The OTA1, decision, threshold and
+clock figures are from the circuit of run M (one-corner runs on a local build), the OTA2 figures from
+the circuit of run L, and the switch figures from the circuit of run F, whose OTA2 and switches are
+unchanged since.
 
 ## Layout
 
@@ -345,7 +347,8 @@ The clock generator makes two non-overlapping phases from CLK. In p1 (CLK high) 
 samples the input on Cs1 (2 pF), the second samples x1, and the adders track u, x1 and x2 with their
 comparator-side plates floating. The comparators latch when the early phase p1e falls. In p2 the
 shared Cs1 bottom plates go to VREFP, VREFN or both to VCM (zero), selected straight from the
-comparator outputs, and both integrators transfer their charge. Every switched-capacitor plate has a
+comparator outputs, and both integrators transfer their charge, while the adders hold the comparator
+inputs on VCM and the comparators store their own offsets. Every switched-capacitor plate has a
 driven common mode in each phase: the adder plates return to VCM (u) or VCMO (x1, x2) in p2, and the
 Cs2 bottom plates to VCMO. The output register samples the code
 in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in the middle of p1.
@@ -358,6 +361,28 @@ in the middle of p2 (REGCLK), so DOUT changes once per cycle and is stable in th
 | CLK | input | 40 MHz |
 | RST_N | input | asynchronous reset, active low |
 | DOUT1, DOUT0 | output | two's complement code: 01 = +1, 00 = 0, 11 = -1 |
+
+### Quantizer
+
+Each threshold has its own adder and comparator. The adder's threshold plates (two 25 fF pieces against
+the eight pieces of u) swing by the reference between the phases, so the thresholds sit at ±0.5 of the
+reference, ±300 mV at the modulator input, by capacitor count at every corner. The comparator is two
+resistor-loaded preamplifier stages (gain 12.5 to 13.7 together) and an nfet latch, each stage coupled
+to the next through MIM capacitors. While STORE is high, from p2 rising until just before p1e rises,
+the far plates of those capacitors are held on their bias with both comparator inputs on VCM, so each
+stage's offset is stored every cycle. What remains is the latch offset over the preamplifier gain and
+the mismatch of the storage switches' charge: 2.9 mV sigma at the input at tt and 2.6 mV at ss_cold,
+untrimmed. The storage is part of every cycle and is not a trim.
+
+| Clock | High | Use |
+|---|---|---|
+| LATCH | p1e falling to p2e falling | latch evaluates; an output latch holds the decision for the DAC until LATCH falls |
+| STORE | p2 rising to just before p1e rising | offset storage; the latch resets as it rises |
+
+The clock generator makes both from P1E, P2E and a phase memory of two NOR gates. The latch resets
+while the storage switches are still on, so its reset edge cannot kick the stored levels, and the
+adder's own top-plate switch charge, taken when p2e falls, is stored with the offsets. Each comparator
+draws 97 uA at tt.
 
 While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
 together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
