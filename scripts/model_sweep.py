@@ -54,6 +54,15 @@ def rebuild(figures):
     return k, errors
 
 
+def open_run(path, program):
+    """Figures, coefficients and error terms of a model bench log; exits with the error if unreadable."""
+    try:
+        figures = read_figures(path)
+    except (OSError, ValueError) as error:
+        sys.exit(f"{program}: error: {error}")
+    return (figures, *rebuild(figures))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figures", help="command.log of a model bench run")
@@ -62,14 +71,9 @@ def main():
     parser.add_argument("--tone-bin", type=int, default=263)
     parser.add_argument("--seeds", type=int, default=4)
     args = parser.parse_args()
-    try:
-        figures = read_figures(args.figures)
-    except (OSError, ValueError) as error:
-        print(f"model_sweep: error: {error}", file=sys.stderr)
-        return 1
 
     # Rebuild the coefficients and error terms of the run
-    k, errors = rebuild(figures)
+    _, k, errors = open_run(args.figures, "model_sweep")
     print(f"model_sweep: a1 {k.a1:.4f}, a2 {k.a2:.4f}, c1 {k.c1:.4f}, c2 {k.c2:.4f}, threshold {k.threshold:.4f}")
 
     # Sweep from -80 dBFS to full scale

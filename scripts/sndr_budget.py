@@ -14,7 +14,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_sweep import read_figures, rebuild  # noqa: E402
+from model_sweep import open_run  # noqa: E402
 from spradel import model  # noqa: E402
 
 
@@ -65,12 +65,7 @@ def main():
     args = parser.parse_args()
     if not 1 <= args.jobs <= 3:
         parser.error("--jobs must be 1 to 3")
-    try:
-        figures = read_figures(args.figures)
-    except (OSError, ValueError) as error:
-        print(f"sndr_budget: error: {error}", file=sys.stderr)
-        return 1
-    k, errors = rebuild(figures)
+    figures, k, errors = open_run(args.figures, "sndr_budget")
     sigma = 1e-3 * (args.sigma_mv if args.sigma_mv is not None else figures["threshold_sigma_mv"])
     print(f"sndr_budget: threshold {k.threshold:.4f}, sigma {1e3 * sigma:.2f} mV, worst over "
           f"{len(model.TONE_BINS)} tones and both 3 sigma pairs", flush=True)

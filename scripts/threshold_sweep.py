@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_sweep import read_figures, rebuild  # noqa: E402
+from model_sweep import open_run  # noqa: E402
 from spradel import model  # noqa: E402
 
 IDEAL_TONE = 131
@@ -43,14 +43,9 @@ def main():
     args = parser.parse_args()
     if not 1 <= args.jobs <= 3:
         parser.error("--jobs must be 1 to 3")
-    try:
-        figures = read_figures(args.figures)
-    except (OSError, ValueError) as error:
-        print(f"threshold_sweep: error: {error}", file=sys.stderr)
-        return 1
 
     # Rebuild the run and list the thresholds
-    k, errors = rebuild(figures)
+    _, k, errors = open_run(args.figures, "threshold_sweep")
     sigma = args.sigma_mv * 1e-3
     count = int(round((args.stop - args.start) / args.step)) + 1
     thresholds = np.round(args.start + args.step * np.arange(count), 6)
