@@ -654,7 +654,8 @@ transistor-level netlist, and the control logic is mapped to sky130_fd_sc_hd cel
 
 Drive CLK with a 40 MHz clock. The modulator makes two non-overlapping phases from it. In p1 (CLK
 high) the first integrator samples the input, and the comparators decide when the early phase p1e
-falls. In p2 the DAC applies the decision and both integrators transfer their charge.
+falls. In p2 the DAC applies the decision and both integrators transfer their charge, while the
+comparators store their own offsets with their inputs held on the common mode.
 
 Hold RST_N low for at least 1 us after the supply is up, so that the bias and the common-mode loops
 have settled. While the integrators are held in reset, each integrating capacitor keeps its common-mode
