@@ -281,7 +281,8 @@ the target names the failed ones at the end.
 | ota2 gain ±0.3 V / ±0.45 V | 62.6 / 54.2 dB | 65.8 / 60.0 dB | 65.7 / 64.1 dB |
 | decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.30 ns, 0 | 1.32 ns, 0 |
 | thresholds | ±309.8 mV | ±303.8 mV | ±302.3 mV |
-| clock gap, register margin | 0.62, 4.25 ns | 1.00, 4.60 ns | 0.53, 4.33 ns |
+| clock gap, register margin | 0.65, 4.25 ns | 1.04, 4.60 ns | 0.55, 4.33 ns |
+| latch reset before STORE falls, STORE fall before p1 rises | 0.77, 0.36 ns | 1.25, 0.59 ns | 0.66, 0.31 ns |
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
