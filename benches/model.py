@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spradel import loop, model  # noqa: E402
+from spradel import model  # noqa: E402
 from spradel.model import VCM, VCMO, VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -346,14 +346,7 @@ def main():
     except (OSError, ValueError) as error:
         fail(str(error))
     print(f"model: MIM {1e15 * kit.area:.3f} fF/um2 with a {kit.edge:.3f} um edge term")
-    for name, value in k.capacitors.items():
-        print(f"{name}_ff = {1e15 * value:.2f}")
-    print(f"a1 = {k.a1:.5f}")
-    print(f"a2 = {k.a2:.5f}")
-    print(f"c1 = {k.c1:.5f}")
-    print(f"c2 = {k.c2:.5f}")
-    print(f"threshold = {k.threshold:.5f}")
-    print(f"ntf_deviation_db = {loop.ntf_deviation_db(k):.3f}")
+    print("\n".join(model.coefficient_lines(k)))
 
     # Step the first integrator in p2
     time_, (x1,) = run_deck(run, "model_step", step_deck(bench, cells, header, netlist, vdd),

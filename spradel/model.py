@@ -153,6 +153,14 @@ def netlist_coefficients(deck, *netlists):
     return coefficients(subcircuits(*netlists), kit), kit
 
 
+def coefficient_lines(k):
+    """Figure lines of a bench for the capacitors, the coefficients and the in-band NTF deviation."""
+    lines = [f"{name}_ff = {1e15 * value:.2f}" for name, value in k.capacitors.items()]
+    lines += [f"{name} = {getattr(k, name):.5f}" for name in ("a1", "a2", "c1", "c2", "threshold")]
+    lines.append(f"ntf_deviation_db = {loop.ntf_deviation_db(k):.3f}")
+    return lines
+
+
 # Error terms
 
 @dataclass(frozen=True)
