@@ -26,79 +26,75 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run L, `bash .ci/run` on a clean clone of commit 6e6843d with an empty HOME, on
-2026-12-25 (the commits after it change only the README, doc/ and `signoff/pending`). It ended SIGNOFF
-PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN for the modulator
-(`signoff/spradel.toml`), with every failure on the pending list, and exit 0. OTA1 and the first
-integrator are drawn, and every row whose bench simulates them uses their extracted netlists
-(capacitance only); "extracted" below means that. Every other block is its schematic: a
-transistor-level netlist with junction areas and estimated wire loads. The model rows run the
-error-budget model with parameters from block simulations of the extracted first integrator at each
-corner.
+The figures come from run M, `bash .ci/run` on a clean clone of commit 7746882 with an empty HOME, on
+2026-12-25. It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN
+for the modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. The
+commits after it move the NTF row to a bench of its own that prints the same figures (below), share
+one reading of a model log between the model scripts, add a sentence to the datasheet generator, and
+change the README, doc/ and `signoff/pending`. OTA1 and the first integrator are drawn, and every row
+whose bench simulates them uses their extracted netlists (capacitance only); "extracted" below means
+that. Every other block is its schematic: a transistor-level netlist with junction areas and estimated
+wire loads. The model rows run the error-budget model with parameters from block simulations of the
+extracted first integrator at each corner.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 64.5 dB | tt only | extracted | met |
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 66.96 dB | tt only | extracted | met |
 | DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28, 0.28 % | 0.28 % | extracted | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.8, 20.4 % | 20.4 % (tt) | extracted | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.5 % | 24.7 % (ff_cold) | extracted | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.5 % | extracted | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 20.3 % | extracted | met |
-| Total power (power) | ≤ 3.5 mW, tt | 3.39 mW | tt only | extracted | met |
-| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 25.8 uVrms | 27.6 uVrms (ff_cold) | extracted | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 65.3 dB | 64.5 dB (ss_hot) | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.4, 20.3 % | 20.3 % (tt) | extracted | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.7 % | 24.7 % (tt) | extracted | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.8 % | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 23.5 % | extracted | met |
+| Total power (power) | ≤ 3.5 mW, tt | 3.46 mW | tt only | extracted | met |
+| In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 24.0 uVrms | 25.5 uVrms (ff_cold) | extracted | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 63.8 dB | 62.8 dB (ss_hot) | extracted | met |
 | OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 66.3 dB | 65.3 dB (ss_hot) | schematic | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 71.4, 74.8 deg | 67.6 deg (ff_cold), 73.3 deg (ff_cold) | extracted | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 67.8, 71.2 deg | 62.6 deg (ff_cold), 68.9 deg (ff_cold) | extracted | met |
 | OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 72.3, 78.2 deg | 68.6 deg (ff_cold), 75.8 deg (ss_cold) | schematic | met |
-| Start-up after a supply ramp (startup) | ≤ 2 us | 0.82 us | 0.98 us (ss_cold) | extracted | met |
+| Start-up after a supply ramp (startup) | ≤ 2 us | 0.83 us | 1.00 us (ss_hot) | extracted | met |
 | OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 63.7 dB | 60.8 dB (ss_hot) | schematic | met |
-| Comparator threshold sigma at the input, 30 samples (threshold_high_sigma, threshold_low_sigma) | ≤ 15 mV | 11.9, 11.6 mV | 11.9 mV (tt); 10.1, 10.2 mV at ss_cold | schematic | met |
-| Comparator thresholds at the input (threshold_high, threshold_low) | 345 to 375 mV | ±357.8 mV | ±354.8 mV (ss_hot) | schematic | met |
-| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.29 ns | 0.45 ns (ss_cold) | extracted | met |
-| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.04, 1.26 ns | 0.79, 0.97 ns (ff_cold) | extracted | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 6.1 mV (ss_hot), 2.1 mV (ff_cold) | extracted | unmet, pending |
+| Comparator threshold sigma at the input, 30 samples, offsets stored (threshold_high_sigma, threshold_low_sigma) | ≤ 3 mV | 2.88, 2.48 mV | 2.88 mV (tt); 2.55, 2.11 mV at ss_cold | schematic | met |
+| Comparator thresholds at the input (threshold_high, threshold_low) | 285 to 315 mV | ±303.8 mV | ±305.3 mV (ff_cold) | schematic | met |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.28 ns | 0.45 ns (ss_cold) | extracted | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.05, 1.27 ns | 0.81, 1.00 ns (ff_cold) | extracted | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 4.5 mV (ss_hot), 3.9 mV (ff_cold) | extracted | unmet, pending |
 | Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.65 ns | 2.39 ns (ss_cold) | extracted | met |
-| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.70 ns | 0.53 ns (ff_cold) | schematic | met |
-| Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.59 ns | 3.68 ns (ff_cold) | schematic | met |
+| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.72 ns | 0.55 ns (ff_cold) | schematic | met |
+| Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.60 ns | 3.68 ns (ff_cold) | schematic | met |
 | Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
 | DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
-| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 65.3 dB | 64.5 dB (ss_hot) | extracted | met |
-| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 65.3 dB | 65.3 dB (ff_cold) | model, extracted first integrator | unmet, pending |
-| In-band NTF of the capacitor ratios against (1 - z^-1)^2 (project row ntf_inband) | ±1 dB | -0.01 dB | -0.38 dB (ff_cold), +0.34 dB (ss_hot, ss_cold) | model, netlist capacitors | met |
-| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.25, 0.17 % | 0.31 % (ss_hot) | model against extracted | met |
+| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 63.8 dB | 62.8 dB (ss_hot) | extracted | met |
+| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 68.29 dB | 67.56 dB (ss_cold); 68.00 (ss_hot), 67.88 (ff_cold) | model, extracted first integrator | unmet, pending |
+| In-band NTF of the capacitor ratios against (1 - z^-1)^2 (project row ntf_inband) | ±1 dB | -0.003 dB | -0.31 dB (ff_cold), +0.30 dB (ss_hot, ss_cold) | model, netlist capacitors | met |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.12, 0.10 % | 0.49 % (ss_hot) | model against extracted | met |
 | Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
 | Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
 | Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
 
-The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. With a zero input
-the schematic loop of run F stayed idle with a zero code (0 % swing). With the extracted first
-integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an offset that the
-symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code moves x1 by
-one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise row is an
-estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no periodic noise
-analysis. The bench also prints the in-band flicker noise of OTA1 (15.5 uVrms at tt, 16.5 at ff_cold,
-run L), which no row judges. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
-their reasons and best figures. OTA1 draws about 1.2 mA in its branches (the plan had 0.8 mA), because
-each fold sink must carry more than the whole tail for a full-scale DAC step to leave its cascode on;
-that raised the power from 2.66 to 3.39 mW. With its NMOS cascodes widened, OTA1 holds 64.5 dB at
-ss_hot, over the repair's aim of 63 dB at the four corners, and 61.6 dB at the fast, hot, low-supply
-crossing, under that aim but over the 60 dB row.
+The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. With the
+extracted first integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an offset
+that the symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code
+moves x1 by one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise
+row is an estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no
+periodic noise analysis. The bench also prints the in-band flicker noise of OTA1 (11.3 uVrms at tt,
+11.5 at ff_cold, run M), which no row judges and the model carries. Rows that are not met, and parts
+not built yet, stand in `signoff/pending` with their reasons and best figures. OTA1 draws about 1.2 mA
+in its branches (the plan had 0.8 mA), because each fold sink must carry more than the whole tail for a
+full-scale DAC step to leave its cascode on, and the two stored-offset comparators draw 97 uA each, so
+the power row has 0.04 mW left. With its input pair at half its length, OTA1 holds 62.8 dB at ss_hot,
+under the stack repair's aim of 63 dB (listed in `signoff/pending`) and over the 60 dB row.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run L, extracted first integrator), written by
+The spectrum is the output of the sine bench at typical (run M, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). The in-band floor rises with frequency, from -87 dBc at bins 5 and 6 to -69 dBc near the
-band edge, as the loop shapes it. Run L reads 64.5 dB (run K, on the same netlists, 64.2 dB) against 68.7 dB in run J. Between the two, OTA1's
-NMOS cascodes were widened and OTA2's input pair shortened and its tail raised; a one-corner run of the
-OTA2 change on a local build read 64.5 dB, and earlier one-corner runs outside CI read 67.3 and
-68.3 dB. Which change moved the reading has not been isolated. One record of 1024 codes holds only eight
-in-band noise bins, so a reading moves by about 2 dB from record to record: the model with run I's
-typical-corner figures, run offline on 300 such records at -6 dBFS, read 67.0 dB on average and 60.8 dB
-at the lowest. Runs G, H and I, on OTA1's earlier sizes, read 60.7, 60.6 and 57.9 dB with a flat
-in-band floor near -67 dBc: a full-scale DAC step cut one of OTA1's fold cascodes off, which left an
-error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps"). The model's row
-(sndr_peak) averages noise seeds over records of 2^15 codes instead.
+(117.2 kHz). Run M reads 66.96 dB. One record of 1024 codes holds only eight in-band noise bins, so a
+reading moves by a few dB from record to record. The post script therefore replays the run through the
+model cycle by cycle (see the error-budget model below). In run M every one of the 896 codes that lie
+clear of the thresholds equals the model quantizer's decision, x1, x2 and the quantizer input follow
+the model within 1.2, 2.0 and 1.8 mV, taking those residuals out of the codes gives 67.06 dB, and 32
+dithered model repeats of the run's own input read 68.5 dB on average with a spread of 2.7 dB (64.6 to
+75.5 dB). The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
 ## Error-budget model
@@ -106,62 +102,92 @@ error cubic in the step at the end of p2 (doc/failures.md, "OTA1, large steps").
 `spradel/model.py` runs the loop as its difference equations: two delaying integrators, the
 feedforward sum and the three-level quantizer. Each error is added where it acts: kT/C of Cs1, Cs2 and
 the adder units, OTA thermal and flicker noise from the noise bench, finite gain as integrator leakage,
-linear settling and slew of each stage in p2, the kick of the plates that sample x1 and x2 in p1
-and each OTA's recovery from it, capacitor ratios, an offset on each threshold and jitter on the input
-sampling. The coefficients come from the cap_mim_m3_1 instances of the netlist that the run simulates,
-with the kit's area capacitance and edge term, so a wrong capacitor in a netlist moves the figures.
+linear settling and slew of each stage in p2, the kick of the plates that sample x1 and x2 in p1 and
+each OTA's recovery from it, the kick that x1's plates pass to x2 through the adders' top plates,
+capacitor ratios, an offset on each threshold and jitter on the input sampling. The coefficients come
+from the cap_mim_m3_1 instances of the netlist that the run simulates, with the kit's area capacitance
+and edge term, so a wrong capacitor in a netlist moves the figures.
 
 The model bench (`benches/model.py`) runs at each corner on the extracted first integrator. It steps
 the first integrator in p2 by a full code and by a small code (`benches/model_step.sp`), and the second
 integrator by a 150 mV and a 10 mV x1 sample (`benches/model_step2.sp`), each loaded as the top level
 loads it in p2. From each pair of steps it takes the stage's effective gain, its slew rate and the
 time constant of the small step's tail. A third deck (`benches/model_hold.sp`) runs both integrators,
-both adders and the quantizer through two cycles with held phases, and takes each output's kick when
-p1 connects the sampling plates, as a fraction of the held output, with the slew rate and time
-constant of its recovery. The model applies the kick and the part left at the end of p1 to the x1 and
-x2 that the adder and the second integrator sample. It then runs the noise bench and sweeps the model: three tones (64.7, 159.9 and 374.8 kHz), both thresholds moved 3
-sigma inward and outward, 21 amplitudes from -6 to -1 dBFS, four noise seeds a point, 2^15 codes and a
-Blackman-Harris window. The peak SNDR is the worst over tones and threshold pairs of the best amplitude.
-The threshold sigma is the larger of the two comparator mismatch rows at each corner that they run
-(11.9 mV at tt, 10.2 mV at ss_cold), and 11.9 mV at ss_hot and ff_cold, where they do not run. Clock jitter is taken as 5 ps rms, because no bench
-measures it; its share is negligible.
+both adders and the quantizer through two cycles with held phases. It takes each output's kick when p1
+connects the sampling plates, as a fraction of the held output, with the slew rate and time constant
+of its recovery, and the kick that x2 takes from x1's plates while x2 holds zero. The model applies
+each kick and the part left at the end of p1 to the x1 and x2 that the adder and the second
+integrator sample. The bench then runs the noise bench and sweeps the model: three tones (64.7, 159.9
+and 374.8 kHz), both thresholds moved 3 sigma inward and outward, 21 amplitudes from -6 to -1 dBFS,
+four noise seeds a point, 2^15 codes and a Blackman-Harris window. The peak SNDR is the worst over
+tones and threshold pairs of the best amplitude. The threshold sigma is the larger of the two
+comparator mismatch rows at each corner that they run (2.88 mV at tt, 2.55 mV at ss_cold), and
+2.88 mV at ss_hot and ff_cold, where they do not run. Clock jitter is taken as 5 ps rms, because no
+bench measures it.
 
-| Corner | Peak SNDR | Stage | Effective gain | p2 time constant | p2 slew | p2 step error | p1 kick | p1 time constant | p1 slew | Left after p1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 65.34 dB | 1 | 49.5 dB | 1.30 ns | 112 V/us | 0.48 mV | 0.47 | 2.03 ns | 29 V/us | 0.50 mV |
-| | | 2 | 58.1 dB | 1.02 ns | 65 V/us | 0.03 mV | 0.56 | 2.16 ns | 42 V/us | 0.79 mV |
-| ss_cold | 65.42 dB | 1 | 50.1 dB | 1.61 ns | 87 V/us | 2.07 mV | 0.50 | 2.21 ns | 29 V/us | 0.77 mV |
-| | | 2 | 58.4 dB | 1.44 ns | 58 V/us | 0.10 mV | 0.58 | 1.91 ns | 29 V/us | 0.60 mV |
-| ss_hot | 65.36 dB | 1 | 50.1 dB | 1.97 ns | 93 V/us | 3.91 mV | 0.47 | 2.50 ns | 24 V/us | 1.13 mV |
-| | | 2 | 59.2 dB | 1.68 ns | 56 V/us | 0.76 mV | 0.55 | 2.48 ns | 26 V/us | 1.35 mV |
-| ff_cold | 65.34 dB | 1 | 48.8 dB | 0.59 ns | 131 V/us | 0.03 mV | 0.48 | 1.55 ns | 32 V/us | 0.11 mV |
-| | | 2 | 57.8 dB | 1.05 ns | 79 V/us | 0.01 mV | 0.58 | 1.66 ns | 84 V/us | 0.21 mV |
+| Corner | Peak SNDR | Stage | Effective gain | p2 time constant | p2 slew | p2 step error | p1 kick | p1 time constant | p1 slew | Left after p1 | Cross kick, left after p1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 68.29 dB | 1 | 49.4 dB | 0.63 ns | 129 V/us | 0.01 mV | 0.45 | 3.78 ns | 42 V/us | 0.25 mV | |
+| | | 2 | 58.0 dB | 1.02 ns | 65 V/us | 0.03 mV | 0.44 | 2.57 ns | 42 V/us | 0.42 mV | 0.262, 1.82 mV |
+| ss_cold | 67.56 dB | 1 | 49.9 dB | 1.28 ns | 90 V/us | 0.50 mV | 0.48 | 3.89 ns | 38 V/us | 0.55 mV | |
+| | | 2 | 58.4 dB | 1.44 ns | 58 V/us | 0.10 mV | 0.44 | 3.05 ns | 27 V/us | 0.40 mV | 0.271, 2.87 mV |
+| ss_hot | 68.00 dB | 1 | 50.0 dB | 1.48 ns | 106 V/us | 0.77 mV | 0.44 | 4.03 ns | 34 V/us | 0.62 mV | |
+| | | 2 | 59.2 dB | 1.68 ns | 56 V/us | 0.76 mV | 0.44 | 3.01 ns | 23 V/us | 0.80 mV | 0.260, 4.07 mV |
+| ff_cold | 67.88 dB | 1 | 48.7 dB | 1.23 ns | 152 V/us | 0.00 mV | 0.46 | 2.45 ns | 50 V/us | 0.05 mV | |
+| | | 2 | 57.8 dB | 1.05 ns | 79 V/us | 0.01 mV | 0.43 | 1.88 ns | 107 V/us | 0.09 mV | 0.265, 0.35 mV |
 
-Figures of run L. Stage 1 is the extracted first integrator, stage 2 the second integrator's
+Figures of run M. Stage 1 is the extracted first integrator, stage 2 the second integrator's
 schematic. The effective gain lumps the OTA's gain with the capacitor ratio. The p2 step error is the
 large step (a full code into the first integrator, a 150 mV x1 sample into the second) against its
-final value at the end of p2; at the ss corners it is mostly linear settling, which scales a1 and which
-the model's settling carries. The p1 kick is the fraction of the held output that the sampling plates
+final value at the end of p2. The p1 kick is the fraction of the held output that the sampling plates
 take when p1 rises, and the part left after p1 is the recovery's error 10.1 ns later for an output of
-about 150 mV. The model carries the kick that each output takes from its own plates; the kick that x1's
-plates pass to x2 through the adders' top plates (up to 27 mV on a zero x2 for 149 mV of x1 at tt,
-recovered to about 3 mV by the end of p1, in the same deck on a local build) is not carried. The worst case is at ff_cold, with tt
-0.004 dB above it.
+about 150 mV. The cross kick is the peak that x2 takes from x1's plates, as a fraction of x1, and what
+is left of it at the end of p1 for 149 mV of x1.
 
-The row misses 68 dB at every corner, and the circuit is not what limits it. The worst case is the
-159.9 kHz tone with both thresholds 3 sigma outward. At that tone the ideal loop itself, with exact
-thresholds and no error term, peaks at 67.1 dB (-4 dBFS, 2^15 codes, an offline run of `spradel/model.py`
-with one seed): the three-level quantizer's error carries the tone's third harmonic, which lands at
-479.7 kHz, near the band edge where the NTF shapes least, at -69 dBc at -4 dBFS and -67 dBc at -3 dBFS.
-The 64.7 and 374.8 kHz tones reach 70.4 and 71.2 dB there. Three attempts, each a sweep of the model with the
-capacitors and block figures of run I at tt, are recorded in doc/failures.md ("model, peak SNDR"): a
-smaller comparator sigma gains at most 0.8 dB (65.9 dB at zero offset); moving the nominal thresholds
-from 0.6 to 0.5 of the reference gives the best of 0.40 to 0.70, 67.2 dB (67.5 dB with every error term
-off), but the project's threshold rows (threshold_high, threshold_low) hold them at 360 mV; and spreading the NTF zeros over the band by a
-small feedback from x2 into the first integrator reaches 69.5 dB, but the specification fixes the NTF
-at (1 - z^-1)^2. Within those, three levels at OSR 40 do not reach 68 dB. More quantizer levels, the
-dual-quantizer range extension or a higher OSR would change the architecture. The row stands in
-`signoff/pending` with these figures.
+The row is met at tt (68.29 dB) and missed at the other three corners, by 0.003 dB at ss_hot and by
+0.44 dB at ss_cold, the worst (run M). The worst case is always the 159.9 kHz tone. At that tone the three-level
+quantizer's error carries the tone's third harmonic, which lands at 479.7 kHz, near the band edge where
+the NTF shapes least, so the ideal loop with the netlist's capacitors peaks there at only 68.70 dB at
+tt and 68.93 dB at ss_cold, against 70 to 71 dB at the other two tones. `scripts/sndr_budget.py` reruns
+the model from a bench log with each error term alone and with the terms added in turn. On the
+ss_cold figures it gives:
+
+| Added in turn | Peak SNDR | Step |
+|---|---|---|
+| ideal loop | 68.93 dB | |
+| jitter | 68.35 dB | -0.58 dB |
+| threshold offsets, ±3 sigma | 68.20 dB | -0.15 dB |
+| thermal noise | 67.95 dB | -0.25 dB |
+| flicker noise | 67.61 dB | -0.34 dB |
+| gain, settling and kicks | 67.66 dB | +0.05 dB |
+
+Jitter alone is far below every other term, but any noise breaks the noiseless loop's idle patterns,
+which are worth a few tenths of a dB at this tone. The four seeds of one point spread by about 1 dB,
+so the four-seed figure itself moves by a few tenths of a dB. No term can be bought with OTA current,
+because the power row leaves 0.04 mW. The thermal term is mostly OTA1's own noise across Cs1 in p2, whose largest
+sources are its folding sinks (about 60 % of that noise power at tt, 85 C), and the flicker term is
+OTA1's too. Halving OTA1's input pair length at the same gate area cut them from 21.2 to 19.3 uV and
+from 15.5 to 11.3 uV (noise bench, tt at 85 C, extracted); longer or degenerated sinks cost OTA1's phase
+margin or OTA2's gain over ±0.45 V, whose bias they share, and were kept out (doc/failures.md, "OTA1,
+p2 noise"). The row stands in `signoff/pending` with these figures.
+
+`make threshold-sweep` reruns the model's peak rule over the nominal threshold, from 0.45 to 0.60 of
+the reference, with a threshold sigma of 3 mV and the stage figures of a model bench run at tt
+(`scripts/threshold_sweep.py`). Run on the tt figures of the circuit before the offset storage (the
+stage figures of run L with the cross kick), it read:
+
+| Threshold | Worst peak SNDR | Worst case | Ideal loop at 159.9 kHz |
+|---|---|---|---|
+| 0.450 | 66.67 dB | 159.9 kHz, narrowed, -5.50 dBFS | 68.02 dB |
+| 0.475 | 67.71 dB | 64.7 kHz, narrowed, -1.75 dBFS | 68.73 dB |
+| 0.500 | 67.89 dB | 159.9 kHz, narrowed, -2.75 dBFS | 68.74 dB |
+| 0.525 | 67.91 dB | 159.9 kHz, widened, -4.25 dBFS | 68.54 dB |
+| 0.550 | 67.18 dB | 159.9 kHz, widened, -4.75 dBFS | 68.44 dB |
+| 0.575 | 66.30 dB | 159.9 kHz, widened, -4.75 dBFS | 67.24 dB |
+| 0.600 | 65.50 dB | 159.9 kHz, widened, -4.00 dBFS | 67.10 dB |
+
+The thresholds are built at 0.5, the nearest value that whole 25 fF pieces give (threshold = 2 Ct/Cu,
+with Ct two pieces and Cu eight); 0.5 and 0.525 differ by less than the seeds' spread.
 
 The swing bench's post script checks the model against the transistors on every -3 dBFS run. It
 replays the recorded input and codes through the model's first integrator, with the coefficients of
@@ -172,26 +198,30 @@ and checks each recorded code against the model's decision wherever the quantize
 3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
 effective reference and offset are fitted over whole cycles, from one end of p1 to the next, because
 switch charge and the hold phase move x1 by about 0.1 mV each cycle, which over the 200-cycle replay
-adds up as an input offset does; fitted to the p2 steps alone they left the replay 13.2 % off at
-ff_cold in run J. In run L the model agrees within 0.31 % at every corner and both signs (0.25 and
-0.17 % at tt, 0.31 % at ss_hot with the negative input), and every cycle check passes, the one-cycle
-prediction of x2 too, since OTA2 recovers the adders' kick within p1.
+adds up as an input offset does. In run M the model agrees within 0.49 % at every corner and both
+signs (0.12 and 0.10 % at tt), and every cycle check passes.
+
+The sine bench's post script replays its run through the model the same way, cycle by cycle, and prints
+the worst misses beside the SNDR: x1, x2 and the quantizer input against the model's prediction from
+the recorded states, the codes that differ from the model quantizer away from the thresholds, the SNDR
+with the integrators' residuals taken out, and the noiseless model's SNDR of the run's own input with
+the mean and spread of 32 dithered repeats. Run M's figures are given beside its spectrum above.
 
 `make model-sweep` runs the model over -80 to 0 dBFS in 1 dB steps with 2^16 codes, four seeds a point
-and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on the
-figures of run L's model bench at tt, without threshold offsets, it peaks at 65.8 dB at -5 dBFS, reads
-62.1 dB at -10 dBFS and 58.2 dB at -1 dBFS, and crosses 0 dB at -70 dBFS, a dynamic range of about
-70 dB. At 0 dBFS the loop overloads (37.2 dB, x2 peaking at 3.9 of the reference).
-The model bench also prints the in-band gain of the NTF that the netlist's capacitor ratios give,
-against (1 - z^-1)^2, at the frequency where the two differ most (ntf_deviation_db). The project row
-ntf_inband holds it within ±1 dB. The adder's x2 and x1 weights are square 200 fF units while the u
-weight is built of 20 fF pieces, so c1 and c2 move with the kit's edge term by -3.9 to +4.3 % over the
-cap corners, and the NTF by -0.38 to +0.34 dB (run L). The planted netlist slip for the model, one x2
-unit missing on each side of the adder (`tests/faults/adder_x2_unit_missing.patch`), sets c2 to 3.0 and
-the NTF 2.1 dB high at ff_cold (a one-corner run of the model bench on a local build), and lowered the
-peak SNDR at tt from 65.3 to 63.3 dB in a run of the model bench before it stepped the second
-integrator. Its [[fault]] entry is judged on ntf_inband, because a
-fault counts as caught only where the clean row passes and sndr_peak is not met.
+and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on the tt figures of the committed
+circuit (a model bench run at tt on a local build of commit 7746882, which printed run M's figures),
+without threshold offsets, it peaks at 67.6 dB at -4 dBFS, reads 64.6 dB at -10 dBFS and 58.8 dB at
+-1 dBFS, and crosses 0 dB near -68.5 dBFS, a dynamic range of about 68 dB. At 0 dBFS the loop
+overloads (37.2 dB, x2 peaking at 3.8 of the reference).
+The model bench, and the ntf bench (`benches/ntf.py`), which reads the same capacitors without
+simulating, print the in-band gain of the NTF that the netlist's capacitor ratios give, against
+(1 - z^-1)^2, at the frequency where the two differ most (ntf_deviation_db). The project row ntf_inband
+holds the ntf bench's figure within ±1 dB. The adder's x2 and x1 weights are square 200 fF units while the u
+weight is built of 25 fF pieces, so c1 and c2 move with the kit's edge term by -3.3 to +3.6 % over the
+cap corners, and the NTF by -0.31 to +0.30 dB. The planted netlist slip for the model, one x2 unit
+missing on each side of the adder (`tests/faults/adder_x2_unit_missing.patch`), sets c2 to 3.0 and the
+NTF 2.2 to 2.8 dB high. Its [[fault]] entry is judged on ntf_inband, because a fault counts as caught
+only where the clean row passes and sndr_peak is not met at every corner.
 
 ## Control logic
 
@@ -254,18 +284,23 @@ this setting gives the codes of a 0.05 ns run at a ten times tighter relative to
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run L took 5856 s (97.6 minutes, from its start at 04:02:19 to its log's last write at 05:39:55) for
-the whole of `.ci/run` on 8 cores, alone on the machine: the drawn-block configuration took 190 s, the rows of `signoff/spradel.toml` 4632 s and its five planted
-faults 975 s, most of it the model fault, which reruns the model bench at the four corners. Run K, on
-the commit before the model bench kicked both integrators in p1 (a 2 minute shorter bench), took 5571 s
-(rows 4976 s, faults 388 s) with one-corner model runs beside it for about 40 minutes, and run I 5455 s. The whole run stays under 100 minutes with a margin of
-only about 2 minutes, so a longer bench must come out of another. The rows start longest
-run first: the sine run and the 30 swing runs fill the eight workers, and the short benches, the model
-bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out is 150
-minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for the sine
-run. Starting every run at once does not fit: each whole-modulator ngspice run holds about 650 MB. The
-whole-modulator runs alone cost about 9 CPU-hours, so CI cannot reach 30 minutes on 8 cores with these
-rows.
+Run M took 6969 s (116 minutes, from its start at 11:49:01 to its log's last write at 13:45:10) for
+the whole of `.ci/run` on 8 cores, with two niced one-corner model runs beside it for about 30 minutes:
+the drawn-block configuration took about 200 s, the rows of `signoff/spradel.toml` 5378 s and its five
+planted faults 1277 s. That is over the 100-minute aim. The rows took 12 minutes longer than in run L
+(4632 s), because each step of the threshold bench now runs a whole storage phase before its decision
+(92 s a corner against 48 s, over 64 runs) and the stored-offset comparators add devices to every
+whole-modulator run. The faults took 21 minutes, because signoff runs a fault's corners one after the
+other and the NTF fault reran the model bench at all four. The NTF row now has a bench of its own that
+reads the capacitors without simulating (`benches/ntf.py`). Planted on a local clone of that commit,
+the NTF fault's four corners took 7 s (NTF +2.2 to +2.8 dB) and the DAC fault's, now the longest, about
+2 minutes, so the whole run should take about 98 minutes; no whole run has been made on that commit. The rows start
+longest run first: the sine run and the 30 swing runs fill the eight workers, and the short benches,
+the model bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out
+is 150 minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for
+the sine run. Starting every run at once does not fit: each whole-modulator ngspice run holds about
+650 MB. The whole-modulator runs alone cost about 9 CPU-hours, so CI cannot reach 30 minutes on 8 cores
+with these rows.
 
 ## Corner crossings
 
@@ -309,16 +344,16 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 | ota1 | 19,503 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that run L's sign-off reports; run G's extraction found 2.26 pF of wiring
-capacitance in integ1 and 1.72 pF in ota1 (before OTA1's larger sinks, cascodes and sources), summed
-over their nets. `signoff/integ1.toml` signs off the
-two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen against the
-netlists, extraction, and OTA1's DC gain over ±0.3 V on the extracted netlist at the four corners (64.5
-dB worst, at ss_hot, limit 60 dB), with the bias generator's schematic as the bench's fixture. It ends
-SIGNOFF PASS in run L. Its planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the
-P-side minus-one DAC switch to VREFP instead of VREFN in the layout script, and LVS catches it. In
-`signoff/spradel.toml` both cells have their layouts, so every row that simulates them uses the
-extracted netlists, with no estimated wire loads.
+Areas are the bounding boxes that run M's sign-off reports, in which the extraction found 2.26 pF of
+wiring capacitance in integ1 and 2.63 pF in ota1, summed over their nets. The input pair's row holds
+48 fingers of 18.75/0.5 um a side. `signoff/integ1.toml` signs off the two drawn cells alone: DRC in the
+kit's KLayout deck and Magic's full rules, LVS with netgen against the netlists, extraction, and OTA1's
+DC gain over ±0.3 V on the extracted netlist at the four corners (62.8 dB worst, at ss_hot, limit
+60 dB), with the bias generator's schematic as the bench's fixture. It ends SIGNOFF PASS in run M. Its
+planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the P-side minus-one DAC switch to
+VREFP instead of VREFN in the layout script, and LVS catches it. In `signoff/spradel.toml` both cells
+have their layouts, so every row that simulates them uses the extracted netlists, with no estimated
+wire loads.
 
 ![First integrator layout](doc/layout_integ1.png)
 
@@ -333,7 +368,7 @@ extracted netlists, with no estimated wire loads.
 | `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
 | `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
 | `layout/` | Magic scripts of the drawn cells (ota1, integ1), their shared drawing procedures and the extraction script |
-| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration, the datasheet, its plots and the area estimate, the long model sweep |
+| `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration, the datasheet, its plots and the area estimate, the model sweeps against amplitude and threshold, the peak SNDR budget |
 | `benches/` | ngspice decks and their post scripts, one per bench of `signoff/spradel.toml`; the ota1 and ota2 decks share the circuit and analyses of `ota_loop.inc`, and `logic.sh` runs the logic testbenches |
 | `spradel/` | Python measurement code and model: bitstream reading, SNDR, swing and DC error, the ideal loop, the error-budget model and its agreement with the transistors |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
