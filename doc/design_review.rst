@@ -302,8 +302,9 @@ below names its repair and the bench, test or run that shows it.
    * - 33
      - The equalizer shorted the preamplifier outputs through all of p2, the storage window.
      - defeats the offset storage
-     - Each stage's equalizer acts from the decision until the latch resets, which is 0.2 ns after STORE
-       rises, and about 11 ns of storage follow.
+     - Each stage's equalizer acts from the decision until the latch resets, 0.2 ns after STORE rises.
+       That is about 1 ns after p2e rises rather than by p2e rising, and about 11 ns of storage follow,
+       with the stages starting balanced.
      - threshold mismatch rows.
    * - 34
      - The latch reset at p1e rising would kick the released latch inputs for all of p1.
