@@ -26,9 +26,7 @@ SMALL_STEP = 0.01
 # corners.
 THRESHOLD_SIGMA = {"tt": 2.88e-3, "ss_cold": 2.55e-3}
 
-# Time from the DAC select to the end of p2: half a period less the worst decision_delay row
-# figure (2.39 ns at ss_cold), because the selects switch after p2 rises.
-SETTLE_TIME = 12.5e-9 - 2.4e-9
+SETTLE_TIME = model.SETTLE_TIME
 
 # Clock jitter on the input sampling edge, rms. No bench measures it, so the clock source's
 # jitter is taken at this value.

@@ -13,9 +13,6 @@ from spradel import model  # noqa: E402
 
 CAPACITORS = ("cs1", "ci1", "cs2", "ci2", "cu", "ct", "cx1", "cx2")
 
-# Settling time of the model bench: half a period less the worst decision delay
-SETTLE_TIME = 12.5e-9 - 2.4e-9
-
 
 def read_figures(path):
     """Figures that a model bench run printed, by name."""
@@ -50,7 +47,7 @@ def rebuild(figures):
         "noise_sampling": figures["noise_sampling_uvrms"] * 1e-6,
         "noise_integrating": figures["noise_integrating_uvrms"] * 1e-6,
         "noise_second": figures["noise_second_uvrms"] * 1e-6, "flicker": figures["flicker_uvrms"] * 1e-6,
-        "flicker_exponent": figures["flicker_exponent"]}, SETTLE_TIME, figures["jitter_ps"] * 1e-12)
+        "flicker_exponent": figures["flicker_exponent"]}, model.SETTLE_TIME, figures["jitter_ps"] * 1e-12)
     return k, errors
 
 

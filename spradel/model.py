@@ -21,6 +21,10 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# Time from the DAC select to the end of p2: half a period less the worst decision_delay row
+# figure (2.39 ns at ss_cold), because the selects switch after p2 rises.
+SETTLE_TIME = 12.5e-9 - 2.4e-9
+
 
 class NetlistError(ValueError):
     pass
