@@ -296,12 +296,16 @@ def settle(step, duration, tau, slew):
     return step - direction * error
 
 
+def unrecovered(kick, duration, tau, slew):
+    """Part of a kick (V) that a hold loop has not taken back after a duration, in reference units."""
+    return (kick - settle(kick, duration, tau, slew)) / REFERENCE
+
+
 def recovered(x, stage, duration):
     """Output at the end of p1, after the sampling plates' kick and the hold loop's recovery."""
     if stage.kick_p1 <= 0:
         return x
-    kick = -stage.kick_p1 * x * REFERENCE
-    return x + (kick - settle(kick, duration, stage.tau_p1, stage.slew_p1)) / REFERENCE
+    return x + unrecovered(-stage.kick_p1 * x * REFERENCE, duration, stage.tau_p1, stage.slew_p1)
 
 
 def crossed(x1, stage, duration):
@@ -311,8 +315,7 @@ def crossed(x1, stage, duration):
     """
     if stage.cross_kick_p1 == 0:
         return np.zeros_like(x1)
-    kick = stage.cross_kick_p1 * x1 * REFERENCE
-    return (kick - settle(kick, duration, stage.cross_tau_p1, stage.slew_p1)) / REFERENCE
+    return unrecovered(stage.cross_kick_p1 * x1 * REFERENCE, duration, stage.cross_tau_p1, stage.slew_p1)
 
 
 # Loop
