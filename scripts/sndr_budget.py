@@ -21,12 +21,20 @@ from spradel import model  # noqa: E402
 NOISE = ("sampling_variance", "integrating_variance", "second_variance", "adder_variance")
 
 
+def with_thermal(base, errors):
+    return replace(base, **{name: getattr(errors, name) for name in NOISE})
+
+
+def with_flicker(base, errors):
+    return replace(base, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent)
+
+
 def terms(errors):
     """Error terms of a run, each alone on the ideal loop, by name."""
     ideal = model.IDEAL_ERRORS
     return {
-        "thermal": replace(ideal, **{name: getattr(errors, name) for name in NOISE}),
-        "flicker": replace(ideal, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent),
+        "thermal": with_thermal(ideal, errors),
+        "flicker": with_flicker(ideal, errors),
         "gain, settling and kicks": replace(ideal, first=errors.first, second=errors.second,
                                             settle_time=errors.settle_time),
         "jitter": replace(ideal, jitter=errors.jitter),
@@ -41,8 +49,8 @@ def steps(errors):
     """
     ideal = model.IDEAL_ERRORS
     jitter = replace(ideal, jitter=errors.jitter)
-    thermal = replace(jitter, **{name: getattr(errors, name) for name in NOISE})
-    flicker = replace(thermal, flicker_inband=errors.flicker_inband, flicker_exponent=errors.flicker_exponent)
+    thermal = with_thermal(jitter, errors)
+    flicker = with_flicker(thermal, errors)
     return [("+ jitter", jitter, False), ("+ offsets", jitter, True), ("+ thermal", thermal, True),
             ("+ flicker", flicker, True), ("+ gain, settling and kicks", errors, True)]
 
