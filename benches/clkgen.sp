@@ -1,5 +1,6 @@
 Spradel clock generator bench
 .csparam supply={vdd}
+.include $ROOT/netlist/clkgen.spice
 
 * supply and clock
 VSUP vdd_source 0 {vdd}

@@ -1,5 +1,6 @@
 Spradel DAC select bench
 .csparam supply={vdd}
+.include $ROOT/netlist/dac.spice
 
 * supply and logic inputs
 VSUP vdd_source 0 {vdd}

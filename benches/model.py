@@ -18,6 +18,7 @@ from spradel import model  # noqa: E402
 from spradel.model import VCM, VCMO, VREFN, VREFP  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+QUANTIZER = ROOT / "netlist" / "quantizer.spice"
 SMALL_STEP = 0.01
 
 # Comparator threshold sigma at the modulator input, the larger of the threshold_high_sigma and
@@ -146,9 +147,9 @@ def hold_deck(bench, cells, header, netlist, vdd):
                              ("x1p", "x1n", "x2p", "x2n", "sum1p", "sum1n", "sum2p", "sum2n")})
     template = (ROOT / "benches" / "model_hold.sp").read_text()
     return template.format(
-        header=header, netlist=netlist, vdd=vdd, vcm=VCM, vcmo=VCMO, vrefp=VREFP, vrefn=VREFN,
-        phases="\n".join(phases), bias=bias, integ1=integ1, ota1=ota1, integ2=integ2, ota2=ota2,
-        adders="\n".join(adders), quantizer=quantizer, wires=wires)
+        header=header, netlist=netlist, quantizer_netlist=QUANTIZER, vdd=vdd, vcm=VCM, vcmo=VCMO,
+        vrefp=VREFP, vrefn=VREFN, phases="\n".join(phases), bias=bias, integ1=integ1, ota1=ota1,
+        integ2=integ2, ota2=ota2, adders="\n".join(adders), quantizer=quantizer, wires=wires)
 
 
 def stage_from_kick(time_, x, common, kick_time):
@@ -335,7 +336,7 @@ def main():
     except (KeyError, ValueError) as error:
         fail(f"signoff environment incomplete ({error})")
     bench = noise_bench()
-    cells = bench.subcircuits(netlist)
+    cells = bench.subcircuits(netlist) | bench.subcircuits(QUANTIZER)
     (run / ".spiceinit").write_text(bench.SPICEINIT)
 
     # Read the coefficients from the capacitors

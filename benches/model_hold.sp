@@ -1,6 +1,7 @@
 * Both integrators in p1, recovery from the kick of the plates that sample x1 and x2
 .include {header}
 .include {netlist}
+.include {quantizer_netlist}
 
 * supply, input, references and common modes through their source impedances
 VSUP vsup 0 {vdd}

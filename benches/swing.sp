@@ -5,8 +5,8 @@
 .param delay=5n
 
 * supply, references and input through their source impedances
-VSUP vsup 0 {vdd}
-RSUP vsup vdd 1
+* The corner's supply voltage is taken on the VDD pin, so VSUP drives the pin directly.
+VSUP vdd 0 {vdd}
 VREFP vrefp_src 0 0.7
 RREFP vrefp_src vrefp 10
 VREFN vrefn_src 0 0.1

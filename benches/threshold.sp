@@ -1,5 +1,8 @@
 Spradel comparator threshold bench
 .csparam supply={vdd}
+.include $ROOT/netlist/clkgen.spice
+.include $ROOT/netlist/quantizer.spice
+.include $ROOT/netlist/dac.spice
 
 * supplies: the quantizer on its own pin for its current
 VSUP vdd_source 0 {vdd}

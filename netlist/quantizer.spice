@@ -1,4 +1,6 @@
 * Spradel quantizer
+.include comparator.spice
+
 .subckt quantizer VDD VSS YHP YHN YLP YLN LATCH STORE HI LO POS ZERO VBP
 
 * threshold comparators

@@ -1,4 +1,11 @@
 * Spradel modulator top level
+
+* blocks of kit cells, not listed to signoff
+.include clkgen.spice
+.include quantizer.spice
+.include dac.spice
+.include ../build/netlist/spradel_ctrl.spice
+
 .subckt spradel VDD VSS VINP VINN VREFP VREFN CLK RST_N DOUT1 DOUT0
 
 * divider taps: VCMO at 5/6, VCM at 1/2 of the reference, 38 uA

@@ -212,6 +212,22 @@ def read_netlists(paths):
     return subcircuits
 
 
+def included(path, trail=()):
+    """A netlist and the files that it includes, relative to its folder, depth first."""
+    path = Path(path)
+    if path in trail:
+        raise AreaError(f"{path} includes itself")
+    files = [path]
+    for line in logical_lines(path):
+        fields = line.split()
+        if fields[0].lower() == ".include" and len(fields) > 1:
+            other = path.parent / fields[1].strip("'\"")
+            if not other.exists():
+                raise AreaError(f"{path}: included {other} does not exist")
+            files += included(other, trail + (path,))
+    return files
+
+
 def top_name(path):
     """The one subcircuit of a file that no other in it instantiates."""
     subcircuits = read_subcircuits(path)
@@ -247,7 +263,7 @@ def liberty_path():
 def area_lines(top_netlist, cell_netlists, drawn_report, liberty):
     """Area lines of the top level, and the drawn cells' ratio of layout to device estimate."""
     top, _ = top_name(top_netlist)
-    subcircuits = read_netlists([top_netlist] + sorted(cell_netlists))
+    subcircuits = read_netlists(included(top_netlist) + sorted(cell_netlists))
     drawn = drawn_areas(drawn_report)
     estimator = Estimator(subcircuits, drawn, liberty_areas(liberty))
     lines = estimator.lines(top)
