@@ -22,10 +22,10 @@ QUANTIZER = ROOT / "netlist" / "quantizer.spice"
 SMALL_STEP = 0.01
 
 # Comparator threshold sigma at the modulator input, the larger of the threshold_high_sigma and
-# threshold_low_sigma rows at each corner that they run (2.88 and 2.48 mV at tt, 2.55 and 2.11 mV at
+# threshold_low_sigma rows at each corner that they run (2.64 and 2.56 mV at tt, 2.13 and 1.93 mV at
 # ss_cold, with the offsets stored); a corner that those rows do not run takes the larger of the two
 # corners.
-THRESHOLD_SIGMA = {"tt": 2.88e-3, "ss_cold": 2.55e-3}
+THRESHOLD_SIGMA = {"tt": 2.64e-3, "ss_cold": 2.13e-3}
 
 SETTLE_TIME = model.SETTLE_TIME
 

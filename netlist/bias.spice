@@ -4,7 +4,7 @@
 * beta multiplier core
 XMN1 CORE CORE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long, near weak inversion
 XMN2 VBP CORE DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ four times XMN1
-XR1 DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=38.5   $ sets 10 uA at tt
+XR1 DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=38.75   $ sets about 10 uA at tt, long enough for the 3.5 mW budget
 XMP1 CORE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ reference unit, 10 uA
 XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

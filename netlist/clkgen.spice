@@ -6,12 +6,10 @@ XCLKINV CLK VSS VSS VDD VDD clock_bar sky130_fd_sc_hd__clkinv_2
 XCLKTRUE clock_bar VSS VSS VDD VDD clock_true sky130_fd_sc_hd__clkinv_2
 
 * non-overlap loop
-* Feed each NOR from the other phase's late output after a delay cell: the gap then covers the
-* driver edge into the full load and keeps 0.3 ns at the fast corner.
-XSTART1 clock_bar feedback2 VSS VSS VDD VDD start1 sky130_fd_sc_hd__nor2_2
-XSTART2 clock_true feedback1 VSS VSS VDD VDD start2 sky130_fd_sc_hd__nor2_2
-XFEED1 P1 VSS VSS VDD VDD feedback1 sky130_fd_sc_hd__clkdlybuf4s25_1 $ gap 0.42 ns at ff_cold
-XFEED2 P2 VSS VSS VDD VDD feedback2 sky130_fd_sc_hd__clkdlybuf4s25_1
+* Feed each NOR from the other phase's late output itself: the gap then covers the driver edge into
+* the full load, 0.47 ns at ff_cold. A delay cell here cost 0.4 ns of decision time at ss_cold.
+XSTART1 clock_bar P2 VSS VSS VDD VDD start1 sky130_fd_sc_hd__nor2_2
+XSTART2 clock_true P1 VSS VSS VDD VDD start2 sky130_fd_sc_hd__nor2_2
 
 * phase 1 early drivers
 XE1BUF start1 VSS VSS VDD VDD early1 sky130_fd_sc_hd__clkbuf_2
@@ -20,7 +18,7 @@ XP1E early1_bar VSS VSS VDD VDD P1E sky130_fd_sc_hd__clkinv_4 $ top-plate gates,
 XP1EB early1 VSS VSS VDD VDD P1EB sky130_fd_sc_hd__clkinv_4
 
 * phase 1 late drivers
-XL1DLY early1 VSS VSS VDD VDD late1_delay sky130_fd_sc_hd__dlygate4sd1_1 $ early lead 0.23 to 0.42 ns
+XL1DLY early1 VSS VSS VDD VDD late1_delay sky130_fd_sc_hd__clkbuf_1 $ early lead 0.25 ns at ff_cold
 XL1BUF late1_delay VSS VSS VDD VDD late1 sky130_fd_sc_hd__clkbuf_4
 XL1INV late1 VSS VSS VDD VDD late1_bar sky130_fd_sc_hd__clkinv_4
 XP1 late1_bar VSS VSS VDD VDD P1 sky130_fd_sc_hd__clkinv_8 $ input, adder and CMFB gates, about 450 fF
@@ -33,7 +31,7 @@ XP2E early2_bar VSS VSS VDD VDD P2E sky130_fd_sc_hd__clkinv_4 $ top-plate and ad
 XP2EB early2 VSS VSS VDD VDD P2EB sky130_fd_sc_hd__clkinv_4
 
 * phase 2 late drivers
-XL2DLY early2 VSS VSS VDD VDD late2_delay sky130_fd_sc_hd__dlygate4sd1_1
+XL2DLY early2 VSS VSS VDD VDD late2_delay sky130_fd_sc_hd__clkbuf_1
 XL2BUF late2_delay VSS VSS VDD VDD late2 sky130_fd_sc_hd__clkbuf_4
 XL2INV late2 VSS VSS VDD VDD late2_bar sky130_fd_sc_hd__clkinv_4
 XP2 late2_bar VSS VSS VDD VDD P2 sky130_fd_sc_hd__clkinv_8
@@ -52,20 +50,18 @@ XLATCH phase2_seen P2EB P1E VSS VSS VDD VDD LATCH sky130_fd_sc_hd__a21oi_2
 XSTORE early1 phase1_seen VSS VSS VDD VDD STORE sky130_fd_sc_hd__nor2_2
 
 * register clock delay line
-* Delay P2 by an RC of about 8 ns into a buffer, so that REGCLK rises near the middle of p2. The
-* kit's delay cells run at a third of their Liberty delay in the transistor netlist and would need
-* fourteen in a row.
-XRREG P2 register_delay VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XCREG register_delay VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4   $ 216 fF with 37 kOhm, 0.69 RC about 5.5 ns
-XREGBUF register_delay VSS VSS VDD VDD REGCLK sky130_fd_sc_hd__buf_4
+* Delay P2 by an RC of about 8 ns into a buffer, so that REGCLK rises near the middle of p2, where
+* a chain of the kit's delay cells would be long. P2 charges the capacitor every cycle, so it is
+* small and the resistor long: 216 fF cost 28 uW.
+XRREG P2 register_delay VSS sky130_fd_pr__res_high_po w=0.35 l=160   $ about 148 kOhm
+XCREG register_delay VSS sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2   $ 54 fF, 0.69 RC about 5.5 ns
+XREGBUF register_delay VSS VSS VDD VDD REGCLK sky130_fd_sc_hd__buf_2   $ register clock pins and wire
 
 * wire load estimates
 Cw_clock_bar clock_bar VSS 2f
 Cw_clock_true clock_true VSS 2f
 Cw_start1 start1 VSS 2f
 Cw_start2 start2 VSS 2f
-Cw_feedback1 feedback1 VSS 3f
-Cw_feedback2 feedback2 VSS 3f
 Cw_early1 early1 VSS 4f
 Cw_early2 early2 VSS 4f
 Cw_early1_bar early1_bar VSS 2f

@@ -13,11 +13,11 @@ BEFORE_EDGE = swing.BEFORE_EDGE
 STATE_LIMIT = 0.10
 Y_LIMIT = 0.05
 
-# Comparator threshold sigma at the modulator input (worst of the threshold rows) and kickback at
-# the comparator input, both in volts. The comparators kick their input by at most 0.16 mV near a
-# threshold (decision bench, kickback_threshold_mv); the larger kick that the decision bench prints
-# (kickback_mv, up to 4 mV) is the adder's own switch charge when p1 falls, after the decision.
-THRESHOLD_SIGMA = 2.9e-3
+# Comparator threshold sigma at the modulator input (the worst of the threshold rows, rounded up) and
+# kickback at the comparator input, both in volts. The comparators kick their input by at most 0.17 mV
+# near a threshold (decision bench, kickback_threshold_mv); the larger kick that the decision bench
+# prints (kickback_mv, up to 4 mV) is the adder's own switch charge when p1 falls, after the decision.
+THRESHOLD_SIGMA = 2.7e-3
 KICKBACK = 2.2e-3
 
 

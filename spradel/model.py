@@ -22,7 +22,7 @@ KELVIN = 273.15
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Time from the DAC select to the end of p2: half a period less the worst decision_delay row
-# figure (2.39 ns at ss_cold), because the selects switch after p2 rises.
+# figure (2.34 ns at ss_cold) rounded up, because the selects switch after p2 rises.
 SETTLE_TIME = 12.5e-9 - 2.4e-9
 
 
