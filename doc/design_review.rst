@@ -334,3 +334,8 @@ below names its repair and the bench, test or run that shows it.
      - decimation filter
      - Not built yet.
      - Not built yet.
+   * - 38
+     - Kit cells were simulated bare. Extracted, power reads 3.501 mW (tt), decision 3.15 ns (ss_cold).
+     - power row missed
+     - Kit cells extracted. Fewer clock delay cells, smaller register RC, bias 1.2 % lower.
+     - swing bench, both signs; decision bench.

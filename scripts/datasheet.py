@@ -683,7 +683,9 @@ place of the worst figure names its corner, and the input (dcin, V differential)
 sample where the row has several.
 The source column tells how the figure was made: "extracted" names the drawn cells that the bench
 simulated from their extracted layouts (capacitance only), with every other block as its schematic
-netlist, "schematic" means schematic netlists only, and "model" means the error-budget model.
+netlist, "schematic" means schematic netlists of every block, and "model" means the error-budget
+model. In every bench the sky130_fd_sc_hd cells are simulated from their own layouts as Magic
+extracts them, with junction areas and in-cell wiring.
 
 | Row | Limit | Typical (tt) | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|

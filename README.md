@@ -26,74 +26,79 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run M, `bash .ci/run` on a clean clone of commit 7746882 with an empty HOME, on
-2026-12-25. It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN
+The figures come from run N, `bash .ci/run` on a clean clone of commit c0883f5 with an empty HOME, on
+2026-12-26. It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN
 for the modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. The
-commits after it move the NTF row to a bench of its own that prints the same figures (below), share
-one reading of a model log between the model scripts, add a sentence to the datasheet generator, and
-change the README, doc/ and `signoff/pending`. OTA1 and the first integrator are drawn, and every row
-whose bench simulates them uses their extracted netlists (capacitance only); "extracted" below means
-that. Every other block is its schematic: a transistor-level netlist with junction areas and estimated
-wire loads. The model rows run the error-budget model with parameters from block simulations of the
-extracted first integrator at each corner.
+commits after it change the README, doc/, a sentence of the datasheet generator and `signoff/pending`.
+OTA1 and the first integrator are drawn, and every row whose bench simulates them uses their extracted
+netlists (capacitance only); "extracted" below means that. Every other block is its schematic: a
+transistor-level netlist with junction areas and estimated wire loads. The sky130_fd_sc_hd cells of
+the clock generator, the quantizer, the DAC selects, the control logic and the reset drivers are
+simulated in every bench from their own layouts as Magic extracts them, with junction areas and
+in-cell wiring. The model rows run the error-budget model with parameters from block simulations of
+the extracted first integrator at each corner.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 66.96 dB | tt only | extracted | met |
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 69.12 dB | tt only | extracted | met |
 | DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28, 0.28 % | 0.28 % | extracted | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.4, 20.3 % | 20.3 % (tt) | extracted | met |
-| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.7 % | 24.7 % (tt) | extracted | met |
-| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.8 % | extracted | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 23.5 % | extracted | met |
-| Total power (power) | ≤ 3.5 mW, tt | 3.46 mW | tt only | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.3, 19.0 % | 26.1 % (ff_cold) | extracted | met |
+| First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.7 % | 25.1 % (ff_cold) | extracted | met |
+| Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.3 % | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 20.6 % | extracted | met |
+| Total power, -3 dBFS input of either sign (power) | ≤ 3.5 mW, tt | 3.441, 3.437 mW | tt only | extracted | met |
 | In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 24.0 uVrms | 25.5 uVrms (ff_cold) | extracted | met |
-| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 63.8 dB | 62.8 dB (ss_hot) | extracted | met |
-| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 66.3 dB | 65.3 dB (ss_hot) | schematic | met |
-| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 67.8, 71.2 deg | 62.6 deg (ff_cold), 68.9 deg (ff_cold) | extracted | met |
-| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 72.3, 78.2 deg | 68.6 deg (ff_cold), 75.8 deg (ss_cold) | schematic | met |
+| OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 63.7 dB | 62.8 dB (ss_hot) | extracted | met |
+| OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 66.3 dB | 65.4 dB (ss_hot) | schematic | met |
+| OTA1 phase margin, p2 and p1 (ota1_pm, ota1_pm_hold) | ≥ 60 deg | 67.7, 71.2 deg | 62.6 deg (ff_cold), 68.9 deg (ff_cold) | extracted | met |
+| OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 72.2, 78.2 deg | 68.6 deg (ff_cold), 75.8 deg (ss_cold) | schematic | met |
 | Start-up after a supply ramp (startup) | ≤ 2 us | 0.83 us | 1.00 us (ss_hot) | extracted | met |
-| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 63.7 dB | 60.8 dB (ss_hot) | schematic | met |
-| Comparator threshold sigma at the input, 30 samples, offsets stored (threshold_high_sigma, threshold_low_sigma) | ≤ 3 mV | 2.88, 2.48 mV | 2.88 mV (tt); 2.55, 2.11 mV at ss_cold | schematic | met |
-| Comparator thresholds at the input (threshold_high, threshold_low) | 285 to 315 mV | ±303.8 mV | ±305.3 mV (ff_cold) | schematic | met |
-| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.28 ns | 0.45 ns (ss_cold) | extracted | met |
-| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.05, 1.27 ns | 0.81, 1.00 ns (ff_cold) | extracted | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 4.5 mV (ss_hot), 3.9 mV (ff_cold) | extracted | unmet, pending |
-| Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.65 ns | 2.39 ns (ss_cold) | extracted | met |
-| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.72 ns | 0.55 ns (ff_cold) | schematic | met |
-| Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.60 ns | 3.68 ns (ff_cold) | schematic | met |
+| OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 63.8 dB | 60.9 dB (ss_hot) | schematic | met |
+| Comparator threshold sigma at the input, 30 samples, offsets stored (threshold_high_sigma, threshold_low_sigma) | ≤ 3 mV | 2.64, 2.56 mV | 2.64 mV (tt); 2.13, 1.93 mV at ss_cold | schematic | met |
+| Comparator thresholds at the input (threshold_high, threshold_low) | 285 to 315 mV | ±302.3 mV | ±303.8 mV (ff_cold) | schematic | met |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.46 ns | 0.67 ns (ss_cold) | extracted | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.03, 1.25 ns | 0.82, 1.01 ns (ff_cold) | extracted | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 4.1 mV (ss_hot), 4.2 mV (ff_cold) | extracted | unmet, pending |
+| Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.64 ns | 2.34 ns (ss_cold) | extracted | met |
+| Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.61 ns | 0.47 ns (ff_cold) | schematic | met |
+| Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.93 ns | 3.69 ns (ss_cold) | schematic | met |
 | Input and DAC switch on-resistance (switch_ron_wide) | ≤ 300 Ohm | 92 Ohm | 175 Ohm (ss_cold) | schematic | met |
 | DAC reference short and select errors (dac_reference_short, dac_select_errors) | 0 | 0 | 0 | schematic | met |
-| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 63.8 dB | 62.8 dB (ss_hot) | extracted | met |
-| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 68.29 dB | 67.56 dB (ss_cold); 68.00 (ss_hot), 67.88 (ff_cold) | model, extracted first integrator | unmet, pending |
+| Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 63.7 dB | 62.8 dB (ss_hot) | extracted | met |
+| Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 68.00 dB | 67.26 dB (ss_hot); 67.69 (ss_cold), 68.06 (ff_cold) | model, extracted first integrator | unmet, pending |
 | In-band NTF of the capacitor ratios against (1 - z^-1)^2 (project row ntf_inband) | ±1 dB | -0.003 dB | -0.31 dB (ff_cold), +0.30 dB (ss_hot, ss_cold) | model, netlist capacitors | met |
-| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.12, 0.10 % | 0.49 % (ss_hot) | model against extracted | met |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.14, 0.16 % | 0.46 % (ss_hot) | model against extracted | met |
 | Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
 | Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
 | Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
 
-The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at 0.4243 V. With the
+The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at ±0.4243 V with the supply
+taken on the VDD pin. With the
 extracted first integrator, x1 drifts by about 0.8 mV a microsecond at tt with a zero input, an offset
 that the symmetric schematic does not have, so a lone code fires every 1.5 us or so, and each code
 moves x1 by one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise
 row is an estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no
 periodic noise analysis. The bench also prints the in-band flicker noise of OTA1 (11.3 uVrms at tt,
-11.5 at ff_cold, run M), which no row judges and the model carries. Rows that are not met, and parts
+11.5 at ff_cold, run N), which no row judges and the model carries. Rows that are not met, and parts
 not built yet, stand in `signoff/pending` with their reasons and best figures. OTA1 draws about 1.2 mA
 in its branches (the plan had 0.8 mA), because each fold sink must carry more than the whole tail for a
-full-scale DAC step to leave its cascode on, and the two stored-offset comparators draw 97 uA each, so
-the power row has 0.04 mW left. With its input pair at half its length, OTA1 holds 62.8 dB at ss_hot,
-under the stack repair's aim of 63 dB (listed in `signoff/pending`) and over the 60 dB row.
+full-scale DAC step to leave its cascode on, and the two stored-offset comparators draw about 98 uA
+each, so the power row has 0.06 mW left. Of the 3.437 mW at tt and +0.4243 V, OTA1 takes 2.19 mW,
+OTA2 0.49 mW, the quantizer 0.36 mW, the clock generator with the switch gates that it drives
+0.22 mW, the bias 0.10 mW, the DAC selects and the control logic 0.05 mW and the references 0.03 mW
+(the supply split by block on the swing deck and averaged from 1.5 to 3.5 us, one run outside CI). With its input pair at half its length, OTA1 holds 62.8 dB at ss_hot, under the
+stack repair's aim of 63 dB (listed in `signoff/pending`) and over the 60 dB row.
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run M, extracted first integrator), written by
+The spectrum is the output of the sine bench at typical (run N, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). Run M reads 66.96 dB. One record of 1024 codes holds only eight in-band noise bins, so a
+(117.2 kHz). Run N reads 69.12 dB. One record of 1024 codes holds only eight in-band noise bins, so a
 reading moves by a few dB from record to record. The post script therefore replays the run through the
-model cycle by cycle (see the error-budget model below). In run M every one of the 896 codes that lie
+model cycle by cycle (see the error-budget model below). In run N every one of the 901 codes that lie
 clear of the thresholds equals the model quantizer's decision, x1, x2 and the quantizer input follow
-the model within 1.2, 2.0 and 1.8 mV, taking those residuals out of the codes gives 67.06 dB, and 32
-dithered model repeats of the run's own input read 68.5 dB on average with a spread of 2.7 dB (64.6 to
+the model within 1.1, 2.0 and 2.1 mV, taking those residuals out of the codes gives 69.22 dB, and 32
+dithered model repeats of the run's own input read 68.6 dB on average with a spread of 2.7 dB (64.6 to
 75.5 dB). The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
@@ -121,22 +126,22 @@ integrator sample. The bench then runs the noise bench and sweeps the model: thr
 and 374.8 kHz), both thresholds moved 3 sigma inward and outward, 21 amplitudes from -6 to -1 dBFS,
 four noise seeds a point, 2^15 codes and a Blackman-Harris window. The peak SNDR is the worst over
 tones and threshold pairs of the best amplitude. The threshold sigma is the larger of the two
-comparator mismatch rows at each corner that they run (2.88 mV at tt, 2.55 mV at ss_cold), and
-2.88 mV at ss_hot and ff_cold, where they do not run. Clock jitter is taken as 5 ps rms, because no
+comparator mismatch rows at each corner that they run (2.64 mV at tt, 2.13 mV at ss_cold), and
+2.64 mV at ss_hot and ff_cold, where they do not run. Clock jitter is taken as 5 ps rms, because no
 bench measures it.
 
 | Corner | Peak SNDR | Stage | Effective gain | p2 time constant | p2 slew | p2 step error | p1 kick | p1 time constant | p1 slew | Left after p1 | Cross kick, left after p1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68.29 dB | 1 | 49.4 dB | 0.63 ns | 129 V/us | 0.01 mV | 0.45 | 3.78 ns | 42 V/us | 0.25 mV | |
-| | | 2 | 58.0 dB | 1.02 ns | 65 V/us | 0.03 mV | 0.44 | 2.57 ns | 42 V/us | 0.42 mV | 0.262, 1.82 mV |
-| ss_cold | 67.56 dB | 1 | 49.9 dB | 1.28 ns | 90 V/us | 0.50 mV | 0.48 | 3.89 ns | 38 V/us | 0.55 mV | |
-| | | 2 | 58.4 dB | 1.44 ns | 58 V/us | 0.10 mV | 0.44 | 3.05 ns | 27 V/us | 0.40 mV | 0.271, 2.87 mV |
-| ss_hot | 68.00 dB | 1 | 50.0 dB | 1.48 ns | 106 V/us | 0.77 mV | 0.44 | 4.03 ns | 34 V/us | 0.62 mV | |
-| | | 2 | 59.2 dB | 1.68 ns | 56 V/us | 0.76 mV | 0.44 | 3.01 ns | 23 V/us | 0.80 mV | 0.260, 4.07 mV |
-| ff_cold | 67.88 dB | 1 | 48.7 dB | 1.23 ns | 152 V/us | 0.00 mV | 0.46 | 2.45 ns | 50 V/us | 0.05 mV | |
-| | | 2 | 57.8 dB | 1.05 ns | 79 V/us | 0.01 mV | 0.43 | 1.88 ns | 107 V/us | 0.09 mV | 0.265, 0.35 mV |
+| tt | 68.00 dB | 1 | 49.4 dB | 0.61 ns | 128 V/us | 0.01 mV | 0.45 | 3.79 ns | 42 V/us | 0.26 mV | |
+| | | 2 | 58.0 dB | 1.01 ns | 64 V/us | 0.03 mV | 0.43 | 2.58 ns | 41 V/us | 0.43 mV | 0.262, 1.87 mV |
+| ss_cold | 67.69 dB | 1 | 49.9 dB | 1.27 ns | 89 V/us | 0.49 mV | 0.48 | 3.91 ns | 38 V/us | 0.57 mV | |
+| | | 2 | 58.5 dB | 1.44 ns | 57 V/us | 0.08 mV | 0.44 | 3.06 ns | 27 V/us | 0.42 mV | 0.271, 2.95 mV |
+| ss_hot | 67.26 dB | 1 | 49.9 dB | 1.48 ns | 105 V/us | 0.78 mV | 0.44 | 4.04 ns | 34 V/us | 0.64 mV | |
+| | | 2 | 59.2 dB | 1.68 ns | 56 V/us | 0.77 mV | 0.44 | 3.02 ns | 23 V/us | 0.82 mV | 0.260, 4.16 mV |
+| ff_cold | 68.06 dB | 1 | 48.7 dB | 1.25 ns | 150 V/us | 0.00 mV | 0.46 | 2.50 ns | 49 V/us | 0.05 mV | |
+| | | 2 | 57.8 dB | 1.07 ns | 78 V/us | 0.01 mV | 0.43 | 1.88 ns | 106 V/us | 0.09 mV | 0.265, 0.36 mV |
 
-Figures of run M. Stage 1 is the extracted first integrator, stage 2 the second integrator's
+Figures of run N. Stage 1 is the extracted first integrator, stage 2 the second integrator's
 schematic. The effective gain lumps the OTA's gain with the capacitor ratio. The p2 step error is the
 large step (a full code into the first integrator, a 150 mV x1 sample into the second) against its
 final value at the end of p2. The p1 kick is the fraction of the held output that the sampling plates
@@ -144,27 +149,28 @@ take when p1 rises, and the part left after p1 is the recovery's error 10.1 ns l
 about 150 mV. The cross kick is the peak that x2 takes from x1's plates, as a fraction of x1, and what
 is left of it at the end of p1 for 149 mV of x1.
 
-The row is met at tt (68.29 dB) and missed at the other three corners, by 0.003 dB at ss_hot and by
-0.44 dB at ss_cold, the worst (run M). The worst case is always the 159.9 kHz tone. At that tone the three-level
-quantizer's error carries the tone's third harmonic, which lands at 479.7 kHz, near the band edge where
-the NTF shapes least, so the ideal loop with the netlist's capacitors peaks there at only 68.70 dB at
-tt and 68.93 dB at ss_cold, against 70 to 71 dB at the other two tones. `scripts/sndr_budget.py` reruns
-the model from a bench log with each error term alone and with the terms added in turn. On the
-ss_cold figures it gives:
+The row is met at tt (68.00 dB) and ff_cold (68.06 dB) and missed by 0.31 dB at ss_cold and by
+0.74 dB at ss_hot, the worst (run N). The worst case is always the 159.9 kHz tone. At that tone the
+three-level quantizer's error carries the tone's third harmonic, which lands at 479.7 kHz, near the
+band edge where the NTF shapes least, so the ideal loop with the netlist's capacitors peaks there at
+only 68.70 dB at tt and 68.93 dB at ss_hot, against 70 to 71 dB at the other two tones.
+`scripts/sndr_budget.py` reruns the model from a bench log with each error term alone and with the
+terms added in turn. On the ss_hot figures of run N it gives:
 
 | Added in turn | Peak SNDR | Step |
 |---|---|---|
 | ideal loop | 68.93 dB | |
 | jitter | 68.35 dB | -0.58 dB |
-| threshold offsets, ±3 sigma | 68.20 dB | -0.15 dB |
-| thermal noise | 67.95 dB | -0.25 dB |
-| flicker noise | 67.61 dB | -0.34 dB |
-| gain, settling and kicks | 67.66 dB | +0.05 dB |
+| threshold offsets, ±3 sigma | 68.22 dB | -0.13 dB |
+| thermal noise | 67.84 dB | -0.37 dB |
+| flicker noise | 67.92 dB | +0.08 dB |
+| gain, settling and kicks | 67.56 dB | -0.37 dB |
 
 Jitter alone is far below every other term, but any noise breaks the noiseless loop's idle patterns,
 which are worth a few tenths of a dB at this tone. The four seeds of one point spread by about 1 dB,
-so the four-seed figure itself moves by a few tenths of a dB. No term can be bought with OTA current,
-because the power row leaves 0.04 mW. The thermal term is mostly OTA1's own noise across Cs1 in p2, whose largest
+so the four-seed figure itself moves by a few tenths of a dB: on the same figures the script's own
+seeds give 67.56 dB where the bench's gave 67.26 dB. No term can be bought with OTA current, because
+the power row leaves 0.06 mW. The thermal term is mostly OTA1's own noise across Cs1 in p2, whose largest
 sources are its folding sinks (about 60 % of that noise power at tt, 85 C), and the flicker term is
 OTA1's too. Halving OTA1's input pair length at the same gate area cut them from 21.2 to 19.3 uV and
 from 15.5 to 11.3 uV (noise bench, tt at 85 C, extracted); longer or degenerated sinks cost OTA1's phase
@@ -198,21 +204,20 @@ and checks each recorded code against the model's decision wherever the quantize
 3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
 effective reference and offset are fitted over whole cycles, from one end of p1 to the next, because
 switch charge and the hold phase move x1 by about 0.1 mV each cycle, which over the 200-cycle replay
-adds up as an input offset does. In run M the model agrees within 0.49 % at every corner and both
-signs (0.12 and 0.10 % at tt), and every cycle check passes.
+adds up as an input offset does. In run N the model agrees within 0.46 % at every corner and both
+signs (0.14 and 0.16 % at tt), and every cycle check passes.
 
 The sine bench's post script replays its run through the model the same way, cycle by cycle, and prints
 the worst misses beside the SNDR: x1, x2 and the quantizer input against the model's prediction from
 the recorded states, the codes that differ from the model quantizer away from the thresholds, the SNDR
 with the integrators' residuals taken out, and the noiseless model's SNDR of the run's own input with
-the mean and spread of 32 dithered repeats. Run M's figures are given beside its spectrum above.
+the mean and spread of 32 dithered repeats. Run N's figures are given beside its spectrum above.
 
 `make model-sweep` runs the model over -80 to 0 dBFS in 1 dB steps with 2^16 codes, four seeds a point
-and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on the tt figures of the committed
-circuit (a model bench run at tt on a local build of commit 7746882, which printed run M's figures),
-without threshold offsets, it peaks at 67.6 dB at -4 dBFS, reads 64.6 dB at -10 dBFS and 58.8 dB at
--1 dBFS, and crosses 0 dB near -68.5 dBFS, a dynamic range of about 68 dB. At 0 dBFS the loop
-overloads (37.2 dB, x2 peaking at 3.8 of the reference).
+and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on
+the tt figures of run N (its model bench log at tt), without threshold offsets, it peaks at 67.6 dB at
+-4 dBFS, reads 64.4 dB at -10 dBFS and 58.7 dB at -1 dBFS, and crosses 0 dB near -68.5 dBFS, a dynamic
+range of about 68 dB. At 0 dBFS the loop overloads (37.3 dB, x2 peaking at 4.0 of the reference).
 The model bench, and the ntf bench (`benches/ntf.py`), which reads the same capacitors without
 simulating, print the in-band gain of the NTF that the netlist's capacitor ratios give, against
 (1 - z^-1)^2, at the frequency where the two differ most (ntf_deviation_db). The project row ntf_inband
@@ -247,13 +252,13 @@ buffers, so the routed netlist is not exactly the simulated one.
 
 `doc/datasheet.md` is generated from a sign-off run by `scripts/datasheet.py`, with its plots from
 `scripts/datasheet_plots.py` and the area from `scripts/area.py`. Run `make plots BUILD=build/signoff`
-and then `make datasheet BUILD=build/signoff RUN=M COMMIT=7746882 DATE=2026-12-25`, naming the run, its
+and then `make datasheet BUILD=build/signoff RUN=N COMMIT=c0883f5 DATE=2026-12-26`, naming the run, its
 commit and its date, which the datasheet states in place of any folder. Each fails on a missing or
 unread input, and the generator fails without the run's name, commit or date. Drawn cells are given at
 their layout areas, and every other block is estimated from its netlist's devices and the kit cells'
 Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that the
 model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and marks
-the transistor sine at -6 dBFS. The committed datasheet and its plots come from run M.
+the transistor sine at -6 dBFS. The committed datasheet and its plots come from run N.
 
 ## Set-up
 
@@ -284,18 +289,13 @@ this setting gives the codes of a 0.05 ns run at a ten times tighter relative to
 for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run M took 6969 s (116 minutes, from its start at 11:49:01 to its log's last write at 13:45:10) for
-the whole of `.ci/run` on 8 cores, with two niced one-corner model runs beside it for about 30 minutes:
-the drawn-block configuration took about 200 s, the rows of `signoff/spradel.toml` 5378 s and its five
-planted faults 1277 s. That is over the 100-minute aim. The rows took 12 minutes longer than in run L
-(4632 s), because each step of the threshold bench now runs a whole storage phase before its decision
-(92 s a corner against 48 s, over 64 runs) and the stored-offset comparators add devices to every
-whole-modulator run. The faults took 21 minutes, because signoff runs a fault's corners one after the
-other and the NTF fault reran the model bench at all four. The NTF row now has a bench of its own that
-reads the capacitors without simulating (`benches/ntf.py`). Planted on a local clone of that commit,
-the NTF fault's four corners took 7 s (NTF +2.2 to +2.8 dB) and the DAC fault's, now the longest, about
-2 minutes, so the whole run should take about 98 minutes; no whole run has been made on that commit. The rows start
-longest run first: the sine run and the 30 swing runs fill the eight workers, and the short benches,
+Run N took 6968 s (116 minutes, from its start at 00:48:08 to its end at 02:44:16) for the whole of
+`.ci/run` on 8 cores: the drawn-block configuration took about 200 s, the rows of
+`signoff/spradel.toml` 6437 s and its five planted faults 198 s. That is over the 100-minute aim. The
+rows take longer than before the kit cells were simulated from their layouts, because every cell now
+carries its junctions and wiring: the sine run took 83 minutes. The planted faults took 198 s,
+because the NTF row reads the capacitors without simulating (`benches/ntf.py`), so its fault's four
+corners take seconds. The rows start longest run first: the sine run and the 30 swing runs fill the eight workers, and the short benches,
 the model bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out
 is 150 minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for
 the sine run. Starting every run at once does not fit: each whole-modulator ngspice run holds about
@@ -312,24 +312,21 @@ the target names the failed ones at the end.
 
 | Bench | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|
-| ota1 gain, margins p2 / p1 (extracted) | 60.1 dB, 68.1 / 73.8 deg | 63.3 dB, 68.3 / 74.5 deg | 63.1 dB, 67.4 / 69.8 deg |
-| ota2 gain ±0.3 V / ±0.45 V | 62.6 / 54.2 dB | 65.8 / 60.0 dB | 65.7 / 64.1 dB |
-| decision delay, wrong decisions (extracted first integrator) | 1.54 ns, 0 | 2.30 ns, 0 | 1.32 ns, 0 |
-| thresholds | ±309.8 mV | ±303.8 mV | ±302.3 mV |
-| clock gap, register margin | 0.65, 4.25 ns | 1.04, 4.60 ns | 0.55, 4.33 ns |
-| latch reset before STORE falls, STORE fall before p1 rises | 0.77, 0.36 ns | 1.25, 0.59 ns | 0.66, 0.31 ns |
+| ota1 gain, margins p2 / p1 (extracted) | 60.1 dB, 68.1 / 73.7 deg | 63.3 dB, 68.2 / 74.5 deg | 63.1 dB, 67.4 / 69.8 deg |
+| ota2 gain ±0.3 V / ±0.45 V | 62.8 / 54.8 dB | 65.8 / 60.3 dB | 65.7 / 64.1 dB |
+| decision delay, wrong decisions (extracted first integrator) | 1.56 ns, 0 | 2.31 ns, 0 | 1.28 ns, 0 |
+| thresholds | ±306.8 mV | ±302.3 mV | ±302.3 mV |
+| clock gap, register margin | 0.54, 4.45 ns | 0.89, 5.30 ns | 0.46, 4.29 ns |
+| latch reset before STORE falls, STORE fall before p1 rises | 0.64, 0.37 ns | 1.06, 0.61 ns | 0.56, 0.32 ns |
 | switch on-resistance | 115 Ohm | 169 Ohm | 55 Ohm |
 
 OTA2's gain over ±0.45 V misses 60 dB at ff_hot_low, where the bias current rises by 45% and lifts the
-fold nodes. Its shorter input pair, which lets it recover the adders' kick within p1, took 2.5 dB of
-that case (56.7 dB before). The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing,
-with 0.1 dB to spare at ff_hot_low since its input pair was shortened (61.6 dB before), and at
-ff_hot_low OTA1 and OTA2 over ±0.3 V (62.6 dB) miss the stack repair's 63 dB aim, which is listed too
-(ota_gain_aim_ff_hot_low). Each figure comes from one run of the block's own bench at the crossing
-(`signoff sim scripts/crossings.toml BENCH --corner C`), outside CI. The OTA1, decision, threshold and
-clock figures are from the circuit of run M (one-corner runs on a local build), the OTA2 figures from
-the circuit of run L, and the switch figures from the circuit of run F, whose OTA2 and switches are
-unchanged since.
+fold nodes. Its shorter input pair, which lets it recover the adders' kick within p1, took about 2 dB
+of that case. The case stands in `signoff/pending`. OTA1 holds 60 dB at every crossing, with 0.1 dB to
+spare at ff_hot_low since its input pair was shortened, and at ff_hot_low OTA1 and OTA2 over ±0.3 V
+(62.8 dB) miss the stack repair's 63 dB aim, which is listed too (ota_gain_aim_ff_hot_low). Each
+figure comes from one run of the block's own bench at the crossing (`signoff sim scripts/crossings.toml
+BENCH --corner C`), outside CI, on a local build of commit c0883f5.
 
 ## Layout
 
@@ -344,12 +341,12 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 | ota1 | 19,503 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that run M's sign-off reports, in which the extraction found 2.26 pF of
+Areas are the bounding boxes that run N's sign-off reports, in which the extraction found 2.26 pF of
 wiring capacitance in integ1 and 2.63 pF in ota1, summed over their nets. The input pair's row holds
 48 fingers of 18.75/0.5 um a side. `signoff/integ1.toml` signs off the two drawn cells alone: DRC in the
 kit's KLayout deck and Magic's full rules, LVS with netgen against the netlists, extraction, and OTA1's
 DC gain over ±0.3 V on the extracted netlist at the four corners (62.8 dB worst, at ss_hot, limit
-60 dB), with the bias generator's schematic as the bench's fixture. It ends SIGNOFF PASS in run M. Its
+60 dB), with the bias generator's schematic as the bench's fixture. It ends SIGNOFF PASS in run N. Its
 planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the P-side minus-one DAC switch to
 VREFP instead of VREFN in the layout script, and LVS catches it. In `signoff/spradel.toml` both cells
 have their layouts, so every row that simulates them uses the extracted netlists, with no estimated
@@ -365,7 +362,7 @@ wire loads.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice` |
+| `netlist/` | one subcircuit a file: bias, OTAs, integrators, adder, comparator, quantizer, DAC, clock generator, transmission gates and the top level `spradel.spice`, which includes the blocks made of kit cells so that signoff gives those cells their extracted views |
 | `rtl/` | `spradel_ctrl.sv`, the output register and reset sequencing |
 | `layout/` | Magic scripts of the drawn cells (ota1, integ1), their shared drawing procedures and the extraction script |
 | `scripts/` | Yosys mapping of the control logic and its conversion to a SPICE netlist, the extracted-netlist port order, the layout pictures, the corner-crossing configuration, the datasheet, its plots and the area estimate, the model sweeps against amplitude and threshold, the peak SNDR budget |
@@ -407,7 +404,7 @@ resistor-loaded preamplifier stages (gain 12.5 to 13.7 together) and an nfet lat
 to the next through MIM capacitors. While STORE is high, from p2 rising until just before p1e rises,
 the far plates of those capacitors are held on their bias with both comparator inputs on VCM, so each
 stage's offset is stored every cycle. What remains is the latch offset over the preamplifier gain and
-the mismatch of the storage switches' charge: 2.9 mV sigma at the input at tt and 2.6 mV at ss_cold,
+the mismatch of the storage switches' charge: 2.6 mV sigma at the input at tt and 2.1 mV at ss_cold,
 untrimmed. The storage is part of every cycle and is not a trim.
 
 | Clock | High | Use |
@@ -418,7 +415,7 @@ untrimmed. The storage is part of every cycle and is not a trim.
 The clock generator makes both from P1E, P2E and a phase memory of two NOR gates. The latch resets
 while the storage switches are still on, so its reset edge cannot kick the stored levels, and the
 adder's own top-plate switch charge, taken when p2e falls, is stored with the offsets. Each comparator
-draws 97 uA at tt.
+draws about 98 uA at tt (decision bench).
 
 While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
 together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no

@@ -84,3 +84,5 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | decision bench, kick | The largest kick at the comparator input reads 3.7 to 4.0 mV, over the 2.2 mV kickback term of the model agreement. | The adder's own p1 switch charge when p1 falls, after the decision; with both comparators replaced by 450 fF capacitors it reads 4.3 to 5.0 mV. The old 1.4 pF preamplifier had hidden it behind a larger top-plate capacitance. | Not mended. The kick near a threshold, which can move a decision, is 0.03 to 0.16 mV (kickback_threshold_mv) and stays inside the term. |
 | OTA1, p2 noise | Longer folding sinks (1.5, 2, 3 and 4 um, 24 fingers; 16 fingers at 1 and 2 um), a 0.35 um input pair and resistor degeneration of the sinks were tried to cut OTA1's p2 noise below 19.3 uV (noise bench, tt at 85 C, extracted). | The sinks and the replica share VBN with OTA2, whose gain over ±0.45 V has 0.8 dB of margin at ss_hot, so each sink change moves OTA2 too, and the fold nodes leave little headroom. At 1.5 um only flicker fell (11.3 to 8.6 uV), settling slowed and start-up took 1.37 us; at 2 um OTA1's margin at ff_cold fell to 59.96 degrees; at 4 um and at 16 fingers of 2 um OTA2's ±0.45 V gain fell to 58.8 and 59.3 dB; degeneration (schematic only) cut the noise by 17% but left the sinks 30 mV above saturation. | The sinks stay at 1 um. The shorter, wider input pair stays (21.2 to 19.3 uV, flicker 15.5 to 11.3 uV). A separate sink bias for OTA1 would lift the limit. Tried again on the circuit with the stored-offset comparator, the 1.5 um sinks read 67.25 dB at ss_hot on the model bench against 68.00 dB without them (flicker 8.6 uV, full-code step error at ss_cold 0.20 mV), so the slower settling costs more than the flicker gains. |
 | CI | Run M took 116 minutes against the 100-minute aim and near the 120-minute limit (rows 5378 s, faults 1277 s). | signoff runs a planted fault's corners one after the other, and the NTF fault reran the whole model bench at all four (about 20 minutes); the threshold bench's storage phase and the larger comparators added 12 minutes to the rows. | The NTF row is judged on a bench that reads the capacitors without simulating (`benches/ntf.py`); its fault now takes seconds. |
+| kit cells, power and decision time | With the kit cells simulated from their extracted layouts and the supply taken on the VDD pin, total power at tt read 3.501 mW at -0.4243 V and 3.498 mW at +0.4243 V, over the 3.5 mW limit, and the decision delay 3.15 ns at ss_cold, over its 2.5 ns row (swing and decision benches, one-corner runs on a local build). | The benches had simulated the kit cells from their bare netlists, with no junction areas and no in-cell wiring, because signoff gives a kit cell its extracted view only where the deck reaches it, and a listed block hides the cells inside it. Extracted, each of the clock generator's four delay cells ran 0.15 to 0.17 ns slower at ss_cold, and its register-clock RC charged 216 fF from P2 every cycle, 28 uW. The swing bench also fed VDD through 1 Ohm, so the pin sat 2 mV low. | The blocks made of kit cells are included by the top level and the benches instead of listed, and the supply drives the VDD pin. The non-overlap NORs take the late phases directly, the late-phase leads are clkbuf_1, the RC keeps its product with 54 fF into a buf_2, and the bias reference resistor is 38.75 um, which sets every bias current 1.2 % lower: 3.441 mW at tt and 2.34 ns at ss_cold (run N). |
+| bias, cascode gates | With the bias's two cascode-gate branches at 5 uA instead of 10 uA, 25 uW less, VBPC moved by 44 mV and VBNC by 27 mV at tt. | The halved devices fall in other width bins of the kit's models than the devices they mirror. With the resistors trimmed to the old levels at tt, the levels still moved by 20 to 30 mV at ff, 1.71 V, 85 C. | Kept out. The bias reference resistor was lengthened instead. |
