@@ -415,7 +415,7 @@ untrimmed. The storage is part of every cycle and is not a trim.
 The clock generator makes both from P1E, P2E and a phase memory of two NOR gates. The latch resets
 while the storage switches are still on, so its reset edge cannot kick the stored levels, and the
 adder's own top-plate switch charge, taken when p2e falls, is stored with the offsets. Each comparator
-draws about 98 uA at tt (decision bench).
+draws about 98 uA at tt (decision bench, run N).
 
 While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
 together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
