@@ -19,9 +19,10 @@ RINN vinn_src vinn 100
 * clock and reset
 VCLK clk_src 0 PULSE(0 {vdd} {delay} 150p 150p {period/2 - 150p} {period})
 RCLK clk_src clk 50
-* Hold RST_N for 0.7 us, because the CMFB control nodes start from an arbitrary operating point
-* and the common modes take about 0.5 us to settle.
-VRST rst_src 0 PWL(0 0 700n 0 700.15n {vdd})
+* Hold RST_N for 0.75 us, because the CMFB control nodes start from an arbitrary operating point
+* and the common modes take about 0.5 us to settle. The integrators are released on the second
+* p1e after it, about 0.78 us into the run.
+VRST rst_src 0 PWL(0 0 750n 0 750.15n {vdd})
 RRST rst_src rst_n 50
 
 XDUT vdd 0 vinp vinn vrefp vrefn clk rst_n dout1 dout0 spradel

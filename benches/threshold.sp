@@ -76,15 +76,15 @@ option reltol=1e-4 vntol=1e-7
 save v(hi) v(lo) v(latch) v(yhp) v(yhn) v(ylp) v(yln)
 let half = supply/2
 
-* Search each threshold by bisection over +-48 mV around its nominal position, six steps of one
+* Search each threshold by bisection over +-24 mV around its nominal position, five steps of one
 * clock cycle each, with the input shared by both adders as in the modulator. Each step starts at
 * the end of a p1, with the latches in reset and the coupling capacitors at their operating point,
 * so that a whole p2 of offset storage, the release of the storage switches and the adder's own
 * switch charge come before the decision, which is read late in the latch phase.
 * Search the two thresholds one after the other: with both comparators near their thresholds in the
 * same cycle, their kickback on the shared bias and supply moved a threshold by 45 mV.
-let span = 0.048
-let steps = 6
+let span = 0.024
+let steps = 5
 let nominal = vector(2)
 let nominal[0] = 0.30
 let nominal[1] = -0.30
@@ -135,7 +135,7 @@ while side < 2
     let step = step + 1
   end
 
-  * take the attenuation from the first two steps, 24 mV apart
+  * take the attenuation from the first two steps, 12 mV apart
   let attenuation[side] = (tried[1] - tried[0])/(seen[1] - seen[0])
   let position[side] = (below + above)/2
 

@@ -10,12 +10,12 @@ module spradel_ctrl (
     output logic       int_rst
 );
 
-    localparam int HoldCycles = 4;
+    localparam int HoldCycles = 2;
 
     logic [HoldCycles-1:0] hold;
     logic [1:0]            code;
 
-    // Release reset on the fourth rising p1e after rst_n rises
+    // Release reset on the second rising p1e after rst_n rises
     // The chain runs on p1e because p2 and p2e are low at its rising edge, so the integrators and the
     // DAC are released at the start of p1 and never during a charge transfer. It doubles as the
     // de-assertion synchroniser and shifts in !rst_n, which is 0 whenever the clock acts, because a

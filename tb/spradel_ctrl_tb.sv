@@ -32,8 +32,8 @@ module spradel_ctrl_tb;
     logic model_int_rst, model_code_valid;
     logic [1:0] model_dout = 0;
     always @(negedge rst_n) rises_since_release = 0;
-    always @(posedge p1e) if (rst_n && rises_since_release < 4) rises_since_release++;
-    assign model_int_rst = !rst_n || rises_since_release < 4;
+    always @(posedge p1e) if (rst_n && rises_since_release < 2) rises_since_release++;
+    assign model_int_rst = !rst_n || rises_since_release < 2;
     always @(negedge rst_n) model_dout = 0;
     always @(posedge regclk) begin
         if (!rst_n || model_int_rst) model_dout = 0;

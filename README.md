@@ -286,7 +286,7 @@ A whole-modulator transient costs about 2.5 to 3 s of CPU per clock cycle at typ
 the transient step capped at 0.1 ns, because coarser steps spoil the output code. Over 60 cycles at tt
 this setting gives the codes of a 0.05 ns run at a ten times tighter relative tolerance, with x1 within
 0.066 mV (doc/failures.md, "whole modulator, step cap"). The decks hold RST_N
-for 0.7 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
+for 0.75 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
 Run N took 6968 s (116 minutes, from its start at 00:48:08 to its end at 02:44:16) for the whole of
@@ -419,7 +419,7 @@ draws about 98 uA at tt (decision bench, run N).
 
 While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
 together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
-differential charge. INT_RST falls on the fourth rising p1e after RST_N rises, at the start of p1, where
+differential charge. INT_RST falls on the second rising p1e after RST_N rises, at the start of p1, where
 p2 and p2e are already low. The loop therefore starts with a whole p2, no code is dropped, and DOUT is
 valid from the first REGCLK edge after INT_RST falls. Hold RST_N low for at least 1 us after the supply
 is up, so that the bias and the common-mode loops have settled.

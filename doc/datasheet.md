@@ -37,7 +37,7 @@ comparators store their own offsets with their inputs held on the common mode.
 Hold RST_N low for at least 1 us after the supply is up, so that the bias and the common-mode loops
 have settled. While the integrators are held in reset, each integrating capacitor keeps its common-mode
 voltage and no differential charge, and the DAC is held at zero. The internal reset is released on
-the fourth rising p1e after RST_N rises, at the start of p1, so the loop starts with a whole p2 and no
+the second rising p1e after RST_N rises, at the start of p1, so the loop starts with a whole p2 and no
 code is dropped.
 
 The output register samples the code in the middle of p2, so DOUT1 and DOUT0 change once a cycle and
