@@ -2,7 +2,6 @@ Spradel comparator threshold bench
 .csparam supply={vdd}
 .include $ROOT/netlist/clkgen.spice
 .include $ROOT/netlist/quantizer.spice
-.include $ROOT/netlist/dac.spice
 
 * supplies: the quantizer on its own pin for its current
 VSUP vdd_source 0 {vdd}
@@ -15,7 +14,6 @@ VCLK clock_source 0 pulse({vdd} 0 0.5n 150p 150p 12.35n 25n)
 RCLK clock_source clock 50
 IREF vbp 0 10u
 XREF vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-VRST rst 0 0
 
 * references and common modes
 VREFP refp_source 0 0.70
@@ -47,7 +45,6 @@ XADDH vdd 0 up un x1p x1n x2p x2n cm cmo refn refp yhp yhn p1 p1b p2 p2b p2e p2e
 XADDL vdd 0 up un x1p x1n x2p x2n cm cmo refp refn ylp yln p1 p1b p2 p2b p2e p2eb adder
 XCLOCK vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb latch store regclk clkgen
 XQUANT vdd_quantizer 0 yhp yhn ylp yln latch store hi lo pos zero vbp quantizer
-XDAC vdd 0 hi lo p2 rst selp selpb seln selnb selz selzb dac
 
 * phase loads of the integrators
 CP1 p1 0 150f
@@ -62,13 +59,12 @@ CREG regclk 0 20f
 CPOS pos 0 10f
 CZERO zero 0 10f
 
-* DAC switch gates, 130 fF a select
-CSELP selp 0 130f
-CSELPB selpb 0 200f
-CSELN seln 0 130f
-CSELNB selnb 0 200f
-CSELZ selz 0 130f
-CSELZB selzb 0 200f
+* DAC select gates on the quantizer outputs and p2
+* The DAC select logic is left out, because it switches only after the decision and its
+* break-before-make interlock tripled the time of each search step.
+CDACHI hi 0 13f
+CDACLO lo 0 13f
+CDACP2 p2 0 13f
 
 .control
 set num_threads=1
