@@ -26,10 +26,11 @@ transfer is (1 - z^-1)^2.
 
 ## Results
 
-The figures come from run N, `bash .ci/run` on a clean clone of commit c0883f5 with an empty HOME, on
+The figures come from run O, `bash .ci/run` on a clean clone of commit a65b5c3 with an empty HOME, on
 2026-12-26. It ended SIGNOFF PASS for the drawn first integrator (`signoff/integ1.toml`) and SIGNOFF OPEN
 for the modulator (`signoff/spradel.toml`), with every failure on the pending list, and exit 0. The
-commits after it change the README, doc/, a sentence of the datasheet generator and `signoff/pending`.
+commits after it change the README, doc/, a comment of the threshold bench, the order of the project's
+own rows in `signoff/spradel.toml` and `signoff/pending`.
 OTA1 and the first integrator are drawn, and every row whose bench simulates them uses their extracted
 netlists (capacitance only); "extracted" below means that. Every other block is its schematic: a
 transistor-level netlist with junction areas and estimated wire loads. The sky130_fd_sc_hd cells of
@@ -40,13 +41,13 @@ the extracted first integrator at each corner.
 
 | Row | Limit | Typical (tt) | Worst corner or sample | Source | Status |
 |---|---|---|---|---|---|
-| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 69.12 dB | tt only | extracted | met |
+| Whole modulator, -6 dBFS sine, in-band SNDR (sine_sndr) | ≥ 60 dB, tt | 65.68 dB | tt only | extracted | met |
 | DC error at -3 dBFS, 200 cycles (dc_error) | ≤ 2 % | 0.28, 0.28 % | 0.28 % | extracted | met |
-| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.3, 19.0 % | 26.1 % (ff_cold) | extracted | met |
+| First-integrator peak swing, -3 dBFS (swing_m3dbfs) | ≤ 35 % | 19.3, 19.0 % | 20.8 % (ff_cold) | extracted | met |
 | First-integrator peak swing, zero input (swing_zero) | ≤ 35 % | 24.7 % | 25.1 % (ff_cold) | extracted | met |
 | Peak swing, zero input, 6 mismatch samples (swing_zero_mismatch) | ≤ 35 % | | 24.3 % | extracted | met |
-| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 20.6 % | extracted | met |
-| Total power, -3 dBFS input of either sign (power) | ≤ 3.5 mW, tt | 3.441, 3.437 mW | tt only | extracted | met |
+| Peak swing, -3 dBFS, 6 mismatch samples of each sign (swing_m3dbfs_mismatch) | ≤ 35 % | | 20.1 % | extracted | met |
+| Total power, -3 dBFS input of either sign (power) | ≤ 3.5 mW, tt | 3.437, 3.433 mW | tt only | extracted | met |
 | In-band thermal noise at 85 C, estimate from .noise plus kT/C (noise) | ≤ 50 uVrms | 24.0 uVrms | 25.5 uVrms (ff_cold) | extracted | met |
 | OTA1 DC gain over ±0.3 V (ota1_gain) | ≥ 60 dB | 63.7 dB | 62.8 dB (ss_hot) | extracted | met |
 | OTA2 DC gain over ±0.3 V (ota2_gain) | ≥ 60 dB | 66.3 dB | 65.4 dB (ss_hot) | schematic | met |
@@ -54,11 +55,11 @@ the extracted first integrator at each corner.
 | OTA2 phase margin, p2 and p1 (ota2_pm, ota2_pm_hold) | ≥ 60 deg | 72.2, 78.2 deg | 68.6 deg (ff_cold), 75.8 deg (ss_cold) | schematic | met |
 | Start-up after a supply ramp (startup) | ≤ 2 us | 0.83 us | 1.00 us (ss_hot) | extracted | met |
 | OTA2 gain over ±0.45 V (project row ota2_gain_wide) | ≥ 60 dB | 63.8 dB | 60.9 dB (ss_hot) | schematic | met |
-| Comparator threshold sigma at the input, 30 samples, offsets stored (threshold_high_sigma, threshold_low_sigma) | ≤ 3 mV | 2.64, 2.56 mV | 2.64 mV (tt); 2.13, 1.93 mV at ss_cold | schematic | met |
+| Comparator threshold sigma at the input, 30 samples, offsets stored (threshold_high_sigma, threshold_low_sigma) | ≤ 3 mV | 2.65, 2.56 mV | 2.65 mV (tt); 2.13, 1.93 mV at ss_cold | schematic | met |
 | Comparator thresholds at the input (threshold_high, threshold_low) | 285 to 315 mV | ±302.3 mV | ±303.8 mV (ff_cold) | schematic | met |
-| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.46 ns | 0.67 ns (ss_cold) | extracted | met |
-| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.03, 1.25 ns | 0.82, 1.01 ns (ff_cold) | extracted | met |
-| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 4.1 mV (ss_hot), 4.2 mV (ff_cold) | extracted | unmet, pending |
+| INT_RST after the rising p1e (reset_release_delay) | ≤ 1 ns | 0.45 ns | 0.67 ns (ss_cold) | extracted | met |
+| INT_RST after p2 and p2e fall (reset_release_after_p2, _p2e) | ≥ 0 ns | 1.02, 1.24 ns | 0.80, 1.00 ns (ff_cold) | extracted | met |
+| Levels within 1 mV of their running values after the release (release_step) | ≤ 1 mV | | 4.1 mV (ss_hot), 3.9 mV (ff_cold) | extracted | unmet, pending |
 | Decision to DAC select, 1 mV at the comparator (decision_delay) | ≤ 2.5 ns | 1.64 ns | 2.34 ns (ss_cold) | extracted | met |
 | Clock non-overlap (clock_gap) | ≥ 0.3 ns | 0.61 ns | 0.47 ns (ff_cold) | schematic | met |
 | Register clock distance from either edge of p2 (register_clock_margin) | ≥ 3 ns | 4.93 ns | 3.69 ns (ss_cold) | schematic | met |
@@ -67,10 +68,10 @@ the extracted first integrator at each corner.
 | Drawn OTA1 alone, DC gain over ±0.3 V (ota1_gain_drawn, `signoff/integ1.toml`) | ≥ 60 dB | 63.7 dB | 62.8 dB (ss_hot) | extracted | met |
 | Peak SNDR in 500 kHz, model (sndr_peak) | ≥ 68 dB | 68.00 dB | 67.26 dB (ss_hot); 67.69 (ss_cold), 68.06 (ff_cold) | model, extracted first integrator | unmet, pending |
 | In-band NTF of the capacitor ratios against (1 - z^-1)^2 (project row ntf_inband) | ±1 dB | -0.003 dB | -0.31 dB (ff_cold), +0.30 dB (ss_hot, ss_cold) | model, netlist capacitors | met |
-| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.14, 0.16 % | 0.46 % (ss_hot) | model against extracted | met |
+| Model against transistors on first-integrator swing, -3 dBFS (swing_agreement) | ≤ 10 % | 0.14, 0.15 % | 0.47 % (ss_hot) | model against extracted | met |
 | Control logic testbench failures, unknowns after reset (logic_failures, logic_reset_unknowns) | 0 | 0, 0 | RTL only | Icarus | met |
 | Control logic routed, DRC violations (flow_violations) | 0 | 0 | | OpenROAD | met |
-| Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.758 ns (slow), 0.103 ns (fast) | OpenROAD | met |
+| Control logic setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold) | ≥ 0 ns | | 0.737 ns (slow), 0.106 ns (fast) | OpenROAD | met |
 
 The swing and DC-error rows run at dcin = 0 and ±0.4243 V, the power row at ±0.4243 V with the supply
 taken on the VDD pin. With the
@@ -79,11 +80,12 @@ that the symmetric schematic does not have, so a lone code fires every 1.5 us or
 moves x1 by one DAC step, a quarter of full scale, as the offsets of the mismatch samples do. The noise
 row is an estimate from .noise of the closed p2 loop across Cs1 plus kT/C, because ngspice has no
 periodic noise analysis. The bench also prints the in-band flicker noise of OTA1 (11.3 uVrms at tt,
-11.5 at ff_cold, run N), which no row judges and the model carries. Rows that are not met, and parts
+11.5 at ff_cold, run O), which no row judges and the model carries. Rows that are not met, and parts
 not built yet, stand in `signoff/pending` with their reasons and best figures. OTA1 draws about 1.2 mA
 in its branches (the plan had 0.8 mA), because each fold sink must carry more than the whole tail for a
 full-scale DAC step to leave its cascode on, and the two stored-offset comparators draw about 98 uA
-each, so the power row has 0.06 mW left. Of the 3.437 mW at tt and +0.4243 V, OTA1 takes 2.19 mW,
+each, so the power row has 0.06 mW left. Of the 3.437 mW that run N read at tt and +0.4243 V, before the
+reset hold chain lost two flip-flops (4 uW), OTA1 takes 2.19 mW,
 OTA2 0.49 mW, the quantizer 0.36 mW, the clock generator with the switch gates that it drives
 0.22 mW, the bias 0.10 mW, the DAC selects and the control logic 0.05 mW and the references 0.03 mW
 (the supply split by block on the swing deck and averaged from 1.5 to 3.5 us, one run outside CI). With its input pair at half its length, OTA1 holds 62.8 dB at ss_hot, under the
@@ -91,15 +93,16 @@ stack repair's aim of 63 dB (listed in `signoff/pending`) and over the 60 dB row
 
 ![Spectrum of the transistor-level sine at typical](doc/sine_spectrum_tt.png)
 
-The spectrum is the output of the sine bench at typical (run N, extracted first integrator), written by
+The spectrum is the output of the sine bench at typical (run O, extracted first integrator), written by
 `benches/sine_post.py`: 1024 output codes after 64 settling cycles, Hann window, tone at bin 3
-(117.2 kHz). Run N reads 69.12 dB. One record of 1024 codes holds only eight in-band noise bins, so a
+(117.2 kHz). Run O reads 65.68 dB. One record of 1024 codes holds only eight in-band noise bins, so a
 reading moves by a few dB from record to record. The post script therefore replays the run through the
-model cycle by cycle (see the error-budget model below). In run N every one of the 901 codes that lie
+model cycle by cycle (see the error-budget model below). In run O every one of the 909 codes that lie
 clear of the thresholds equals the model quantizer's decision, x1, x2 and the quantizer input follow
-the model within 1.1, 2.0 and 2.1 mV, taking those residuals out of the codes gives 69.22 dB, and 32
-dithered model repeats of the run's own input read 68.6 dB on average with a spread of 2.7 dB (64.6 to
-75.5 dB). The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
+the model within 1.1, 2.1 and 2.2 mV, taking those residuals out of the codes gives 65.81 dB, the model
+alone reads 64.65 dB on the run's own input, and 32 dithered model repeats of that input read 68.5 dB
+on average with a spread of 2.7 dB (64.6 to 75.5 dB). Run N, on the circuit with four hold stages,
+read 69.12 dB. The model's row (sndr_peak) averages noise seeds over records of 2^15 codes instead.
 `make sine` makes the plot again.
 
 ## Error-budget model
@@ -141,7 +144,7 @@ bench measures it.
 | ff_cold | 68.06 dB | 1 | 48.7 dB | 1.25 ns | 150 V/us | 0.00 mV | 0.46 | 2.50 ns | 49 V/us | 0.05 mV | |
 | | | 2 | 57.8 dB | 1.07 ns | 78 V/us | 0.01 mV | 0.43 | 1.88 ns | 106 V/us | 0.09 mV | 0.265, 0.36 mV |
 
-Figures of run N. Stage 1 is the extracted first integrator, stage 2 the second integrator's
+Figures of run O. Stage 1 is the extracted first integrator, stage 2 the second integrator's
 schematic. The effective gain lumps the OTA's gain with the capacitor ratio. The p2 step error is the
 large step (a full code into the first integrator, a 150 mV x1 sample into the second) against its
 final value at the end of p2. The p1 kick is the fraction of the held output that the sampling plates
@@ -150,12 +153,12 @@ about 150 mV. The cross kick is the peak that x2 takes from x1's plates, as a fr
 is left of it at the end of p1 for 149 mV of x1.
 
 The row is met at tt (68.00 dB) and ff_cold (68.06 dB) and missed by 0.31 dB at ss_cold and by
-0.74 dB at ss_hot, the worst (run N). The worst case is always the 159.9 kHz tone. At that tone the
+0.74 dB at ss_hot, the worst (run O). The worst case is always the 159.9 kHz tone. At that tone the
 three-level quantizer's error carries the tone's third harmonic, which lands at 479.7 kHz, near the
 band edge where the NTF shapes least, so the ideal loop with the netlist's capacitors peaks there at
 only 68.70 dB at tt and 68.93 dB at ss_hot, against 70 to 71 dB at the other two tones.
 `scripts/sndr_budget.py` reruns the model from a bench log with each error term alone and with the
-terms added in turn. On the ss_hot figures of run N it gives:
+terms added in turn. On the ss_hot figures of run O it gives:
 
 | Added in turn | Peak SNDR | Step |
 |---|---|---|
@@ -204,18 +207,18 @@ and checks each recorded code against the model's decision wherever the quantize
 3 sigma plus kickback from a threshold. A failed cycle check prints the figure as 100 % or more. The
 effective reference and offset are fitted over whole cycles, from one end of p1 to the next, because
 switch charge and the hold phase move x1 by about 0.1 mV each cycle, which over the 200-cycle replay
-adds up as an input offset does. In run N the model agrees within 0.46 % at every corner and both
+adds up as an input offset does. In run O the model agrees within 0.47 % at every corner and both
 signs (0.14 and 0.16 % at tt), and every cycle check passes.
 
 The sine bench's post script replays its run through the model the same way, cycle by cycle, and prints
 the worst misses beside the SNDR: x1, x2 and the quantizer input against the model's prediction from
 the recorded states, the codes that differ from the model quantizer away from the thresholds, the SNDR
 with the integrators' residuals taken out, and the noiseless model's SNDR of the run's own input with
-the mean and spread of 32 dithered repeats. Run N's figures are given beside its spectrum above.
+the mean and spread of 32 dithered repeats. Run O's figures are given beside its spectrum above.
 
 `make model-sweep` runs the model over -80 to 0 dBFS in 1 dB steps with 2^16 codes, four seeds a point
 and a 160.5 kHz tone (bin 263), at the typical figures, outside CI (`scripts/model_sweep.py`). Run on
-the tt figures of run N (its model bench log at tt), without threshold offsets, it peaks at 67.6 dB at
+the tt figures of run O (its model bench log at tt), without threshold offsets, it peaks at 67.6 dB at
 -4 dBFS, reads 64.4 dB at -10 dBFS and 58.7 dB at -1 dBFS, and crosses 0 dB near -68.5 dBFS, a dynamic
 range of about 68 dB. At 0 dBFS the loop overloads (37.3 dB, x2 peaking at 4.0 of the reference).
 The model bench, and the ntf bench (`benches/ntf.py`), which reads the same capacitors without
@@ -252,13 +255,13 @@ buffers, so the routed netlist is not exactly the simulated one.
 
 `doc/datasheet.md` is generated from a sign-off run by `scripts/datasheet.py`, with its plots from
 `scripts/datasheet_plots.py` and the area from `scripts/area.py`. Run `make plots BUILD=build/signoff`
-and then `make datasheet BUILD=build/signoff RUN=N COMMIT=c0883f5 DATE=2026-12-26`, naming the run, its
+and then `make datasheet BUILD=build/signoff RUN=O COMMIT=a65b5c3 DATE=2026-12-26`, naming the run, its
 commit and its date, which the datasheet states in place of any folder. Each fails on a missing or
 unread input, and the generator fails without the run's name, commit or date. Drawn cells are given at
 their layout areas, and every other block is estimated from its netlist's devices and the kit cells'
 Liberty areas and marked so. The SNDR-against-amplitude plot takes the `sndr_amplitude.txt` that the
 model bench writes in each corner's folder (the worst tone and threshold pair, -60 to -1 dBFS) and marks
-the transistor sine at -6 dBFS. The committed datasheet and its plots come from run N.
+the transistor sine at -6 dBFS. The committed datasheet and its plots come from run O.
 
 ## Set-up
 
@@ -278,29 +281,33 @@ Run the tests of the measurement code, the loop and the control-logic mapping:
 
 `bash .ci/run` installs the Python packages in a virtual environment, builds the control logic, draws
 and extracts the drawn cells (`make ctrl layout extract`), runs the tests and then `signoff run` on every
-configuration in `signoff/`.
+configuration in `signoff/`. The drawn block's configuration runs beside the modulator's, and its
+output is printed after the modulator's.
 
 ## Run time
 
-A whole-modulator transient costs about 2.5 to 3 s of CPU per clock cycle at typical on one core, with
-the transient step capped at 0.1 ns, because coarser steps spoil the output code. Over 60 cycles at tt
+A whole-modulator transient costs about 5.3 s of CPU per clock cycle at typical on an idle core, and
+about 7 s with eight runs at once, with the transient step capped at 0.1 ns, because coarser steps
+spoil the output code. Device evaluation takes about 78 % of it, and the kit cells hold 640 of the 904
+transistors. Over 60 cycles at tt
 this setting gives the codes of a 0.05 ns run at a ten times tighter relative tolerance, with x1 within
 0.066 mV (doc/failures.md, "whole modulator, step cap"). The decks hold RST_N
 for 0.75 us, so that the CMFB loops have settled from the operating point when the loop starts. The swing
 bench runs 233 cycles and the sine bench 1121.
 
-Run N took 6968 s (116 minutes, from its start at 00:48:08 to its end at 02:44:16) for the whole of
-`.ci/run` on 8 cores: the drawn-block configuration took about 200 s, the rows of
-`signoff/spradel.toml` 6437 s and its five planted faults 198 s. That is over the 100-minute aim. The
-rows take longer than before the kit cells were simulated from their layouts, because every cell now
-carries its junctions and wiring: the sine run took 83 minutes. The planted faults took 198 s,
-because the NTF row reads the capacitors without simulating (`benches/ntf.py`), so its fault's four
-corners take seconds. The rows start longest run first: the sine run and the 30 swing runs fill the eight workers, and the short benches,
-the model bench, the logic bench, the flow and the 60 threshold samples follow. The sine run's time-out
-is 150 minutes and the swing runs' 60 minutes, because a slower machine took more than 90 minutes for
-the sine run. Starting every run at once does not fit: each whole-modulator ngspice run holds about
-650 MB. The whole-modulator runs alone cost about 9 CPU-hours, so CI cannot reach 30 minutes on 8 cores
-with these rows.
+Run O took 7234 s (121 minutes, from 07:40:56 to 09:41:30) for the whole of `.ci/run` on 8 cores,
+over the 100-minute aim and at the 120-minute limit of CI. The rows of
+`signoff/spradel.toml` took 6900 s and its five planted faults 176 s, and the drawn-block
+configuration ran beside them (205 s of OTA bench). The rows are bound by CPU: their runs add up to
+903 minutes on eight workers, of which the 30 swing runs take 618 (about 20 minutes each), the sine
+run 100, the start-up bench 60, the 64 threshold runs 60, the model bench 23, the OTA benches 25 and the
+decision bench 10. The sine run alone is the longest, so it starts first, and the rows cannot end before
+it. Run N, on the commit before the hold chain and the threshold bench were cut, took 6437 s for the
+rows and 83 minutes for the sine run, whose circuit differs only by two flip-flops, so the machine ran
+about a fifth slower in run O and the cuts do not show in its total. The sine run's time-out is
+150 minutes and the swing runs' 60 minutes. Starting every run at once does not fit: each whole-modulator ngspice run holds about
+900 MB. The whole-modulator runs alone cost about 13 CPU-hours with eight at once, so CI cannot reach
+30 minutes on 8 cores with these rows.
 
 ## Corner crossings
 
@@ -341,12 +348,12 @@ only, merged parallel devices) into `build/extracted/`, in the port order of the
 | ota1 | 19,503 um² | core rows of fingers (w per finger and m fingers as the schematic states them), each pair in a common-centroid order with end dummies and its own guard ring; CMFB switches and 10 x 10 um MIM capacitors beside the core |
 | integ1 | 46,409 um² | 20 MIM units of 1 pF (4 of Cs1, 16 of Ci1) in 4 rows of 5, Cs1 in the centre column so that both share one centroid, a ring of 22 shorted dummies, and the 15 switches in one row with guard rings |
 
-Areas are the bounding boxes that run N's sign-off reports, in which the extraction found 2.26 pF of
+Areas are the bounding boxes that run O's sign-off reports, in which the extraction found 2.26 pF of
 wiring capacitance in integ1 and 2.63 pF in ota1, summed over their nets. The input pair's row holds
 48 fingers of 18.75/0.5 um a side. `signoff/integ1.toml` signs off the two drawn cells alone: DRC in the
 kit's KLayout deck and Magic's full rules, LVS with netgen against the netlists, extraction, and OTA1's
 DC gain over ±0.3 V on the extracted netlist at the four corners (62.8 dB worst, at ss_hot, limit
-60 dB), with the bias generator's schematic as the bench's fixture. It ends SIGNOFF PASS in run N. Its
+60 dB), with the bias generator's schematic as the bench's fixture. It ends SIGNOFF PASS in run O. Its
 planted fault, `tests/faults/integ1_reference_swapped.patch`, draws the P-side minus-one DAC switch to
 VREFP instead of VREFN in the layout script, and LVS catches it. In `signoff/spradel.toml` both cells
 have their layouts, so every row that simulates them uses the extracted netlists, with no estimated
@@ -415,7 +422,7 @@ untrimmed. The storage is part of every cycle and is not a trim.
 The clock generator makes both from P1E, P2E and a phase memory of two NOR gates. The latch resets
 while the storage switches are still on, so its reset edge cannot kick the stored levels, and the
 adder's own top-plate switch charge, taken when p2e falls, is stored with the offsets. Each comparator
-draws about 98 uA at tt (decision bench, run N).
+draws about 98 uA at tt (decision bench, run O).
 
 While INT_RST is high, the summing nodes are held on VCM, the two outputs of each OTA are shorted
 together and the DAC is held at zero, so each Ci keeps its operating common-mode voltage with no
