@@ -286,9 +286,9 @@ output is printed after the modulator's.
 
 ## Run time
 
-A whole-modulator transient costs about 5.3 s of CPU per clock cycle at typical on an idle core, and
-about 7 s with eight runs at once, with the transient step capped at 0.1 ns, because coarser steps
-spoil the output code. Device evaluation takes about 78 % of it, and the kit cells hold 640 of the 904
+A whole-modulator transient costs about 5.3 s of CPU per clock cycle with eight runs at once (run O),
+about a third more than on an idle core, with the transient step capped at 0.1 ns, because coarser
+steps spoil the output code. Device evaluation takes about 78 % of it, and the kit cells hold 640 of the 904
 transistors. Over 60 cycles at tt
 this setting gives the codes of a 0.05 ns run at a ten times tighter relative tolerance, with x1 within
 0.066 mV (doc/failures.md, "whole modulator, step cap"). The decks hold RST_N

@@ -86,4 +86,4 @@ Each entry is a failure met while building Spradel, with its cause and the fix t
 | CI | Run M took 116 minutes against the 100-minute aim and near the 120-minute limit (rows 5378 s, faults 1277 s). | signoff runs a planted fault's corners one after the other, and the NTF fault reran the whole model bench at all four (about 20 minutes); the threshold bench's storage phase and the larger comparators added 12 minutes to the rows. | The NTF row is judged on a bench that reads the capacitors without simulating (`benches/ntf.py`); its fault now takes seconds. |
 | kit cells, power and decision time | With the kit cells simulated from their extracted layouts and the supply taken on the VDD pin, total power at tt read 3.501 mW at -0.4243 V and 3.498 mW at +0.4243 V, over the 3.5 mW limit, and the decision delay 3.15 ns at ss_cold, over its 2.5 ns row (swing and decision benches, one-corner runs on a local build). | The benches had simulated the kit cells from their bare netlists, with no junction areas and no in-cell wiring, because signoff gives a kit cell its extracted view only where the deck reaches it, and a listed block hides the cells inside it. Extracted, each of the clock generator's four delay cells ran 0.15 to 0.17 ns slower at ss_cold, and its register-clock RC charged 216 fF from P2 every cycle, 28 uW. The swing bench also fed VDD through 1 Ohm, so the pin sat 2 mV low. | The blocks made of kit cells are included by the top level and the benches instead of listed, and the supply drives the VDD pin. The non-overlap NORs take the late phases directly, the late-phase leads are clkbuf_1, the RC keeps its product with 54 fF into a buf_2, and the bias reference resistor is 38.75 um, which sets every bias current 1.2 % lower: 3.441 mW at tt and 2.34 ns at ss_cold (run N). |
 | bias, cascode gates | With the bias's two cascode-gate branches at 5 uA instead of 10 uA, 25 uW less, VBPC moved by 44 mV and VBNC by 27 mV at tt. | The halved devices fall in other width bins of the kit's models than the devices they mirror. With the resistors trimmed to the old levels at tt, the levels still moved by 20 to 30 mV at ff, 1.71 V, 85 C. | Kept out. The bias reference resistor was lengthened instead. |
-| CI | With the kit cells extracted, the landing CI stopped at its 7200 s limit inside the modulator rows, where the same commit had run in 6968 s on an eight-core machine of the same kind. | Every whole-modulator cycle costs about 5.3 s of CPU on an idle core and 7 s with eight runs at once, and the 30 swing runs, the sine run and the 64 threshold runs keep the eight cores busy for about 107 minutes. No simulator setting helped: against a 0.05 ns reference at reltol 1e-4, a 0.2 ns step cap saved 26 % of the time but changed a code 80 cycles after the release at tt and 16 at ff_cold, where the 0.1 ns cap held every code for 83 and 84 cycles, and gear integration took more steps than the trapezoidal rule. | The reset hold chain has two stages instead of four (64 fewer transistors in every whole-modulator run), the decks raise RST_N 50 ns later so that the integrators are still released 0.78 us into the run, the threshold bench takes five steps over ±24 mV at the same 1.5 mV resolution instead of six over ±48 mV and loads the quantizer with the DAC's gate capacitance instead of the DAC select logic, whose 110 transistors made each step 1.7 times longer for the same thresholds (6.8 s against 4.0 s a step at ss_cold), and the drawn block's sign-off runs beside the modulator's. Run O still took 7234 s, with the sine run at 100 minutes against 83 in run N for nearly the same circuit, so the machine's speed moves the total by more than these cuts, and the whole-modulator runs (778 of its 903 CPU minutes) need a cut of their own. |
+| CI | With the kit cells extracted, the landing CI stopped at its 7200 s limit inside the modulator rows, where the same commit had run in 6968 s on an eight-core machine of the same kind. | Every whole-modulator cycle costs about 5.3 s of CPU with eight runs at once, a third more than on an idle core, and the 30 swing runs, the sine run and the 64 threshold runs keep the eight cores busy for about 107 minutes. No simulator setting helped: against a 0.05 ns reference at reltol 1e-4, a 0.2 ns step cap saved 26 % of the time but changed a code 80 cycles after the release at tt and 16 at ff_cold, where the 0.1 ns cap held every code for 83 and 84 cycles, and gear integration took more steps than the trapezoidal rule. | The reset hold chain has two stages instead of four (64 fewer transistors in every whole-modulator run), the decks raise RST_N 50 ns later so that the integrators are still released 0.78 us into the run, the threshold bench takes five steps over ±24 mV at the same 1.5 mV resolution instead of six over ±48 mV and loads the quantizer with the DAC's gate capacitance instead of the DAC select logic, whose 110 transistors made each step 1.7 times longer for the same thresholds (6.8 s against 4.0 s a step at ss_cold), and the drawn block's sign-off runs beside the modulator's. Run O still took 7234 s, with the sine run at 100 minutes against 83 in run N for nearly the same circuit, so the machine's speed moves the total by more than these cuts, and the whole-modulator runs (778 of its 903 CPU minutes) need a cut of their own. |
